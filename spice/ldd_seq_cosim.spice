@@ -1,0 +1,45 @@
+.subckt ldd_seq_cosim CLK EN RST_N BIAS_EN FAST_CHARGE MUTE VDD18 VSS
+
+* XSPICE bridges, gates and d_cosim default to 1 ns of delay, which would shift
+* every edge of the sequence. Each delay below is set to a few ps.
+
+* input bridges
+* An adc_bridge with in_low below in_high reports an unknown level inside the
+* band, and Icarus takes 0-x and x-1 as two rising edges of clk. Each input is
+* therefore bridged at 60% and at 40% of vdd, and a gate loop holds the last
+* level in between, which gives the same thresholds as hysteresis.
+.model seq_adc_high adc_bridge (in_low={0.6*vdd} in_high={0.6*vdd}
++ rise_delay=2p fall_delay=2p)
+.model seq_adc_low adc_bridge (in_low={0.4*vdd} in_high={0.4*vdd}
++ rise_delay=2p fall_delay=2p)
+.model seq_and d_and (rise_delay=1p fall_delay=1p input_load=0)
+.model seq_or d_or (rise_delay=1p fall_delay=1p input_load=0)
+ain_high [%vd(CLK VSS) %vd(EN VSS) %vd(RST_N VSS)] [clk_high en_high rst_n_high]
++ seq_adc_high
+ain_low [%vd(CLK VSS) %vd(EN VSS) %vd(RST_N VSS)] [clk_low en_low rst_n_low]
++ seq_adc_low
+aclk_hold [clk_low clk_d] clk_hold seq_and
+aclk_set [clk_high clk_hold] clk_d seq_or
+aen_hold [en_low en_d] en_hold seq_and
+aen_set [en_high en_hold] en_d seq_or
+arst_n_hold [rst_n_low rst_n_d] rst_n_hold seq_and
+arst_n_set [rst_n_high rst_n_hold] rst_n_d seq_or
+
+* sequencer
+* d_in follows the module's input order (clk rst_n en), not the port order.
+.model ldd_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ldd_seq.vvp"]
++ delay=2p
+aseq [clk_d rst_n_d en_d] [bias_en_d fast_charge_d mute_d] ldd_seq_model
+
+* output bridges
+.model seq_dac dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ input_load=0 t_rise=100p t_fall=100p)
+aout [bias_en_d fast_charge_d mute_d]
++ [%vd(bias_en_a VSS) %vd(fast_charge_a VSS) %vd(mute_a VSS)] seq_dac
+
+* output drivers
+xbias_en bias_en_a VSS VSS VDD18 VDD18 BIAS_EN sky130_fd_sc_hd__buf_2
+xfast_charge fast_charge_a VSS VSS VDD18 VDD18 FAST_CHARGE sky130_fd_sc_hd__buf_2
+xmute mute_a VSS VSS VDD18 VDD18 MUTE sky130_fd_sc_hd__buf_2
+
+.ends
