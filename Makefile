@@ -30,7 +30,7 @@ build/stimulus/.done: $(wildcard ldd/*.py)
 	@touch $@
 
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q
 
 eye: all
 	signoff sim signoff/ldd.toml eye --corner tt

@@ -23,8 +23,8 @@ rreset reset_source rst_n 50
 
 * data, 100 ohm per side; the offset source turns the leading hold of ones into zeros
 xdata data_p_source data_n_source prbs7_data start={prbs_start} tbit={tbit} edge=60p high={vdd} low={vdd-0.2}
-vhold_p data_p_shifted data_p_source pwl(0 0 {hold_zero} 0 {hold_zero+60p} -0.2 {prbs_start} -0.2 {prbs_start+60p} 0)
-vhold_n data_n_shifted data_n_source pwl(0 0 {hold_zero} 0 {hold_zero+60p} 0.2 {prbs_start} 0.2 {prbs_start+60p} 0)
+vhold_p data_p_shifted data_p_source pwl(0 0 {hold_zero} 0 {hold_zero+60p} -0.2 {prbs_start-30p} -0.2 {prbs_start+30p} 0)
+vhold_n data_n_shifted data_n_source pwl(0 0 {hold_zero} 0 {hold_zero+60p} 0.2 {prbs_start-30p} 0.2 {prbs_start+30p} 0)
 rdata_p data_p_shifted dinp 100
 rdata_n data_n_shifted dinn 100
 

@@ -1,0 +1,70 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .errors import MeasurementError
+
+QUANTITIES = ("vds", "vgs", "vgd")
+
+
+@dataclass
+class Stress:
+    devices: list
+    peaks: np.ndarray
+    times: np.ndarray
+
+    def worst(self):
+        """Device, quantity, peak and time of the largest peak; the first listed wins a tie."""
+        index = int(np.argmax(self.peaks))
+        device, quantity = divmod(index, len(QUANTITIES))
+        return (self.devices[device], QUANTITIES[quantity], float(self.peaks[device, quantity]),
+                float(self.times[device, quantity]))
+
+
+def measure_stress(plot, devices):
+    """Peak |Vds|, |Vgs| and |Vgd| of every device over the whole run."""
+    if not devices:
+        raise MeasurementError("the netlist holds no 1.8 V MOS device")
+    columns = []
+    slots = {}
+    for device in devices:
+        for node in (device.drain, device.gate, device.source):
+            if node in slots:
+                continue
+            try:
+                index = plot.voltage_index(node)
+            except MeasurementError as error:
+                raise MeasurementError(f"{error} (a terminal of {device.name})") from None
+            slots[node] = None if index is None else len(columns)
+            if index is not None:
+                columns.append(index)
+    ground = len(columns)
+    slot = {node: ground if position is None else position for node, position in slots.items()}
+    drain = np.array([slot[device.drain] for device in devices])
+    gate = np.array([slot[device.gate] for device in devices])
+    source = np.array([slot[device.source] for device in devices])
+
+    time_column = plot.time_index()
+    peaks = np.full((len(devices), len(QUANTITIES)), -1.0)
+    times = np.zeros((len(devices), len(QUANTITIES)))
+    for _, block in plot.blocks():
+        if not np.all(np.isfinite(block)):
+            raise MeasurementError(f"{plot.path} holds a value that is not finite")
+        nodes = np.concatenate([block[:, columns], np.zeros((len(block), 1))], axis=1)
+        for quantity, (first, second) in enumerate(((drain, source), (gate, source), (gate, drain))):
+            magnitude = np.abs(nodes[:, first] - nodes[:, second])
+            row = np.argmax(magnitude, axis=0)
+            value = magnitude[row, np.arange(len(devices))]
+            larger = value > peaks[:, quantity]
+            peaks[larger, quantity] = value[larger]
+            times[larger, quantity] = block[row[larger], time_column]
+    return Stress(devices, peaks, times)
+
+
+def measure(plot, deck):
+    stress = measure_stress(plot, deck.devices())
+    device, quantity, peak, time = stress.worst()
+    figures = [("stress_v", peak)]
+    notes = [f"stress peak |{quantity}| {peak:.4f} V on {device.name} ({device.model}) "
+             f"at {time * 1e9:.4f} ns, {len(stress.devices)} devices of 1.8 V checked"]
+    return figures, notes, []

@@ -1,0 +1,3 @@
+* an include that is not there
+.include cells_missing.spice
+.end

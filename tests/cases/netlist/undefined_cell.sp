@@ -1,0 +1,3 @@
+* an instance of a cell that no file defines
+xdut in out vdd18 0 lost_cell
+.end

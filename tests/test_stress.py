@@ -1,0 +1,113 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ldd import raw, stress
+from ldd.errors import MeasurementError
+from ldd.netlist import Device, read_deck
+from ldd.raw import open_transient, write_raw
+
+TIME = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+NODES = {
+    "a_d": [0.0, 0.2, 0.2, 0.4, 0.2],
+    "a_g": [0.0, 1.0, 1.5, 1.0, 0.5],
+    "b_d": [0.0, 0.3, 0.6, 1.7, 0.4],
+    "b_s": [0.0, 0.1, 0.1, 0.0, 0.1],
+}
+DEVICE_A = Device("xdut.xa", "sky130_fd_pr__nfet_01v8", "a_d", "a_g", "0", "0")
+DEVICE_B = Device("xdut.xb", "sky130_fd_pr__nfet_01v8", "b_d", "0", "b_s", "0")
+
+
+def plot_of(tmp_path, nodes=NODES):
+    path = tmp_path / "case.raw"
+    names = ["time"] + [f"v({node})" for node in nodes]
+    data = np.column_stack([TIME] + [np.array(values) for values in nodes.values()])
+    write_raw(path, names, ["time"] + ["voltage"] * len(nodes), data)
+    return open_transient(path)
+
+
+def test_peaks_of_each_quantity(tmp_path):
+    result = stress.measure_stress(plot_of(tmp_path), [DEVICE_A, DEVICE_B])
+    assert result.peaks[0] == pytest.approx([0.4, 1.5, 1.3])
+    assert result.peaks[1] == pytest.approx([1.7, 0.1, 1.7])
+    assert result.times[0] == pytest.approx([3e-9, 2e-9, 2e-9])
+
+
+@pytest.mark.parametrize("order", [(DEVICE_A, DEVICE_B), (DEVICE_B, DEVICE_A)])
+def test_worst_device_in_either_order(tmp_path, order):
+    device, quantity, peak, time = stress.measure_stress(plot_of(tmp_path), list(order)).worst()
+    assert (device.name, quantity) == ("xdut.xb", "vds")
+    assert peak == pytest.approx(1.7)
+    assert time == pytest.approx(3e-9)
+
+
+def test_worst_found_in_a_later_block(tmp_path, monkeypatch):
+    monkeypatch.setattr(raw, "BLOCK_ROWS", 2)
+    result = stress.measure_stress(plot_of(tmp_path), [DEVICE_A, DEVICE_B])
+    assert result.worst()[2] == pytest.approx(1.7)
+    assert result.worst()[3] == pytest.approx(3e-9)
+
+
+def test_node_absent_from_raw_fails(tmp_path):
+    nodes = {name: values for name, values in NODES.items() if name != "b_s"}
+    with pytest.raises(MeasurementError, match="node b_s .*xdut.xb"):
+        stress.measure_stress(plot_of(tmp_path, nodes), [DEVICE_A, DEVICE_B])
+
+
+def test_no_device_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no 1.8 V"):
+        stress.measure_stress(plot_of(tmp_path), [])
+
+
+KIT_FILES = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+             "continuous/models_fet.spice", "corners/tt.spice"]
+
+CELLS = """* inverter chain
+.subckt chain A Y VDD VSS
+xfirst A mid VDD VSS inv
+xsecond mid Y VDD VSS inv
+.ends chain
+.subckt inv A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends inv
+"""
+
+BENCH = """v18 vdd18 0 1.8
+vin a 0 pulse(0 1.8 1n 100p 100p 2n 5n)
+xdut a y vdd18 0 chain
+cload y 0 5f
+.control
+set num_threads=1
+tran 5p 6n
+write eye.raw
+.endc
+.end
+"""
+
+
+def test_inverter_chain_simulated_with_the_kit(tmp_path):
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    header = ["* run at tt", ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
+              ".param process_mc_factor=1 mismatch_factor=1"]
+    header += [f".include {kit / name}" for name in KIT_FILES]
+    (tmp_path / "run.sp").write_text("\n".join(header + [".include cells.spice", BENCH]))
+    (tmp_path / "cells.spice").write_text(CELLS)
+    completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                               text=True, timeout=120)
+    assert completed.returncode == 0, completed.stdout[-2000:]
+
+    deck = read_deck(tmp_path)
+    assert [device.name for device in deck.devices()] == ["xdut.xfirst.xn", "xdut.xfirst.xp",
+                                                          "xdut.xsecond.xn", "xdut.xsecond.xp"]
+    figures, notes, problems = stress.measure(open_transient(tmp_path / "eye.raw"), deck)
+    assert problems == []
+    assert figures[0][0] == "stress_v"
+    assert 1.8 <= figures[0][1] < 1.9
+    assert re.search(r"on xdut\.x(first|second)\.x[np] ", notes[0])
+    assert " = " not in notes[0]
