@@ -8,7 +8,7 @@ pdown: settled power-down, a short burst, then 2 us of power-down entry
 .param tbit=800p tclk=8n pattern_start=4n
 .param settled_start=8n settled_stop=208n
 .param en_rise=208.5n en_fall=408.5n
-.param entry_start=1408n entry_stop=2408n tstop=2408n
+.param entry_start=1408n entry_stop=2408n tstop=2412n
 
 * supplies
 v18 vdd18 0 {vdd}
