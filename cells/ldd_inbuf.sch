@@ -349,7 +349,7 @@ C {devices/lab_pin.sym} 860 160 0 1 {name=l70 sig_type=std_logic lab=VSS}
 T {as M15} 810 208 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 40 0 0 {name=M17
 L=0.15
-W=0.6
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -365,11 +365,11 @@ C {devices/lab_pin.sym} 1100 10 0 1 {name=l71 sig_type=std_logic lab=VDD18}
 C {devices/lab_pin.sym} 1100 70 0 1 {name=l72 sig_type=std_logic lab=steer_data}
 C {devices/lab_pin.sym} 1060 40 0 0 {name=l73 sig_type=std_logic lab=MUTE}
 C {devices/lab_pin.sym} 1100 40 0 1 {name=l74 sig_type=std_logic lab=VDD18}
-T {weak, steer_data rises
-in 0.55-0.8 ns} 1050 88 0 0 0.18 0.18 {}
+T {holds steer_data at VDD18 against
+the kick through the Cgs of M5} 1050 88 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 40 0 0 {name=M18
 L=0.15
-W=0.6
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -387,8 +387,8 @@ C {devices/lab_pin.sym} 1300 40 0 0 {name=l77 sig_type=std_logic lab=mute_dly}
 C {devices/lab_pin.sym} 1340 40 0 1 {name=l78 sig_type=std_logic lab=VDD18}
 T {as M17} 1290 88 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 180 0 0 {name=M19
-L=0.3
-W=0.42
+L=0.15
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -402,13 +402,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 150 0 1 {name=l79 sig_type=std_logic lab=steer_data}
 C {devices/lab_pin.sym} 1220 210 0 1 {name=l80 sig_type=std_logic lab=stack_data}
-C {devices/lab_pin.sym} 1180 180 0 0 {name=l81 sig_type=std_logic lab=MUTE}
+C {devices/lab_pin.sym} 1180 180 0 0 {name=l81 sig_type=std_logic lab=mute_dly}
 C {devices/lab_pin.sym} 1220 180 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {weak, spreads the charge
-of src_data over the edge} 1170 228 0 0 0.18 0.18 {}
+T {holds steer_data at VSS} 1170 228 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M20
-L=0.3
-W=0.42
+L=0.15
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -422,12 +421,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l83 sig_type=std_logic lab=stack_data}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l85 sig_type=std_logic lab=mute_dly}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l85 sig_type=std_logic lab=MUTE}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l86 sig_type=std_logic lab=VSS}
 T {as M19} 1170 348 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 40 0 0 {name=M21
 L=0.15
-W=0.6
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -443,11 +442,10 @@ C {devices/lab_pin.sym} 1580 10 0 1 {name=l87 sig_type=std_logic lab=VDD18}
 C {devices/lab_pin.sym} 1580 70 0 1 {name=l88 sig_type=std_logic lab=steer_mute}
 C {devices/lab_pin.sym} 1540 40 0 0 {name=l89 sig_type=std_logic lab=mute_b}
 C {devices/lab_pin.sym} 1580 40 0 1 {name=l90 sig_type=std_logic lab=VDD18}
-T {as M17, steer_mute
-rises in 0.25-0.4 ns} 1530 88 0 0 0.18 0.18 {}
+T {as M17, for steer_mute} 1530 88 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 40 0 0 {name=M22
 L=0.15
-W=0.6
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -465,8 +463,8 @@ C {devices/lab_pin.sym} 1780 40 0 0 {name=l93 sig_type=std_logic lab=mute_dly_b}
 C {devices/lab_pin.sym} 1820 40 0 1 {name=l94 sig_type=std_logic lab=VDD18}
 T {as M17} 1770 88 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 180 0 0 {name=M23
-L=0.3
-W=0.42
+L=0.15
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -480,12 +478,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 150 0 1 {name=l95 sig_type=std_logic lab=steer_mute}
 C {devices/lab_pin.sym} 1700 210 0 1 {name=l96 sig_type=std_logic lab=stack_mute}
-C {devices/lab_pin.sym} 1660 180 0 0 {name=l97 sig_type=std_logic lab=mute_b}
+C {devices/lab_pin.sym} 1660 180 0 0 {name=l97 sig_type=std_logic lab=mute_dly_b}
 C {devices/lab_pin.sym} 1700 180 0 1 {name=l98 sig_type=std_logic lab=VSS}
 T {as M19} 1650 228 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 300 0 0 {name=M24
-L=0.3
-W=0.42
+L=0.15
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -499,7 +497,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1700 270 0 1 {name=l99 sig_type=std_logic lab=stack_mute}
 C {devices/lab_pin.sym} 1700 330 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1660 300 0 0 {name=l101 sig_type=std_logic lab=mute_dly_b}
+C {devices/lab_pin.sym} 1660 300 0 0 {name=l101 sig_type=std_logic lab=mute_b}
 C {devices/lab_pin.sym} 1700 300 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {as M19} 1650 348 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C3 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
@@ -511,3 +509,5 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 980 300 0 0 {name=C4 model=cap_mim_m3_1 W=4.5 
 C {devices/lab_pin.sym} 980 270 0 1 {name=l202 sig_type=std_logic lab=mute_dly_b}
 C {devices/lab_pin.sym} 980 330 0 1 {name=l203 sig_type=std_logic lab=VSS}
 T {as C3} 1010 300 0 0 0.18 0.18 {}
+T {In both NAND stacks the input that falls last drives the upper device. The other order left
+the stack node floating 0.18 V below VSS and put 1.99 V across the upper device.} 1100 400 0 0 0.18 0.18 {}

@@ -30,3 +30,30 @@ cut by series switches. At the release of fast charge the switch charge lifted t
 0.15 V, and the 1x branch, with only 100 uA, took about 15 ns to pull it back, so the swing
 sagged by 15 percent for that time. The 9x branches now have a gate node of their own, with
 their own diode and a pull-up that cuts them within 0.3 ns, and the 1x mirror is never switched.
+
+Mute delay stage pulled its output below VSS
+--------------------------------------------
+
+The mute steering of ldd_inbuf delays the turn-off of each switch pair with two inverters. In
+its first form these were long-channel devices (L = 1.5 um) with no load of their own. When
+their input fell, the channel charge of the turning-off device dragged ``mute_dly`` 0.41 V below
+VSS, and the pfet that it drives saw 2.21 V of Vgs (eye bench at tt, schematic). The inverters
+are now minimum devices loaded by 43 fF MIM capacitors, which set the same delay while the
+coupling stays in the millivolts.
+
+NAND stack node left floating below VSS
+---------------------------------------
+
+Each switch-pair gate of ldd_inbuf comes from a two-input NAND. The input that falls first
+drove the upper nfet, so after both inputs fell the stack node was isolated at -0.18 V and the
+upper device held 1.99 V of Vds for the rest of the burst (eye and wake benches at tt,
+schematic). The inputs were swapped, so the late input drives the upper device and the stack
+node is charged from the output before it is isolated.
+
+Sequencer buffers overshot VDD18
+--------------------------------
+
+The co-simulation bridges first drove the kit buffers with ideal 0.1 ns ramps, and the inner node
+of each sky130_fd_sc_hd__buf_2 was kicked to 1.866 V at tt, which at 1.89 V of VDD18 comes within
+20 mV of the rating. The bridge ramps are now 0.3 ns, as a kit register output slews into its
+own load, and the kick is below 40 mV in a block run at tt.

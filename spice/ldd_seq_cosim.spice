@@ -32,8 +32,10 @@ arst_n_set [rst_n_high rst_n_hold] rst_n_d seq_or
 aseq [clk_d rst_n_d en_d] [bias_en_d fast_charge_d mute_d] ldd_seq_model
 
 * output bridges
+* The ramps are 0.3 ns, as a kit register output slews into its own load. An ideal
+* 0.1 ns ramp kicked the first buffer's inner node 70 mV above VDD18.
 .model seq_dac dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd}
-+ input_load=0 t_rise=100p t_fall=100p)
++ input_load=0 t_rise=300p t_fall=300p)
 aout [bias_en_d fast_charge_d mute_d]
 + [%vd(bias_en_a VSS) %vd(fast_charge_a VSS) %vd(mute_a VSS)] seq_dac
 
