@@ -33,7 +33,8 @@ test: all
 	$(PYTHON) -m pytest -q
 
 eye: all
-	signoff sim signoff/ldd.toml eye --corner tt
+	signoff sim signoff/ldd.toml eye --corner tt --samples 0
+	@mkdir -p doc/figures
 	$(PYTHON) -m ldd.plot eye build/signoff/ldd.sim.eye/spec/eye/tt doc/figures/eye_tt.png
 
 signoff: all

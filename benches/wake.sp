@@ -45,6 +45,7 @@ xload_n outn termn vdd33 0 package_load
 set num_threads=1
 set filetype=binary
 run
+* Every node is written, because stress_v reads each terminal of every 1.8 V device.
 write wake.raw
 .endc
 .end

@@ -25,15 +25,16 @@ First round
      - G2 off level at VDD33 - 0.5 V from a standing 2 mA in the ldd_gdrv loads, a 0.1 mA bleed on
        each MID and a standing current in each level-shift diode, so every off-side level is set by
        a Vgs.
-     - ``eye`` bench, which holds each data level for 1 us before the PRBS7 (stress_data). Met at
-       tt; the other corners are pending.
+     - ``eye`` bench, which holds each data level for 1 us before the PRBS7 (stress_data), met
+       at every corner on the schematic.
    * - R2
      - ff with VDD33 at 3.465 V and VDD18 at 1.71 V. Off-side T1 stress grows one for one with
        VDD33 - VDD18, which the first corners never stretched.
      - high
      - The ff corners run VDD18 low with VDD33 high, ss at 85 C runs them the other way, and the
        power-down rows raise VDD18 to 1.89 V.
-     - Locked corners of ``signoff/ldd.limits.toml``. Runs at ff_cold, ff_hot and ss_hot are
+     - Locked corners of ``signoff/ldd.limits.toml``, every stress row at ff_cold and ff_hot and
+       eye_opening at ss_hot, met on the schematic. The crossings beyond the locked corners are
        pending.
    * - R3
      - A full burst ends with the count at 4 and EN falls. A count cleared only on a clock edge
@@ -42,7 +43,8 @@ First round
      - medium
      - The count is cleared asynchronously while EN is low.
      - ``wake`` bench (second burst after a full one, and an EN that falls in mid-count and rises
-       one period later), and the co-simulation test of the sequencer. The RTL bench is pending.
+       one period later), met at every corner, and the co-simulation test of the sequencer. The
+       RTL bench is pending.
    * - R4
      - ff, 85 C, 1.89 V. The clock gate alone takes 2 uA at 125 MHz, and a clock buffer placed
        ahead of it adds 3 to 15 uA.
@@ -57,18 +59,18 @@ First round
      - medium
      - Keep-alives from IREF (1 uA for ldd_core, 0.5 uA for ldd_gdrv) hold every VDD33-referred
        node. The settled state comes from an operating point with EN low.
-     - ``pdown`` bench (stress_pdown, pd_current).
+     - ``pdown`` bench (stress_pdown, pd_current), met on the schematic.
    * - R6
      - tt. A 150 to 200 um T1 loads each pre-driver output with about 0.5 pF, so 150 ohm gives a
        105 to 120 ps edge, not 80 ps.
      - medium
      - Pre-driver edge budget of 120 ps, T1 and T2 of 200 um at L = 0.15 um.
-     - ``eye`` bench (rise_time, fall_time). Met at tt; ss_hot is pending.
+     - ``eye`` bench (rise_time, fall_time), met at every corner on the schematic.
    * - R7
      - tt. The CML and bias line of the power budget was below the CML currents alone.
      - medium
      - Budget restated at 85 mW, 13 mW of it CML and bias.
-     - ``eye`` bench (power).
+     - ``eye`` bench (power), met at tt on the schematic.
    * - R8
      - An extracted core with one device per finger multiplies the CPU time per step, and one
        literal PRBS31 period lasts 1.7 s of simulated time.
