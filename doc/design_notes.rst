@@ -54,6 +54,9 @@ Sequencer buffers overshot VDD18
 --------------------------------
 
 The co-simulation bridges first drove the kit buffers with ideal 0.1 ns ramps, and the inner node
-of each sky130_fd_sc_hd__buf_2 was kicked to 1.866 V at tt, which at 1.89 V of VDD18 comes within
-20 mV of the rating. The bridge ramps are now 0.3 ns, as a kit register output slews into its
-own load, and the kick is below 40 mV in a block run at tt.
+of each sky130_fd_sc_hd__buf_2 was kicked to 1.866 V at tt, which at 1.89 V of VDD18 would come within
+about 25 mV of the rating. The bridge ramps are now 0.3 ns, as a kit register output slews into its
+own load, and the kick is 35 mV in a run of the buffer alone at tt. Inside the macro the
+fast_charge buffer still reaches 1.859 V at tt and 1.953 V at ss_hot, kicked back through the
+gates of the fast-charge switches that it drives (``signoff run``, schematic), which is the
+smallest margin to the rating of any row.
