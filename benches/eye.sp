@@ -2,6 +2,7 @@ eye: PRBS7 at 1.25 Gb/s after 1 us holds of each level, whole macro
 
 .include ../spice/ldd_top.spice
 .include board.spice
+.include fixture.spice
 .include ../build/stimulus/prbs7_data.spice
 
 .param vdd=1.8 vdd33=3.3
@@ -9,17 +10,8 @@ eye: PRBS7 at 1.25 Gb/s after 1 us holds of each level, whole macro
 .param en_rise=8.5n hold_zero=1.05u prbs_start=2.05u prbs_count=254
 .param tstop={prbs_start + prbs_count*tbit + 5n}
 
-* supplies
-v18 vdd18 0 {vdd}
-v33 vdd33 0 {vdd33}
-
-* clock, enable and reset, 50 ohm sources with 100 ps edges
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
-rclock clock_source clk 50
+* enable, launched 0.5 ns after a rising clock edge
 venable enable_source 0 pwl(0 0 {en_rise} 0 {en_rise+100p} {vdd})
-renable enable_source en 50
-vreset reset_source 0 pwl(0 0 2n 0 2.1n {vdd})
-rreset reset_source rst_n 50
 
 * data, 100 ohm per side; the offset source turns the leading hold of ones into zeros
 xdata data_p_source data_n_source prbs7_data start={prbs_start} tbit={tbit} edge=60p high={vdd} low={vdd-0.2}
@@ -27,13 +19,6 @@ vhold_p data_p_shifted data_p_source pwl(0 0 {hold_zero} 0 {hold_zero+60p} -0.2 
 vhold_n data_n_shifted data_n_source pwl(0 0 {hold_zero} 0 {hold_zero+60p} 0.2 {prbs_start-30p} 0.2 {prbs_start+30p} 0)
 rdata_p data_p_shifted dinp 100
 rdata_n data_n_shifted dinn 100
-
-xreference iref 0 reference_source
-
-xdut dinp dinn clk en rst_n iref outp outn vdd18 vdd33 0 ldd_top
-
-xload_p outp termp vdd33 0 package_load
-xload_n outn termn vdd33 0 package_load
 
 .tran 20p {tstop}
 

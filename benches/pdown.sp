@@ -2,6 +2,7 @@ pdown: settled power-down, a short burst, then 2 us of power-down entry
 
 .include ../spice/ldd_top.spice
 .include board.spice
+.include fixture.spice
 .include ../build/stimulus/pattern1100_data.spice
 
 .param vdd=1.8 vdd33=3.3
@@ -10,29 +11,13 @@ pdown: settled power-down, a short burst, then 2 us of power-down entry
 .param en_rise=208.5n en_fall=408.5n
 .param entry_start=1408n entry_stop=2408n tstop=2412n
 
-* supplies
-v18 vdd18 0 {vdd}
-v33 vdd33 0 {vdd33}
-
-* clock, enable and reset, 50 ohm sources with 100 ps edges
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
-rclock clock_source clk 50
+* enable, launched 0.5 ns after a rising clock edge
 venable enable_source 0 pwl(0 0 {en_rise} 0 {en_rise+100p} {vdd} {en_fall} {vdd} {en_fall+100p} 0)
-renable enable_source en 50
-vreset reset_source 0 pwl(0 0 2n 0 2.1n {vdd})
-rreset reset_source rst_n 50
 
 * data, 100 ohm per side
 xdata data_p_source data_n_source pattern1100_data start={pattern_start} tbit={tbit} edge=60p high={vdd} low={vdd-0.2}
 rdata_p data_p_source dinp 100
 rdata_n data_n_source dinn 100
-
-xreference iref 0 reference_source
-
-xdut dinp dinn clk en rst_n iref outp outn vdd18 vdd33 0 ldd_top
-
-xload_p outp termp vdd33 0 package_load
-xload_n outn termn vdd33 0 package_load
 
 .tran 20p {tstop}
 
