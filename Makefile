@@ -2,9 +2,9 @@ PYTHON ?= python3
 CELLS := ldd_inbuf ldd_predrv ldd_gdrv ldd_core ldd_bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: setup all netlists seq stimulus test eye signoff clean
+.PHONY: setup all netlists seq stimulus layout test eye signoff clean
 
-all: setup netlists seq stimulus
+all: setup netlists seq stimulus layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest
@@ -28,6 +28,15 @@ stimulus: build/stimulus/.done
 build/stimulus/.done: $(wildcard ldd/*.py)
 	$(PYTHON) -m ldd.stimulus build/stimulus
 	@touch $@
+
+layout: build/layout/ldd_core.gds
+
+# Magic keeps going after a Tcl error, so the GDS, written last, is the sign of a whole run
+build/layout/ldd_core.gds: layout/ldd_core.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ldd_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@
 
 test: all
 	$(PYTHON) -m pytest -q
