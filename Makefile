@@ -29,13 +29,19 @@ build/stimulus/.done: $(wildcard ldd/*.py)
 	$(PYTHON) -m ldd.stimulus build/stimulus
 	@touch $@
 
-layout: build/layout/ldd_core.gds
+layout: build/layout/ldd_core.gds build/layout/ldd_core.spice
 
 # Magic keeps going after a Tcl error, so the GDS, written last, is the sign of a whole run
 build/layout/ldd_core.gds: layout/ldd_core.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ldd_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s $@
+
+build/layout/ldd_core.spice: build/layout/ldd_core.gds layout/extract.tcl
+	@mkdir -p build/layout/extract
+	rm -f $@
+	cd build/layout/extract && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/extract.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@
 
 test: all

@@ -326,7 +326,7 @@ foreach {name layer x0 y0 x1 y1} [list \
     MIDP m3 -19.5 -6.0 -18.3 -5.0 \
     MIDN m3 -3.7 -6.0 -2.5 -5.0 \
     TAIL m3 -19.5 -14.0 -18.3 -13.0 \
-    tail_mid m3 -0.6 -23.5 0.6 -22.5 \
+    tail_mid m3 1.9 -24.5 3.1 -24.0 \
     bleed_p m2 [expr {$bleed_x(p) - 0.3}] -5.5 [expr {$bleed_x(p) + 0.3}] -5.0 \
     bleed_n m2 [expr {$bleed_x(n) - 0.3}] -5.5 [expr {$bleed_x(n) + 0.3}] -5.0] {
     box values $x0 $y0 $x1 $y1
