@@ -1,8 +1,9 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CELLS := ldd_inbuf ldd_predrv ldd_gdrv ldd_core ldd_bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: setup all netlists seq stimulus layout test eye signoff clean
+.PHONY: setup all netlists seq stimulus layout layout-plot test eye signoff clean
 
 all: setup netlists seq stimulus layout
 
@@ -43,6 +44,10 @@ build/layout/ldd_core.spice: build/layout/ldd_core.gds layout/extract.tcl
 	rm -f $@
 	cd build/layout/extract && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/extract.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@
+
+layout-plot: build/layout/ldd_core.gds
+	@mkdir -p doc/figures
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ldd_core.gds doc/figures/ldd_core_layout.png
 
 test: all
 	$(PYTHON) -m pytest -q

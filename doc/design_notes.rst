@@ -60,3 +60,48 @@ own load, and the kick is 35 mV in a run of the buffer alone at tt. Inside the m
 fast_charge buffer still reaches 1.859 V at tt and 1.953 V at ss_hot, kicked back through the
 gates of the fast-charge switches that it drives (``signoff run``, schematic), which is the
 smallest margin to the rating of any row.
+
+Kit generator left one end of each short finger open
+----------------------------------------------------
+
+The kit's nfet_01v8 generator contacts the gates of a multi-finger device at alternate ends
+once the gate is shorter than 0.26 um, because full rows of pads at the 0.48 um finger pitch
+break the poly, li and metal 1 spacing rules. Every 0.15 um finger of T1 and T2 would then have
+been contacted at one end only, with about three times the gate resistance. The layout script passes
+``min_allc 0`` to the generator, which draws the pads at both ends, and merges the pads of each
+end into one bar of poly, li and metal 1, which clears the spacing rules (Magic and KLayout DRC
+clean in ``signoff run signoff/ldd_core.toml``).
+
+Halves of the mid nodes left apart
+----------------------------------
+
+In the first drawn core each half of T1 and T2 had its mid node on its own metal 3 straps, and
+nothing joined the two halves of MIDP or of MIDN. ``signoff extract signoff/ldd_core.toml``
+reported 13 nfet_01v8 in the layout against 9 in the schematic and two nets too many. Metal 4
+lines now join the halves and carry each mid node on to its bleed branch.
+
+Merged extraction multiplied junction areas
+-------------------------------------------
+
+Extracted with its hierarchy, the layout gave one finger of T2N the junction area of a whole net
+(68.9 um\ :sup:`2`) and other fingers none, and ``ext2spice merge`` keeps the values of one finger
+with M = 40, so the merged T2N would have carried 40 times its drain area. The extraction script
+flattens the layout first, after which every finger has its own share (0.825 um\ :sup:`2` for a
+T1 or T2 finger) and the merged devices carry the drawn areas.
+
+Label of tail_mid on empty metal
+--------------------------------
+
+The label of tail_mid was first placed between two straps, on no metal. signoff's match still
+passed, since it takes net names from the schematic, but the merged netlist called the net
+``a_n9771_n6240#`` and a probe of ``xcore.tail_mid`` would have found nothing. The label now sits
+on a strap.
+
+Gate resistance kept out of the extracted netlist
+-------------------------------------------------
+
+The calculated gate resistance of T1 and T2 (5.3 ohm a device, see the layout document) was to be
+added to the extracted netlist as a kit poly resistor, ``res_generic_po``, in series with each
+gate. signoff refuses such a netlist as an extraction of the cell (res_generic_po: 4 in the
+layout, 0 in the schematic), because the schematic has no such element. The figure stays a
+calculation, and the open item stands in ``signoff/pending``.
