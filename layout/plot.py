@@ -22,7 +22,7 @@ def main(arguments):
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(image, 1600, 800)
+    view.save_image(image, 1200, 560)
     return 0
 
 
