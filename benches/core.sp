@@ -21,7 +21,7 @@ xvbc_diode vbc vbc 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=1.5 nf=1 ad=0.435 as=0.43
 * keep-alive gate from the IREF diode through 10 kohm, as in ldd_bias
 ikeep vdd18 iref 100u
 riref vdd18 iref 10meg
-xreference iref iref 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=12.32 ps=18.48
+xreference iref iref 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 rkeep iref keep 10k
 
 * copy a: P side on; copy b: N side on

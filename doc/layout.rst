@@ -52,7 +52,8 @@ Above the T2 row, the N halves of T2 drain into a metal 3 bus that leaves the ce
 OUTN, and the P halves rise past it to a metal 4 bus, OUTP. Each T2 half sits directly above its
 T1 half, so its MID strap is a straight metal 3 run. Metal 4 lines join the two halves of MIDP and
 of MIDN and take each mid node out to its bleed branch, which is placed at the side of the T rows:
-the nfet_g5v0d10v5 cascode in its own guard ring, then the bleed device, whose gate is taken down
+the nfet_g5v0d10v5 cascode in its own guard ring (Magic writes the thick-oxide marker around
+its medium-voltage layers), then the bleed device, whose gate is taken down
 to the VBN line on a metal 3 riser. The keep-alive device sits left of the T1 row on an extension
 of the TAIL strip. VDD18 reaches both cascode gates on one metal 4 line.
 
