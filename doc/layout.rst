@@ -204,6 +204,32 @@ in all, the same total as signoff's own extraction. The layout is flattened befo
 extracted (see the design notes). signoff/ldd.toml runs every bench of the macro on this netlist,
 and signoff/ldd_core.toml signs it off.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Wake bench at tt, with mismatch samples
+     - Schematic core
+     - Extracted core
+   * - CPU time of the seven runs, user and system
+     - 870 s
+     - 920 s
+   * - CPU time of one run, mean
+     - 124 s
+     - 131 s
+   * - wake_ns, tt
+     - 32.809 ns
+     - 32.916 ns
+   * - stress_v, tt
+     - 1.859 V
+     - 1.857 V
+   * - 1.8 V devices checked by the stress measurement
+     - 89
+     - 92
+
+The figures come from ``signoff sim signoff/ldd.toml wake --corner tt -j 2``, with and without
+``--schematic``. The three devices more in the extracted run are the merged dummies, which carry
+no voltage.
+
 Verification
 ------------
 
