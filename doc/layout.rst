@@ -264,3 +264,8 @@ The limit is 10 percent below the first-cut target of 1.6 V at tt. It allows for
 spread over the corners, which stays within 2.5 percent of the target, and still fails when a
 quarter of the tail is lost. Figures come from ``signoff sim signoff/ldd_core.toml core`` at
 each corner, with and without ``--schematic``.
+
+A whole ``signoff run signoff/ldd_core.toml`` ends in SIGNOFF PASS and takes 32 s, 50 s of CPU
+time. It includes the planted layout fault, ``tests/faults/mid_join_sign.patch``, in which the
+second via of the MIDP join lands on the first half again. The lvs check catches it, with 11
+nfet_01v8 in the layout against 9 in the schematic.
