@@ -27,9 +27,9 @@ proc column {xc nf pitch j} {
     return [expr {$xc + ($j - $nf / 2.0) * $pitch}]
 }
 
-# The kit alternates the gate contacts of short fingers, so every finger is drawn with
-# contacts at both ends and the pads of each end are merged into one poly, li and m1 bar.
-# The two bars meet in a metal 1 riser at xgate.
+# the kit alternates the gate contacts of short fingers, so every finger is drawn with
+# contacts at both ends and the pads of each end are merged into one poly, li and m1 bar;
+# the two bars meet in a metal 1 riser at xgate
 proc gate_bars {xc yc w nf pitch xgate} {
     set left [expr {$xc - ($nf - 1) / 2.0 * $pitch - 0.165}]
     set right [expr {$xc + ($nf - 1) / 2.0 * $pitch + 0.165}]
@@ -74,11 +74,6 @@ proc tap {x0 y0 x1 y1} {
 
 proc tie {x0 y0 x1 y1} {
     rect {viali m1} $x0 $y0 $x1 $y1
-}
-
-proc label_on {name layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    label $name c $layer
 }
 
 # unit rows: every T1 and T2 finger is 5 um wide, common centroid P N N P across the row
@@ -289,8 +284,8 @@ foreach side {-1 1} suffix {p n} straps {{-18.9 18.9} {-7.9 7.9}} ym {-4.2 -6.0}
     rect {via1 via2} [expr {$xb - 0.25}] -8.6 [expr {$xb + 0.25}] -8.1
     rect m3 [expr {$xb - 0.35}] -24.0 [expr {$xb + 0.35}] -8.1
     rect via2 [expr {$xb - 0.25}] -23.85 [expr {$xb + 0.25}] -23.55
-    set xs [expr {$xb + 0.295 * $side}]
-    rect m1 [expr {$xs - 0.115 * $side}] -6.0 [expr {$side * $edge}] -4.5
+    set xsource [expr {$xb + 0.295 * $side}]
+    rect m1 [expr {$xsource - 0.115 * $side}] -6.0 [expr {$side * $edge}] -4.5
 }
 rect m4 -40.25 -1.75 40.25 -1.25
 
