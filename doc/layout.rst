@@ -230,6 +230,12 @@ The figures come from ``signoff sim signoff/ldd.toml wake --corner tt -j 2``, wi
 ``--schematic``. The three devices more in the extracted run are the merged dummies, which carry
 no voltage.
 
+One eye run at tt on the extracted core (``signoff sim signoff/ldd.toml eye --corner tt
+--samples 0 -j 2``, 152 s of CPU time) gives no bit errors, an eye opening of 1.535 V, rise and
+fall times of 62.2 ps and 61.9 ps, 81.8 mW and a peak device voltage of 1.857 V. The README's
+schematic figures at tt are 1.514 V, 56.8 ps and 56.7 ps, so the extracted wiring slows each edge
+by about 5 ps.
+
 Verification
 ------------
 
