@@ -105,3 +105,11 @@ added to the extracted netlist as a kit poly resistor, ``res_generic_po``, in se
 gate. signoff refuses such a netlist as an extraction of the cell (res_generic_po: 4 in the
 layout, 0 in the schematic), because the schematic has no such element. The figure stays a
 calculation, and the open item stands in ``signoff/pending``.
+
+Substrate taps counted as a dummy's source junction
+---------------------------------------------------
+
+Magic's extraction, signoff's own and the merged one alike, gives one dummy of the T rows a source
+junction of 190.6 um\ :sup:`2` and 1362 um of perimeter, which is the area of the VSS taps and the
+guard ring. Every terminal of that dummy is on VSS, so no voltage appears across the junction and
+the figures do not move. The value is left as extracted.
