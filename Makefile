@@ -57,8 +57,13 @@ eye: all
 	@mkdir -p doc/figures
 	$(PYTHON) -m ldd.plot eye build/signoff/ldd.sim.eye/spec/eye/tt doc/figures/eye_tt.png
 
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs even when one fails, and the target fails if any did
 signoff: all
-	signoff run signoff/ldd.toml
+	@status=0; for configuration in $(CONFIGURATIONS); do \
+		signoff run $$configuration || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
