@@ -34,14 +34,22 @@ aseq [clk_d rst_n_d en_d] [bias_en_d fast_charge_d mute_d] ldd_seq_model
 * output bridges
 * The ramps are 0.3 ns, as a kit register output slews into its own load. An ideal
 * 0.1 ns ramp kicked the first buffer's inner node 70 mV above VDD18.
+.model seq_not d_inverter (rise_delay=1p fall_delay=1p input_load=0)
 .model seq_dac dac_bridge (out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=0 t_rise=300p t_fall=300p)
-aout [bias_en_d fast_charge_d mute_d]
-+ [%vd(bias_en_a VSS) %vd(fast_charge_a VSS) %vd(mute_a VSS)] seq_dac
+abias_en_not bias_en_d bias_en_n_d seq_not
+afast_charge_not fast_charge_d fast_charge_n_d seq_not
+amute_not mute_d mute_n_d seq_not
+aout [bias_en_n_d fast_charge_n_d mute_n_d]
++ [%vd(bias_en_n VSS) %vd(fast_charge_n VSS) %vd(mute_n VSS)] seq_dac
 
 * output drivers
-xbias_en bias_en_a VSS VSS VDD18 VDD18 BIAS_EN sky130_fd_sc_hd__buf_2
-xfast_charge fast_charge_a VSS VSS VDD18 VDD18 FAST_CHARGE sky130_fd_sc_hd__buf_2
-xmute mute_a VSS VSS VDD18 VDD18 MUTE sky130_fd_sc_hd__buf_2
+* Inverters, not buffers. A kit buffer's inner node is kicked by its own input edge, to
+* 1.935 V at ss, 85 C and 1.89 V from a 0.3 ns ramp. An inverter's output has the line's
+* load to hold it. fast_charge gets the strongest, because the switch channels in ldd_bias
+* push on it while VBN and VBC charge.
+xbias_en bias_en_n VSS VSS VDD18 VDD18 BIAS_EN sky130_fd_sc_hd__inv_2
+xfast_charge fast_charge_n VSS VSS VDD18 VDD18 FAST_CHARGE sky130_fd_sc_hd__inv_8
+xmute mute_n VSS VSS VDD18 VDD18 MUTE sky130_fd_sc_hd__inv_2
 
 .ends
