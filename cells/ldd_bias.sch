@@ -8,11 +8,13 @@ T {ldd_bias} 0 -700 0 0 0.6 0.6 {}
 T {IREF sinks into the reference diode in every mode, so KEEP is live in power-down.} 0 -640 0 0 0.25 0.25 {}
 T {EN low: pgate and pgate_fast pulled to VDD18, VBN and VBC clamped to VSS.} 0 -610 0 0 0.25 0.25 {}
 T {FC high: a 9x copy of every branch charges the bias lines at ten times the strength to the same voltages.} 0 -580 0 0 0.25 0.25 {}
+T {VBC_CORE is fed by a replica of a VBN-biased tail unit, so the core tail cannot turn on before the ldd_gdrv currents flow.} 0 -550 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=IREF}
 C {ipin.sym} -400 -470 0 0 {name=p2 lab=EN}
 C {ipin.sym} -400 -440 0 0 {name=p3 lab=FC}
 C {opin.sym} -300 -500 0 0 {name=p4 lab=VBN}
 C {opin.sym} -300 -470 0 0 {name=p5 lab=VBC}
+C {opin.sym} -200 -470 0 0 {name=p9 lab=VBC_CORE}
 C {opin.sym} -300 -440 0 0 {name=p6 lab=KEEP}
 C {iopin.sym} -300 -410 0 0 {name=p7 lab=VDD18}
 C {iopin.sym} -300 -380 0 0 {name=p8 lab=VSS}
@@ -172,3 +174,57 @@ C {lab_pin.sym} 880 500 0 0 {name=l101 lab=VBC}
 C {lab_pin.sym} 920 530 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 920 500 0 1 {name=l103 lab=VSS}
 T {9x Mvbc_diode} 940 510 0 0 0.2 0.2 {}
+T {core cascode bias} 1500 -700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=Mcore_pullup W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -570 0 1 {name=l104 lab=pgate_core}
+C {lab_pin.sym} 1480 -600 0 0 {name=l105 lab=EN}
+C {lab_pin.sym} 1520 -630 0 1 {name=l106 lab=VDD18}
+C {lab_pin.sym} 1520 -600 0 1 {name=l107 lab=VDD18}
+T {holds the mirror off} 1540 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=Mcore_load W=16 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -570 0 1 {name=l108 lab=pgate_core}
+C {lab_pin.sym} 1780 -600 0 0 {name=l109 lab=pgate_core}
+C {lab_pin.sym} 1820 -630 0 1 {name=l110 lab=VDD18}
+C {lab_pin.sym} 1820 -600 0 1 {name=l111 lab=VDD18}
+T {matches Mload} 1840 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=Mcore_replica W=6 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -330 0 1 {name=l116 lab=pgate_core}
+C {lab_pin.sym} 1780 -300 0 0 {name=l117 lab=VBN}
+C {lab_pin.sym} 1820 -270 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 1820 -300 0 1 {name=l119 lab=VSS}
+T {tail unit on VBN, as the ldd_gdrv standing sinks. No cascode,
+because its mid node floated to -0.17 V in power-down and put
+1.98 V across the cascode. Reads about 10% high.} 1840 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -600 0 0 {name=Mvbc_core_source W=128 L=0.5 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -570 0 1 {name=l120 lab=VBC_CORE}
+C {lab_pin.sym} 2080 -600 0 0 {name=l121 lab=pgate_core}
+C {lab_pin.sym} 2120 -630 0 1 {name=l122 lab=VDD18}
+C {lab_pin.sym} 2120 -600 0 1 {name=l123 lab=VDD18}
+T {8x Mcore_load, so VBC_CORE charges its
+load in about 6 ns} 2140 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -450 0 0 {name=Mvbc_core_diode W=12 L=0.3 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -480 0 1 {name=l124 lab=VBC_CORE}
+C {lab_pin.sym} 2080 -450 0 0 {name=l125 lab=VBC_CORE}
+C {lab_pin.sym} 2120 -420 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 2120 -450 0 1 {name=l127 lab=VSS}
+T {8x Mvbc_diode, so VBC_CORE settles at VBC} 2140 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -300 0 0 {name=Mclamp_vbc_core W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -330 0 1 {name=l128 lab=VBC_CORE}
+C {lab_pin.sym} 2080 -300 0 0 {name=l129 lab=en_n}
+C {lab_pin.sym} 2120 -270 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 2120 -300 0 1 {name=l131 lab=VSS}
+T {power-down clamp} 2140 -290 0 0 0.2 0.2 {}
+T {decoupling} 1500 -150 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -50 0 0 {name=Cvbn model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -80 0 1 {name=l132 lab=VBN}
+C {lab_pin.sym} 1500 -20 0 1 {name=l133 lab=VSS}
+T {1.8 pF} 1530 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -50 0 0 {name=Cvbc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -80 0 1 {name=l134 lab=VBC}
+C {lab_pin.sym} 1800 -20 0 1 {name=l135 lab=VSS}
+T {1.8 pF} 1830 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -50 0 0 {name=Cvbc_core model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 2100 -80 0 1 {name=l136 lab=VBC_CORE}
+C {lab_pin.sym} 2100 -20 0 1 {name=l137 lab=VSS}
+T {3.6 pF, for the coupling of the
+960 um core cascode} 2130 -50 0 0 0.2 0.2 {}

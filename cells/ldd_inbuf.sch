@@ -11,6 +11,7 @@ C {devices/opin.sym} 1760 -820 0 0 {name=p4 lab=OUTN}
 C {devices/ipin.sym} 80 40 0 0 {name=p5 lab=MUTE}
 C {devices/ipin.sym} 80 -300 0 0 {name=p6 lab=VBN}
 C {devices/ipin.sym} 80 -260 0 0 {name=p7 lab=VBC}
+C {devices/ipin.sym} 80 -220 0 0 {name=p10 lab=KEEP}
 C {devices/iopin.sym} 80 -1100 0 0 {name=p8 lab=VDD18}
 C {devices/iopin.sym} 80 460 0 0 {name=p9 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 440 -1000 0 0 {name=R1
@@ -273,7 +274,7 @@ C {devices/lab_pin.sym} 300 160 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {as M11} 250 208 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 40 0 0 {name=M13
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -289,10 +290,11 @@ C {devices/lab_pin.sym} 580 10 0 1 {name=l55 sig_type=std_logic lab=VDD18}
 C {devices/lab_pin.sym} 580 70 0 1 {name=l56 sig_type=std_logic lab=mute_dly}
 C {devices/lab_pin.sym} 540 40 0 0 {name=l57 sig_type=std_logic lab=mute_b}
 C {devices/lab_pin.sym} 580 40 0 1 {name=l58 sig_type=std_logic lab=VDD18}
-T {weak, with C3 about 0.7 ns} 530 88 0 0 0.18 0.18 {}
+T {weak, with C3 about 0.7 ns. Three times
+the minimum, with C3, to stiffen mute_dly} 530 88 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 160 0 0 {name=M14
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -311,7 +313,7 @@ C {devices/lab_pin.sym} 580 160 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {as M13} 530 208 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 40 0 0 {name=M15
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -327,10 +329,10 @@ C {devices/lab_pin.sym} 860 10 0 1 {name=l63 sig_type=std_logic lab=VDD18}
 C {devices/lab_pin.sym} 860 70 0 1 {name=l64 sig_type=std_logic lab=mute_dly_b}
 C {devices/lab_pin.sym} 820 40 0 0 {name=l65 sig_type=std_logic lab=mute_dly}
 C {devices/lab_pin.sym} 860 40 0 1 {name=l66 sig_type=std_logic lab=VDD18}
-T {weak, with C4 about 0.7 ns} 810 88 0 0 0.18 0.18 {}
+T {as M13, with C4} 810 88 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 160 0 0 {name=M16
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -349,7 +351,7 @@ C {devices/lab_pin.sym} 860 160 0 1 {name=l70 sig_type=std_logic lab=VSS}
 T {as M15} 810 208 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 40 0 0 {name=M17
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -365,11 +367,13 @@ C {devices/lab_pin.sym} 1100 10 0 1 {name=l71 sig_type=std_logic lab=VDD18}
 C {devices/lab_pin.sym} 1100 70 0 1 {name=l72 sig_type=std_logic lab=steer_data}
 C {devices/lab_pin.sym} 1060 40 0 0 {name=l73 sig_type=std_logic lab=MUTE}
 C {devices/lab_pin.sym} 1100 40 0 1 {name=l74 sig_type=std_logic lab=VDD18}
-T {holds steer_data at VDD18 against
-the kick through the Cgs of M5} 1050 88 0 0 0.18 0.18 {}
+T {holds steer_data at VDD18 against the
+kick through the Cgs of M5. At 2 um the
+tail's rise at power-down entry put it
+45 mV above VDD18.} 1050 88 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 40 0 0 {name=M18
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -426,7 +430,7 @@ C {devices/lab_pin.sym} 1220 300 0 1 {name=l86 sig_type=std_logic lab=VSS}
 T {as M19} 1170 348 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 40 0 0 {name=M21
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -442,10 +446,10 @@ C {devices/lab_pin.sym} 1580 10 0 1 {name=l87 sig_type=std_logic lab=VDD18}
 C {devices/lab_pin.sym} 1580 70 0 1 {name=l88 sig_type=std_logic lab=steer_mute}
 C {devices/lab_pin.sym} 1540 40 0 0 {name=l89 sig_type=std_logic lab=mute_b}
 C {devices/lab_pin.sym} 1580 40 0 1 {name=l90 sig_type=std_logic lab=VDD18}
-T {as M17, for steer_mute} 1530 88 0 0 0.18 0.18 {}
+T {as M17, for steer_mute and M6} 1530 88 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 40 0 0 {name=M22
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -500,14 +504,92 @@ C {devices/lab_pin.sym} 1700 330 0 1 {name=l100 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1660 300 0 0 {name=l101 sig_type=std_logic lab=mute_b}
 C {devices/lab_pin.sym} 1700 300 0 1 {name=l102 sig_type=std_logic lab=VSS}
 T {as M19} 1650 348 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C3 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 270 0 1 {name=l200 sig_type=std_logic lab=mute_dly}
 C {devices/lab_pin.sym} 700 330 0 1 {name=l201 sig_type=std_logic lab=VSS}
-T {delay load, 43 fF. A long-channel stage in its place dragged
+T {delay load, 134 fF. A long-channel stage in its place dragged
 mute_dly 0.4 V below VSS through its own channel charge.} 730 300 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 300 0 0 {name=C4 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 300 0 0 {name=C4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 270 0 1 {name=l202 sig_type=std_logic lab=mute_dly_b}
 C {devices/lab_pin.sym} 980 330 0 1 {name=l203 sig_type=std_logic lab=VSS}
 T {as C3} 1010 300 0 0 0.18 0.18 {}
 T {In both NAND stacks the input that falls last drives the upper device. The other order left
 the stack node floating 0.18 V below VSS and put 1.99 V across the upper device.} 1100 400 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -620 0 0 {name=M25
+L=6
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -650 0 1 {name=l210 sig_type=std_logic lab=src_data}
+C {devices/lab_pin.sym} 1820 -590 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1780 -620 0 0 {name=l212 sig_type=std_logic lab=KEEP}
+C {devices/lab_pin.sym} 1820 -620 0 1 {name=l213 sig_type=std_logic lab=VSS}
+T {keep-alive, 0.2 uA. Holds src_data
+in power-down, when M9 is off} 1770 -572 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -620 0 0 {name=M26
+L=6
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -650 0 1 {name=l214 sig_type=std_logic lab=src_mute}
+C {devices/lab_pin.sym} 2020 -590 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1980 -620 0 0 {name=l216 sig_type=std_logic lab=KEEP}
+C {devices/lab_pin.sym} 2020 -620 0 1 {name=l217 sig_type=std_logic lab=VSS}
+T {as M25, for src_mute and, through
+M6, the tail} 1970 -572 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -620 0 0 {name=M27
+L=6
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 -650 0 1 {name=l218 sig_type=std_logic lab=casc}
+C {devices/lab_pin.sym} 2220 -590 0 1 {name=l219 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2180 -620 0 0 {name=l220 sig_type=std_logic lab=KEEP}
+C {devices/lab_pin.sym} 2220 -620 0 1 {name=l221 sig_type=std_logic lab=VSS}
+T {as M25, for casc} 2170 -572 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 500 0 0 {name=C5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 470 0 1 {name=l222 sig_type=std_logic lab=steer_data}
+C {devices/lab_pin.sym} 1260 530 0 1 {name=l223 sig_type=std_logic lab=VSS}
+T {54 fF. Without it the tail, moving at
+each mute edge, kicked steer_data 50 mV
+above VDD18 through the Cgs of M5.} 1290 500 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 500 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 470 0 1 {name=l224 sig_type=std_logic lab=steer_mute}
+C {devices/lab_pin.sym} 1740 530 0 1 {name=l225 sig_type=std_logic lab=VSS}
+T {as C5, for steer_mute and M6} 1770 500 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -900 0 0 {name=C7 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 560 -930 0 1 {name=l226 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 560 -870 0 1 {name=l227 sig_type=std_logic lab=OUTP}
+T {cancels the Cgd of M1, which let
+each data edge through in mute} 590 -900 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -900 0 0 {name=C8 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 -930 0 1 {name=l228 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 880 -870 0 1 {name=l229 sig_type=std_logic lab=OUTN}
+T {as C7, for M2} 910 -900 0 0 0.18 0.18 {}
