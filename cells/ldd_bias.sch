@@ -201,7 +201,7 @@ C {lab_pin.sym} 2080 -600 0 0 {name=l121 lab=pgate_core}
 C {lab_pin.sym} 2120 -630 0 1 {name=l122 lab=VDD18}
 C {lab_pin.sym} 2120 -600 0 1 {name=l123 lab=VDD18}
 T {8x Mcore_load, so VBC_CORE charges its
-load in about 6 ns} 2140 -590 0 0 0.2 0.2 {}
+load in about 8 ns} 2140 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -450 0 0 {name=Mvbc_core_diode W=12 L=0.3 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -480 0 1 {name=l124 lab=VBC_CORE}
 C {lab_pin.sym} 2080 -450 0 0 {name=l125 lab=VBC_CORE}

@@ -507,7 +507,7 @@ T {as M19} 1650 348 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 270 0 1 {name=l200 sig_type=std_logic lab=mute_dly}
 C {devices/lab_pin.sym} 700 330 0 1 {name=l201 sig_type=std_logic lab=VSS}
-T {delay load, 134 fF. A long-channel stage in its place dragged
+T {delay load, 133 fF. A long-channel stage in its place dragged
 mute_dly 0.4 V below VSS through its own channel charge.} 730 300 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 300 0 0 {name=C4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 270 0 1 {name=l202 sig_type=std_logic lab=mute_dly_b}
@@ -577,7 +577,7 @@ T {as M25, for casc} 2170 -572 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 500 0 0 {name=C5 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 470 0 1 {name=l222 sig_type=std_logic lab=steer_data}
 C {devices/lab_pin.sym} 1260 530 0 1 {name=l223 sig_type=std_logic lab=VSS}
-T {54 fF. Without it the tail, moving at
+T {53 fF. Without it the tail, moving at
 each mute edge, kicked steer_data 50 mV
 above VDD18 through the Cgs of M5.} 1290 500 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 500 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}

@@ -60,3 +60,78 @@ own load, and the kick is 35 mV in a run of the buffer alone at tt. Inside the m
 fast_charge buffer still reaches 1.859 V at tt and 1.953 V at ss_hot, kicked back through the
 gates of the fast-charge switches that it drives (``signoff run``, schematic), which is the
 smallest margin to the rating of any row.
+
+Input-buffer nodes floated in power-down
+----------------------------------------
+
+In power-down VBN and VBC are clamped to VSS, so the bleeds and the tail of ldd_inbuf are off and
+``src_mute``, ``src_data`` and ``casc`` were held by leakage alone. At ff, 85 C and VDD18 1.89 V,
+``src_mute`` sat at 1.70 V, and the rising edge of ``steer_mute`` at reset lifted it through the
+gate capacitance of M6 to 2.00 V, which put 1.997 V across the gate and drain of the bleed M10
+(pdown bench, ``signoff sim signoff/ldd.toml pdown --corner ff_hot --at vdd=1.89``, schematic).
+Each of these nodes now has a keep-alive from KEEP (W = 0.42 um, L = 6 um, about 0.2 uA), as the
+tails of ldd_core and ldd_gdrv have, and KEEP became a port of ldd_inbuf. In the same run
+``src_mute`` now rests at 1.36 V and peaks at 1.60 V, and the power-down current rose from
+3.11 uA to 4.12 uA. The row ``stress_pdown_high_supply`` holds that run to the 1.98 V rating.
+
+Steering gates kicked above VDD18
+---------------------------------
+
+When mute asserts at power-down entry, the input-buffer tail rises by about 0.26 V as VBN
+collapses, and the channel of the steering switch M5 carries that rise into ``steer_data``. With
+2 um pull-ups it reached 1.94 V at VDD18 1.89 V, and ``steer_mute`` reached 1.925 V the same way
+at mute release. The delay node ``mute_dly_b`` was kicked to 1.93 V by the edge of
+``steer_mute`` through the gates that it drives (pdown bench at ff, 85 C, 1.89 V, schematic).
+The steering pull-ups are now 6 um (``steer_data``) and 4 um (``steer_mute``), each steering
+gate has 53 fF to VSS, and the delay inverters are three times wider with 133 fF loads, which
+keeps their delay. The largest device voltage of ldd_inbuf in that run is now 1.911 V.
+
+Sequencer drivers overshot VDD18
+--------------------------------
+
+With buffers as the sequencer's output drivers, the fast_charge buffer reached 1.953 V at
+ss_hot (``signoff run``, schematic). Its output was pushed up while VBN and VBC charged, through
+the channels of the fast-charge switches that it drives in ldd_bias, and its 2 um output pfet
+could not hold it. Each buffer's inner node was also kicked by its own input edge, to 1.935 V at
+ss, 85 C and 1.89 V from the 0.3 ns bridge ramp (a buffer alone with 100 fF, ngspice). The
+bridges now carry the complement of each output into a kit inverter (inv_2 for bias_en and
+mute, inv_8 for fast_charge), which has no inner node and whose output is held by its line. The
+largest voltage on a sequencer driver is then 1.822 V at tt (wake bench, schematic).
+
+Output stack peaked at wake-up
+------------------------------
+
+All tails took VBN and VBC from the same lines, so at wake-up the core tail pulled TAIL down to
+0.55 V while G2 was still at VDD33 and held MID up through T2. T1 saw 1.60 V at tt, 1.82 V at
+ff_cold and 1.864 V at ff_hot within 1 ns of bias_en (wake bench, schematic). The core cascode
+now has a line of its own, VBC_CORE, charged by a mirror of a tail unit biased from VBN, the
+same bias as the standing sinks of ldd_gdrv. VBC_CORE cannot rise until VBN has turned those
+sinks on and G2 is down, and it then charges in about 8 ns, so the core tail current builds up
+while T2 already carries MID down. The largest T1 voltage during wake-up is now 1.38 V at tt,
+1.65 V at ff_cold and 1.60 V at ff_hot, which are its power-down levels, and the wake time stays
+at 32.9 ns. With 0.3 pF added on each MID, in place of the capacitance of the drawn core, the
+same runs give 1.65 V at ff_cold and 1.60 V at ff_hot.
+
+A first form of the replica had a cascode, whose mid node floated to -0.17 V in power-down and
+put 1.98 V across the cascode at the next wake-up (wake bench at tt). The replica has no cascode,
+so it reads about 10 percent high, which raises VBC_CORE by about 20 mV and does not move the
+tail current.
+
+VBC moved with the data
+-----------------------
+
+The 960 um core cascode coupled each swing of TAIL into VBC, which dipped by 47 mV at every data
+edge and carried the disturbance into the tails of every other block (wake bench at tt,
+schematic). With the core cascode on VBC_CORE and kit MIM decoupling on each line (1.8 pF on
+VBN and VBC, 3.6 pF on VBC_CORE), the dips in the same run are 1.4 mV on VBN, 5.3 mV on VBC and
+13 mV on VBC_CORE.
+
+Mute let the data through
+-------------------------
+
+While mute was asserted, each data edge appeared at the output as a spike of 0.15 V, because
+the gate-drain capacitance of the input pair carried the 0.2 V input step into the loads of
+ldd_inbuf with the wrong sign (wake bench at tt, 13 ns to 40 ns, schematic). Two 14 fF MIM
+capacitors from each input to the opposite output cancel it. What remains is a level of about
+48 mV, from the bleed M9 steered by the input pair, and the largest differential output in mute
+is 65 mV.
