@@ -228,3 +228,9 @@ C {lab_pin.sym} 2100 -80 0 1 {name=l136 lab=VBC_CORE}
 C {lab_pin.sym} 2100 -20 0 1 {name=l137 lab=VSS}
 T {3.6 pF, for the coupling of the
 960 um core cascode} 2130 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -50 0 0 {name=Cfc model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -80 0 1 {name=l140 lab=FC}
+C {lab_pin.sym} 2400 -20 0 1 {name=l141 lab=VSS}
+T {0.2 pF on FC. The fast-charge switch channels push FC above
+VDD18 while VBN and VBC charge, and its driver's own input
+edge adds to that at ss, 85 C.} 2430 -50 0 0 0.2 0.2 {}

@@ -449,7 +449,7 @@ C {devices/lab_pin.sym} 1580 40 0 1 {name=l90 sig_type=std_logic lab=VDD18}
 T {as M17, for steer_mute and M6} 1530 88 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 40 0 0 {name=M22
 L=0.15
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -465,7 +465,9 @@ C {devices/lab_pin.sym} 1820 10 0 1 {name=l91 sig_type=std_logic lab=VDD18}
 C {devices/lab_pin.sym} 1820 70 0 1 {name=l92 sig_type=std_logic lab=steer_mute}
 C {devices/lab_pin.sym} 1780 40 0 0 {name=l93 sig_type=std_logic lab=mute_dly_b}
 C {devices/lab_pin.sym} 1820 40 0 1 {name=l94 sig_type=std_logic lab=VDD18}
-T {as M17} 1770 88 0 0 0.18 0.18 {}
+T {holds steer_mute alone at mute
+release. At 4 um the tail's step put it
+31 mV above VDD18 at ff, -40 C, 1.89 V.} 1770 88 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 180 0 0 {name=M23
 L=0.15
 W=1

@@ -71,7 +71,7 @@ gate capacitance of M6 to 2.00 V, which put 1.997 V across the gate and drain of
 (pdown bench, ``signoff sim signoff/ldd.toml pdown --corner ff_hot --at vdd=1.89``, schematic).
 Each of these nodes now has a keep-alive from KEEP (W = 0.42 um, L = 6 um, about 0.2 uA), as the
 tails of ldd_core and ldd_gdrv have, and KEEP became a port of ldd_inbuf. In the same run
-``src_mute`` now rests at 1.36 V and peaks at 1.60 V, and the power-down current rose from
+``src_mute`` now rests at 1.40 V and peaks at 1.66 V, and the power-down current rose from
 3.11 uA to 4.12 uA. The row ``stress_pdown_high_supply`` holds that run to the 1.98 V rating.
 
 Steering gates kicked above VDD18
@@ -84,7 +84,10 @@ at mute release. The delay node ``mute_dly_b`` was kicked to 1.93 V by the edge 
 ``steer_mute`` through the gates that it drives (pdown bench at ff, 85 C, 1.89 V, schematic).
 The steering pull-ups are now 6 um (``steer_data``) and 4 um (``steer_mute``), each steering
 gate has 53 fF to VSS, and the delay inverters are three times wider with 133 fF loads, which
-keeps their delay. The largest device voltage of ldd_inbuf in that run is now 1.911 V.
+keeps their delay. The largest device voltage of ldd_inbuf in that run is now 1.911 V. At
+ff, -40 C and 1.89 V, with VDD33 at 3.135 V, the step of the tail at mute release still lifted
+``steer_mute`` to 1.921 V through its 4 um holding pfet M22 (wake bench, schematic), so M22 is
+now 8 um.
 
 Sequencer drivers overshot VDD18
 --------------------------------
@@ -95,8 +98,10 @@ the channels of the fast-charge switches that it drives in ldd_bias, and its 2 u
 could not hold it. Each buffer's inner node was also kicked by its own input edge, to 1.935 V at
 ss, 85 C and 1.89 V from the 0.3 ns bridge ramp (a buffer alone with 100 fF, ngspice). The
 bridges now carry the complement of each output into a kit inverter (inv_2 for bias_en and
-mute, inv_8 for fast_charge), which has no inner node and whose output is held by its line. The
-largest voltage on a sequencer driver is then 1.822 V at tt (wake bench, schematic).
+mute, inv_8 for fast_charge), which has no inner node and whose output is held by its line, and
+FC has 0.2 pF of its own in ldd_bias. The largest voltage on a sequencer driver is then 1.822 V
+at tt and 1.913 V at ss_hot, both on the fast_charge inverter at its own input edge (wake
+bench, schematic, before the 0.2 pF was added).
 
 Output stack peaked at wake-up
 ------------------------------
