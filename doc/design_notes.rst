@@ -140,3 +140,15 @@ ldd_inbuf with the wrong sign (wake bench at tt, 13 ns to 40 ns, schematic). Two
 capacitors from each input to the opposite output cancel it. What remains is a level of about
 48 mV, from the bleed M9 steered by the input pair, and the largest differential output in mute
 is 65 mV.
+
+Co-simulation stopped with a time reversal
+------------------------------------------
+
+After the changes above, the wake bench stopped at ff_cold at 1016.57 ns, where EN falls in the
+middle of a count, with the error ``time reversal in Icarus Shim VPI``. d_cosim runs Icarus to
+the end of each accepted step. When Icarus reports an output change earlier in that step by more
+than the model's ``delay`` (2 ps then), d_cosim cuts the step back to the event, and ngspice can
+then accept a time before it, which Icarus cannot return to. The same happened with a time
+precision of 1 fs in Icarus. The ``delay`` of d_cosim is now 25 ps, longer than the 20 ps
+largest step of the benches, so an output is always scheduled from where it is found and no step
+is cut back. The sequencer's edges move by 23 ps.

@@ -1,7 +1,8 @@
 .subckt ldd_seq_cosim CLK EN RST_N BIAS_EN FAST_CHARGE MUTE VDD18 VSS
 
 * XSPICE bridges, gates and d_cosim default to 1 ns of delay, which would shift
-* every edge of the sequence. Each delay below is set to a few ps.
+* every edge of the sequence. Each delay below is set to a few ps, except that of
+* d_cosim itself.
 
 * input bridges
 * An adc_bridge with in_low below in_high reports an unknown level inside the
@@ -27,8 +28,11 @@ arst_n_set [rst_n_high rst_n_hold] rst_n_d seq_or
 
 * sequencer
 * d_in follows the module's input order (clk rst_n en), not the port order.
+* The output delay is longer than the deck's largest time step. With a shorter one, an
+* output found inside a long step makes d_cosim cut that step back, ngspice can then accept a
+* time before the event, and Icarus, which cannot go back, stops with a time reversal.
 .model ldd_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/ldd_seq.vvp"]
-+ delay=2p
++ delay=25p
 aseq [clk_d rst_n_d en_d] [bias_en_d fast_charge_d mute_d] ldd_seq_model
 
 * output bridges
