@@ -99,16 +99,17 @@ could not hold it. Each buffer's inner node was also kicked by its own input edg
 ss, 85 C and 1.89 V from the 0.3 ns bridge ramp (a buffer alone with 100 fF, ngspice). The
 bridges now carry the complement of each output into a kit inverter (inv_2 for bias_en and
 mute, inv_8 for fast_charge), which has no inner node and whose output is held by its line, and
-FC has 0.2 pF of its own in ldd_bias. The largest voltage on a sequencer driver is then 1.822 V
-at tt and 1.913 V at ss_hot, both on the fast_charge inverter at its own input edge (wake
-bench, schematic, before the 0.2 pF was added).
+FC has 0.2 pF of its own in ldd_bias. In the wake bench at ss_hot every sequencer driver then
+stays below 1.909 V, and the largest voltage in the VDD18 domain is 1.912 V, on the mute
+inverter of ldd_inbuf (schematic).
 
 Output stack peaked at wake-up
 ------------------------------
 
 All tails took VBN and VBC from the same lines, so at wake-up the core tail pulled TAIL down to
-0.55 V while G2 was still at VDD33 and held MID up through T2. T1 saw 1.60 V at tt, 1.82 V at
-ff_cold and 1.864 V at ff_hot within 1 ns of bias_en (wake bench, schematic). The core cascode
+0.55 V while G2 was still at VDD33 and held MID up through T2. T1 saw 1.62 V at tt within 1 ns
+of bias_en, and the first cut's wake runs at ff_cold and ff_hot put 1.82 V and 1.864 V across it
+(wake bench, schematic). The core cascode
 now has a line of its own, VBC_CORE, charged by a mirror of a tail unit biased from VBN, the
 same bias as the standing sinks of ldd_gdrv. VBC_CORE cannot rise until VBN has turned those
 sinks on and G2 is down, and it then charges in about 8 ns, so the core tail current builds up
@@ -136,8 +137,8 @@ Mute let the data through
 
 While mute was asserted, each data edge appeared at the output as a spike of 0.15 V, because
 the gate-drain capacitance of the input pair carried the 0.2 V input step into the loads of
-ldd_inbuf with the wrong sign (wake bench at tt, 13 ns to 40 ns, schematic). Two 14 fF MIM
-capacitors from each input to the opposite output cancel it. What remains is a level of about
+ldd_inbuf with the wrong sign (wake bench at tt, 13 ns to 40 ns, schematic). A 14 fF MIM
+capacitor from each input to the opposite output cancels it. What remains is a level of about
 48 mV, from the bleed M9 steered by the input pair, and the largest differential output in mute
 is 65 mV.
 
