@@ -1,8 +1,9 @@
 PYTHON ?= python3
+JOBS ?= 2
 CELLS := ldd_inbuf ldd_predrv ldd_gdrv ldd_core ldd_bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: setup all netlists seq stimulus test eye signoff clean
+.PHONY: setup all netlists seq stimulus test eye signoff crossings mismatch-worst clean
 
 all: setup netlists seq stimulus
 
@@ -39,6 +40,32 @@ eye: all
 
 signoff: all
 	signoff run signoff/ldd.toml
+
+# crossed corners, and mismatch at the locked corners where the stress rows are worst, outside CI
+# A sweep with a miss still leaves its figures, so signoff's exit status is left to the table,
+# which lists every miss and fails on a figure that is missing.
+CROSSINGS := x1,x2,x3,x4,x5,x6
+WORST_CORNERS := ss_hot,ff_hot
+WORST_SAMPLES := 6
+COMMIT = $(shell git describe --always --dirty)
+
+crossings: all
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/crossings.toml eye wake pdown --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/sweeps/crossings 2>&1 | tee build/sweeps/crossings.log
+	$(PYTHON) -m ldd.sweep_table --config sweeps/crossings.toml --run build/sweeps/crossings \
+		--log build/sweeps/crossings.log \
+		--corners $(CROSSINGS) --command "make crossings" --commit "$(COMMIT)" \
+		--title "Crossed corners" --output doc/crossings.rst
+
+mismatch-worst: all
+	@mkdir -p build/sweeps
+	-signoff sim signoff/ldd.toml eye wake pdown --corner $(WORST_CORNERS) --samples $(WORST_SAMPLES) \
+		-j $(JOBS) --out build/sweeps/mismatch_worst 2>&1 | tee build/sweeps/mismatch_worst.log
+	$(PYTHON) -m ldd.sweep_table --config signoff/ldd.toml --run build/sweeps/mismatch_worst \
+		--log build/sweeps/mismatch_worst.log \
+		--corners $(WORST_CORNERS) --samples $(WORST_SAMPLES) --command "make mismatch-worst" \
+		--commit "$(COMMIT)" --title "Mismatch at the worst corners" --output doc/mismatch_worst.rst
 
 clean:
 	rm -rf build
