@@ -149,8 +149,11 @@ def read_values(path):
     return values
 
 
-def netlists_of(log, cells):
-    """signoff's own words on the netlists that ran, from the line that sim printed last."""
+def netlists_of(log, cells, run):
+    """signoff's own words on the netlists that ran, from the line that sim printed last.
+
+    signoff shortens a long list to 'and 2 more', so a cell that the line leaves out counts as
+    simulated from its schematic only where the run holds its schematic netlist."""
     try:
         lines = Path(log).read_text(errors="replace").splitlines()
     except OSError as error:
@@ -161,16 +164,18 @@ def netlists_of(log, cells):
     words = found[0].group("netlists")
     if words in ("Configured netlists", "Extracted netlists"):
         return "the extracted netlists of every cell"
-    if words.startswith("Schematic of "):
-        plain = [cell.strip() for cell in words[len("Schematic of "):].split(",")]
-        unknown = [cell for cell in plain if cell not in cells]
-        if unknown or not plain:
-            raise MeasurementError(f"{log} names cells that the configuration lacks: '{words}'")
-        drawn = [cell for cell in cells if cell not in plain]
-        if not drawn:
-            return "the schematic netlists of every cell"
-        return f"the extracted netlists of {', '.join(drawn)} and the schematics of {', '.join(plain)}"
-    raise MeasurementError(f"{log}: can't read the netlists '{words}'")
+    match = re.fullmatch(r"Schematic of (?P<names>[\w, ]+?)(?: and (?P<more>\d+) more)?", words)
+    if not match:
+        raise MeasurementError(f"{log}: can't read the netlists '{words}'")
+    named = re.split(r",\s*|\s+and\s+", match.group("names"))
+    plain = [cell for cell in cells if cell in named
+             or match.group("more") and (Path(run) / "netlists" / f"{cell}.schematic.spice").is_file()]
+    drawn = [cell for cell in cells if cell not in plain]
+    if not plain:
+        raise MeasurementError(f"{log} names none of the cells {', '.join(cells)}: '{words}'")
+    if not drawn:
+        return "the schematic netlists of every cell"
+    return f"the extracted netlists of {', '.join(drawn)} and the schematics of {', '.join(plain)}"
 
 
 def stress_device(run, bench, where):
@@ -345,7 +350,7 @@ def main(arguments):
         corner_entries, config_rows, library = read_config(args.config)
         values = read_values(Path(args.run) / "spec" / "values.csv")
         rows, cells = build_tables(config_rows, values, args.corners, args.samples, args.benches)
-        made_from = netlists_of(args.log, library)
+        made_from = netlists_of(args.log, library, args.run)
         text, misses = write_document(args, corner_entries, rows, cells, made_from)
     except MeasurementError as error:
         print(f"ldd.sweep_table: {error}", file=sys.stderr)

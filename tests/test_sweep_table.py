@@ -145,3 +145,16 @@ def test_samples_get_a_table_each_corner(tmp_path, monkeypatch):
     assert "     - sample 1\n     - sample 2\n" in text
     assert "     - 1.6\n     - **1.985 (miss)**\n" in text
     assert "     - hot sample 2\n     - 1.985 V, miss\n     - ``xdut.xb``\n     - vgd" in text
+
+
+def test_shortened_cell_list_is_read_from_the_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(CASE.parent.parent.parent)
+    run = copy_run(tmp_path)
+    log = tmp_path / "sim.log"
+    log.write_text("Not a sign-off. Schematic of ldd_bias and 1 more; runs in build/x/spec\n")
+    first = table(tmp_path, run=run, log=log).splitlines()[0]
+    assert "extracted netlists of ldd_core and the schematics of ldd_bias" in first
+    (run / "netlists").mkdir()
+    (run / "netlists" / "ldd_core.schematic.spice").write_text("* ldd_core\n")
+    first = table(tmp_path, run=run, log=log).splitlines()[0]
+    assert "schematic netlists of every cell" in first
