@@ -3,9 +3,9 @@ JOBS ?= 2
 CELLS := ldd_inbuf ldd_predrv ldd_gdrv ldd_core ldd_bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: setup all netlists seq stimulus test eye signoff crossings mismatch-worst clean
+.PHONY: setup all netlists seq stimulus saves test eye signoff crossings mismatch-worst clean
 
-all: setup netlists seq stimulus
+all: setup netlists seq stimulus saves
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest
@@ -29,6 +29,13 @@ stimulus: build/stimulus/.done
 build/stimulus/.done: $(wildcard ldd/*.py)
 	$(PYTHON) -m ldd.stimulus build/stimulus
 	@touch $@
+
+saves: build/saves/nodes.spice
+
+# the nodes that the benches write, from the same netlists that signoff simulates
+build/saves/nodes.spice: $(NETLISTS) spice/ldd_top.spice spice/ldd_seq_cosim.spice benches/board.spice \
+		benches/fixture.spice ldd/saves.py ldd/netlist.py ldd/names.py
+	$(PYTHON) -m ldd.saves build/saves $(NETLISTS) spice/ldd_top.spice benches/board.spice benches/fixture.spice
 
 test: all
 	$(PYTHON) -m pytest -q

@@ -5,6 +5,11 @@ eye: PRBS7 at 1.25 Gb/s after 1 us holds of each level, whole macro
 .include fixture.spice
 .include ../build/stimulus/prbs7_data.spice
 
+* saved nodes
+* Only these are written: every terminal of each 1.8 V device, which stress_v reads, and the nodes
+* and currents of the other figures. Device-internal nodes would otherwise fill most of the raw file.
+.include ../build/saves/nodes.spice
+
 .param vdd=1.8 vdd33=3.3
 .param tbit=800p tclk=8n
 .param en_rise=8.5n hold_zero=1.05u prbs_start=2.05u prbs_count=254
@@ -26,7 +31,6 @@ rdata_n data_n_shifted dinn 100
 set num_threads=1
 set filetype=binary
 run
-* Every node is written, because stress_v reads each terminal of every 1.8 V device.
 write eye.raw
 .endc
 .end

@@ -5,6 +5,11 @@ wake: three wake-ups with data running, one after a full burst and one after an 
 .include fixture.spice
 .include ../build/stimulus/pattern1100_data.spice
 
+* saved nodes
+* Only these are written: every terminal of each 1.8 V device, which stress_v reads, and the nodes
+* and currents of the other figures. Device-internal nodes would otherwise fill most of the raw file.
+.include ../build/saves/nodes.spice
+
 .param vdd=1.8 vdd33=3.3
 .param tbit=800p tclk=8n pattern_start=4n
 .param en_rise1=8.5n en_fall1=408.5n
@@ -29,7 +34,6 @@ rdata_n data_n_source dinn 100
 set num_threads=1
 set filetype=binary
 run
-* Every node is written, because stress_v reads each terminal of every 1.8 V device.
 write wake.raw
 .endc
 .end

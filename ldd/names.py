@@ -14,6 +14,8 @@ GROUND_NAMES = ("0", "gnd")
 
 TERMINATION_P = "termp"
 TERMINATION_N = "termn"
+OUTPUT_P = "outp"
+OUTPUT_N = "outn"
 
 G2_P = f"{DUT}.g2p"
 G2_N = f"{DUT}.g2n"
