@@ -67,9 +67,10 @@ crossings: all
 
 mismatch-worst: all
 	@mkdir -p build/sweeps
-	-signoff sim signoff/ldd.toml eye wake pdown --corner $(WORST_CORNERS) --samples $(WORST_SAMPLES) \
-		-j $(JOBS) --out build/sweeps/mismatch_worst 2>&1 | tee build/sweeps/mismatch_worst.log
-	$(PYTHON) -m ldd.sweep_table --config signoff/ldd.toml --run build/sweeps/mismatch_worst \
+	-signoff sim sweeps/mismatch_worst.toml eye wake pdown --corner $(WORST_CORNERS) \
+		--samples $(WORST_SAMPLES) -j $(JOBS) --out build/sweeps/mismatch_worst 2>&1 \
+		| tee build/sweeps/mismatch_worst.log
+	$(PYTHON) -m ldd.sweep_table --config sweeps/mismatch_worst.toml --run build/sweeps/mismatch_worst \
 		--log build/sweeps/mismatch_worst.log \
 		--corners $(WORST_CORNERS) --samples $(WORST_SAMPLES) --command "make mismatch-worst" \
 		--commit "$(COMMIT)" --title "Mismatch at the worst corners" --output doc/mismatch_worst.rst
