@@ -1,11 +1,12 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+JOBS ?= 2
 CELLS := ldd_inbuf ldd_predrv ldd_gdrv ldd_core ldd_bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: setup all netlists seq stimulus layout layout-plot test eye signoff clean
+.PHONY: setup all netlists seq stimulus layout layout-plot saves test eye signoff crossings mismatch-worst clean
 
-all: setup netlists seq stimulus layout
+all: setup netlists seq stimulus layout saves
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest
@@ -49,6 +50,13 @@ layout-plot: build/layout/ldd_core.gds
 	@mkdir -p doc/figures
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ldd_core.gds doc/figures/ldd_core_layout.png
 
+saves: build/saves/nodes.spice
+
+# the nodes that the benches write, from the same netlists that signoff simulates
+build/saves/nodes.spice: $(NETLISTS) spice/ldd_top.spice spice/ldd_seq_cosim.spice benches/board.spice \
+		benches/fixture.spice ldd/saves.py ldd/netlist.py ldd/names.py
+	$(PYTHON) -m ldd.saves build/saves $(NETLISTS) spice/ldd_top.spice benches/board.spice benches/fixture.spice
+
 test: all
 	$(PYTHON) -m pytest -q
 
@@ -64,6 +72,33 @@ signoff: all
 	@status=0; for configuration in $(CONFIGURATIONS); do \
 		signoff run $$configuration || status=1; \
 	done; exit $$status
+
+# crossed corners, and mismatch at the locked corners where the stress rows are worst, outside CI
+# A sweep with a miss still leaves its figures, so signoff's exit status is left to the table,
+# which lists every miss and fails on a figure that is missing.
+CROSSINGS := x1,x2,x3,x4,x5,x6
+WORST_CORNERS := ss_hot,ff_hot
+WORST_SAMPLES := 6
+COMMIT = $(shell git describe --always --dirty)
+
+crossings: all
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/crossings.toml eye wake pdown --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/sweeps/crossings 2>&1 | tee build/sweeps/crossings.log
+	$(PYTHON) -m ldd.sweep_table --config sweeps/crossings.toml --run build/sweeps/crossings \
+		--log build/sweeps/crossings.log \
+		--corners $(CROSSINGS) --command "make crossings" --commit "$(COMMIT)" \
+		--title "Crossed corners" --output doc/crossings.rst
+
+mismatch-worst: all
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/mismatch_worst.toml eye wake pdown --corner $(WORST_CORNERS) \
+		--samples $(WORST_SAMPLES) -j $(JOBS) --out build/sweeps/mismatch_worst 2>&1 \
+		| tee build/sweeps/mismatch_worst.log
+	$(PYTHON) -m ldd.sweep_table --config sweeps/mismatch_worst.toml --run build/sweeps/mismatch_worst \
+		--log build/sweeps/mismatch_worst.log \
+		--corners $(WORST_CORNERS) --samples $(WORST_SAMPLES) --command "make mismatch-worst" \
+		--commit "$(COMMIT)" --title "Mismatch at the worst corners" --output doc/mismatch_worst.rst
 
 clean:
 	rm -rf build
