@@ -16,7 +16,8 @@ xcore gate_p gate_n g2p g2n OUTP OUTN vbn vbc_core keep VDD18 VSS ldd_core
 
 * estimated wire loads
 * Every net between leaves carries 0.2 fF per um of routed length to VSS, the figure for a
-* 0.5 um metal 2 or 3 line over substrate with its fringe. Lengths come from the floorplan.
+* 0.5 um metal 2 or 3 line over substrate with its fringe. Lengths come from the floorplan and
+* stop at the edge of the drawn ldd_core, whose own wiring is in its extracted netlist.
 cwire_data_p data_p VSS 10f $ 50 um
 cwire_data_n data_n VSS 10f $ 50 um
 cwire_gate_p gate_p VSS 30f $ 150 um

@@ -3,10 +3,11 @@ from pathlib import Path
 
 import pytest
 
-BENCHES = sorted((Path(__file__).parent.parent / "benches").glob("*.sp"))
+DECKS = sorted((Path(__file__).parent.parent / "benches").glob("*.sp"))
+MACRO_BENCHES = [deck for deck in DECKS if "\n.include ../spice/ldd_top.spice\n" in deck.read_text()]
 
 
-@pytest.mark.parametrize("deck", BENCHES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("deck", MACRO_BENCHES, ids=lambda path: path.stem)
 def test_deck_writes_only_the_saved_nodes(deck):
     text = deck.read_text()
     assert re.search(r"(?m)^\.include \.\./build/saves/nodes\.spice$", text)
@@ -14,5 +15,10 @@ def test_deck_writes_only_the_saved_nodes(deck):
     assert re.search(rf"(?m)^write {deck.stem}\.raw$", text)
 
 
-def test_three_benches():
-    assert [deck.stem for deck in BENCHES] == ["eye", "pdown", "wake"]
+def test_macro_benches():
+    assert [deck.stem for deck in MACRO_BENCHES] == ["eye", "pdown", "wake"]
+
+
+@pytest.mark.parametrize("deck", sorted(set(DECKS) - set(MACRO_BENCHES)), ids=lambda path: path.stem)
+def test_block_bench_writes_no_raw_file(deck):
+    assert not re.search(r"(?im)^\s*write\b", deck.read_text())
