@@ -26,7 +26,7 @@ First round
        each MID and a standing current in each level-shift diode, so every off-side level is set by
        a Vgs.
      - ``eye`` bench, which holds each data level for 1 us before the PRBS7 (stress_data), met
-       at every corner on the schematic.
+       at every corner with the extracted core.
    * - R2
      - ff with VDD33 at 3.465 V and VDD18 at 1.71 V. Off-side T1 stress grows one for one with
        VDD33 - VDD18, which the first corners never stretched.
@@ -34,8 +34,8 @@ First round
      - The ff corners run VDD18 low with VDD33 high, ss at 85 C runs them the other way, and the
        power-down rows raise VDD18 to 1.89 V.
      - Locked corners of ``signoff/ldd.limits.toml``, every stress row at ff_cold and ff_hot and
-       eye_opening at ss_hot, met on the schematic. The crossings beyond the locked corners are
-       pending.
+       eye_opening at ss_hot, met with the extracted core. The crossings x1 to x6 beyond the
+       locked corners, recorded in ``doc/crossings.rst`` (``make crossings``).
    * - R3
      - A full burst ends with the count at 4 and EN falls. A count cleared only on a clock edge
        is never cleared while the clock is gated, so the next burst skips fast charge and wakes in
@@ -59,25 +59,28 @@ First round
      - medium
      - Keep-alives from IREF (1 uA for ldd_core, 0.5 uA for ldd_gdrv) hold every VDD33-referred
        node. The settled state comes from an operating point with EN low.
-     - ``pdown`` bench (stress_pdown, pd_current), met on the schematic.
+     - ``pdown`` bench (stress_pdown at every corner, pd_current at ff_hot), met with the extracted
+       core.
    * - R6
      - tt. A 150 to 200 um T1 loads each pre-driver output with about 0.5 pF, so 150 ohm gives a
        105 to 120 ps edge, not 80 ps.
      - medium
      - Pre-driver edge budget of 120 ps, T1 and T2 of 200 um at L = 0.15 um.
-     - ``eye`` bench (rise_time, fall_time), met at every corner on the schematic.
+     - ``eye`` bench (rise_time, fall_time), met at every corner with the extracted core.
    * - R7
      - tt. The CML and bias line of the power budget was below the CML currents alone.
      - medium
      - Budget restated at 85 mW, 13 mW of it CML and bias.
-     - ``eye`` bench (power), met at tt on the schematic.
+     - ``eye`` bench (power), met at tt with the extracted core.
    * - R8
      - An extracted core with one device per finger multiplies the CPU time per step, and one
        literal PRBS31 period lasts 1.7 s of simulated time.
      - medium
      - The drawn core stays under 64 devices, and the ISI jitter runs on a 2^15-bit window of
        PRBS31 on the model.
-     - CI time of each landing. The drawn core and the prbs31 bench are pending.
+     - CI time of each landing, in the README. The merged extraction of the drawn core has 14
+       devices (the 11 of the schematic and three dummy groups), against 501 in signoff's own
+       unmerged extraction. The prbs31 bench is pending.
    * - R9
      - VDD33 present with VDD18 at 0 V. The T1 gates fall to VSS and T1 stands off about 3 V.
      - low
@@ -103,9 +106,14 @@ Second round
        simulation sees it, because the kit's model has gate resistance switched off and Magic
        extracts each gate as one node.
      - medium
-     - The schematic already splits T1 and T2 into 5 um fingers. The drawn core must contact each
-       finger at both ends and add the calculated gate resistance to the extracted netlist.
-     - Pending with the drawn core.
+     - T1 and T2 are drawn as 5 um fingers, each contacted at both ends of its gate. One finger
+       then has 210 ohm (1607 ohm of poly end to end, divided by 12, plus 76 ohm of contacts) and
+       5.1 to 12.5 fF, a time constant of 1.1 to 2.6 ps, which delays the finger's centre by at
+       most 1.8 ps. The 40 fingers of a device in parallel give 5.3 ohm.
+     - Calculation in the layout document, from the kit's sheet and contact resistances and an
+       operating point at tt. The resistance is not in the simulated netlist, because signoff's
+       match of the extracted netlist refuses elements that the schematic does not hold. At
+       1.8 ps against the 30 ps skew budget it is left out.
    * - S2
      - Clock tree synthesis places a buffer between the CLK pin and the clock gate. It toggles
        through power-down and adds over 10 uA, while the pdown bench, run on the synthesised
@@ -114,3 +122,85 @@ Second round
      - The pdown bench must use the routed netlist with its wire loads, and the flow script must
        fail when CLK drives anything but the clock gate.
      - Pending with the flow script.
+
+Cases from the first cut's runs
+-------------------------------
+
+The landed netlists and the waveforms of the eye, wake and pdown runs of the first cut were read at
+tt, ss_hot, ff_cold and ff_hot. Figures below are from ``signoff sim`` runs on the schematic,
+unless a run on the extracted core is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - pdown at ff, 85 C, VDD18 1.89 V, VDD33 3.465 V. In power-down ``src_mute`` of ldd_inbuf
+       is held by leakage alone, and the edge of ``steer_mute`` at reset kicks it through a gate
+       capacitance, so the bleed ``xdut.xinbuf.xm10`` sees 1.997 V of |Vgd|. The crossings x4
+       and x6 show the same 1.997 V in all three benches.
+     - high
+     - ``src_data``, ``src_mute`` and ``casc`` of ldd_inbuf each carry a keep-alive of about
+       0.2 uA from KEEP, a new port of the block. The peak at that point is now 1.910 V. The
+       power-down current rises by about 1 uA. Other nodes that are left to leakage in
+       power-down (the tail sources of ldd_predrv and ldd_gdrv, ``tail_mid`` of ldd_core and
+       three inner nodes of ldd_bias) settle 0.1 to 0.2 V below VSS and stress no device, so they
+       were left as they are.
+     - Row ``stress_pdown_high_supply`` of ``signoff/ldd.toml`` (ff_hot at VDD18 1.89 V, sharing
+       the pd_current run), and the crossings x4 and x6.
+   * - C2
+     - ss_hot. The sequencer's fast_charge kit buffer is kicked 62 mV above VDD18 by the
+       fast-charge switch gates that it drives, and its inner node reaches 1.9525 V, the smallest
+       margin of any row.
+     - medium
+     - The sequencer's outputs are driven by kit inverters (inv_2 for bias_en and mute, inv_8
+       for fast_charge) from the complement, because a buffer's inner node alone reached 1.935 V
+       at ss, 85 C and 1.89 V. FC has 0.2 pF of its own, and the steering gates of ldd_inbuf
+       have stronger pull-ups with MIM loads. No VDD18-domain device exceeded 1.914 V in any
+       run of the changed circuits.
+     - stress_data, stress_wake and stress_pdown at every corner, and the crossings.
+   * - C3
+     - wake at tt, ff_cold and ff_hot. TAIL falls to 0.55 V within 1 ns of bias_en, before
+       ldd_gdrv has pulled G2 and MID down from their power-down levels, so T1's Vds steps to
+       1.60 V at tt and 1.864 V at ff_hot.
+     - medium
+     - The core's tail cascode takes its own line, VBC_CORE, from a mirror of a tail unit that
+       is biased by VBN, like the standing sinks of ldd_gdrv. The core tail therefore cannot
+       conduct before those sinks pull G2 down. T1's wake-up peak is now its power-down level:
+       1.385 V at tt, 1.648 V at ff_cold and 1.603 V at ff_hot, and 1.648 V with 0.3 pF added on
+       each MID.
+     - stress_wake at every corner. In the wake runs of ``signoff run`` on the extracted core, no
+       device of ldd_core exceeds 1.730 V at ff_cold or 1.769 V at ff_hot, at least 0.21 V under
+       the rating.
+   * - C4
+     - Every run writes every node, about 370 MB an eye run, so a whole run leaves 13 GB in
+       ``build/`` and a planted fault's copy of a project over 3 GB loses its large built files.
+     - medium
+     - The decks include a ``.save`` list that ``make saves`` builds from the netlists: every
+       terminal of every 1.8 V device and the nodes and currents of the other figures. A
+       terminal left out of it makes the stress measurement fail. The raw files at tt shrink from
+       367, 236 and 410 MB to 62, 40 and 69 MB (eye, wake, pdown), with the same figures.
+     - ``tests/test_saves.py`` and ``tests/test_benches.py``, and the disk that a whole run
+       leaves, in the README.
+   * - C5
+     - wake at tt. VBC dips by about 50 mV at every data edge, coupled through the 960 um tail
+       cascode.
+     - low
+     - MIM decoupling of 1.8 pF on VBN and on VBC and 3.6 pF on VBC_CORE, in ldd_bias. The dips
+       are now 1.4 mV on VBN, 5.3 mV on VBC and 13 mV on VBC_CORE. The bias lines carry about
+       14 pF in all, above the plan's 8 pF, and still settle within 0.5% by mute release.
+     - wake_time at every corner (32.93 ns at tt with the extracted core, ``signoff run``).
+   * - C6
+     - wake at tt. While mute is asserted the output shows spikes of about 0.1 V at each data
+       edge.
+     - low
+     - A 14 fF MIM from each input of ldd_inbuf to its opposite output cancels the coupling
+       through the switched pair. The largest differential output while muted is now 65 mV,
+       mostly a steady level of about 48 mV from the bleed of the input pair, which the
+       datasheet will state.
+     - wake bench at tt, read from its waveforms. No row judges it.
