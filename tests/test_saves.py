@@ -1,6 +1,4 @@
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,6 +7,7 @@ from ldd import saves, stress
 from ldd.errors import MeasurementError
 from ldd.netlist import read_deck
 from ldd.raw import open_transient
+from tests.conftest import INVERTER_CHAIN
 
 CASE = Path(__file__).parent / "cases" / "saves"
 KIT = CASE / "kit"
@@ -66,20 +65,7 @@ def test_missing_netlist_fails(tmp_path):
         written(tmp_path, [CASE / "cells.spice", CASE / "absent.spice"])
 
 
-KIT_FILES = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
-             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
-             "continuous/models_fet.spice", "corners/tt.spice"]
-
-CHAIN = """* inverter chain
-.subckt chain A Y VDD VSS
-xfirst A mid VDD VSS inv
-xsecond mid Y VDD VSS inv
-.ends chain
-.subckt inv A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends inv
-v18 vdd18 0 1.8
+CHAIN_BENCH = """v18 vdd18 0 1.8
 v33 vdd33 0 3.3
 vin a 0 pulse(0 1.8 1n 100p 100p 2n 5n)
 xdut a termp vdd18 0 chain
@@ -87,33 +73,25 @@ cload termp 0 5f
 """
 
 
-def simulate(folder, save_list):
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+def simulate(simulate_at_tt, folder, save_list):
     folder.mkdir()
-    header = ["* run at tt", ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
-              ".param process_mc_factor=1 mismatch_factor=1"]
-    header += [f".include {kit / name}" for name in KIT_FILES]
-    (folder / "cells.spice").write_text(CHAIN)
+    (folder / "cells.spice").write_text(INVERTER_CHAIN.read_text() + CHAIN_BENCH)
     (folder / "nodes.spice").write_text(save_list)
-    control = [".control", "set num_threads=1", "set filetype=binary", "tran 5p 6n", "write case.raw",
-               ".endc", ".end"]
-    (folder / "run.sp").write_text("\n".join(header + [".include cells.spice", ".include nodes.spice"] + control))
-    completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                               timeout=120)
-    assert completed.returncode == 0, completed.stdout[-2000:]
+    simulate_at_tt(folder, [".include cells.spice", ".include nodes.spice", ".control", "set num_threads=1",
+                            "set filetype=binary", "tran 5p 6n", "write case.raw", ".endc", ".end"])
     return open_transient(folder / "case.raw"), read_deck(folder)
 
 
-def test_ngspice_writes_only_the_saved_nodes(tmp_path):
-    (tmp_path / "chain.spice").write_text(CHAIN)
+def test_ngspice_writes_only_the_saved_nodes(tmp_path, simulate_at_tt):
+    (tmp_path / "chain.spice").write_text(INVERTER_CHAIN.read_text() + CHAIN_BENCH)
     saves.write_saves(tmp_path / "saves", [tmp_path / "chain.spice"], KIT)
     save_list = (tmp_path / "saves" / "nodes.spice").read_text()
-    plot, deck = simulate(tmp_path / "whole", save_list)
+    plot, deck = simulate(simulate_at_tt, tmp_path / "whole", save_list)
     assert sorted(plot.names) == sorted(["time", "v(a)", "v(xdut.mid)", "v(termp)", "v(vdd18)", "v(vdd33)",
                                          "i(v18)", "i(v33)"])
     figures, _, problems = stress.measure(plot, deck)
     assert problems == [] and 1.8 <= figures[0][1] < 1.9
 
-    plot, deck = simulate(tmp_path / "short", save_list.replace(" v(xdut.mid)", ""))
+    plot, deck = simulate(simulate_at_tt, tmp_path / "short", save_list.replace(" v(xdut.mid)", ""))
     with pytest.raises(MeasurementError, match="node xdut.mid .*xdut.xfirst.xn"):
         stress.measure(plot, deck)

@@ -1,7 +1,4 @@
-import os
 import re
-import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +7,7 @@ from ldd import raw, stress
 from ldd.errors import MeasurementError
 from ldd.netlist import Device, read_deck
 from ldd.raw import open_transient, write_raw
+from tests.conftest import INVERTER_CHAIN
 
 TIME = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
 NODES = {
@@ -63,21 +61,6 @@ def test_no_device_fails(tmp_path):
         stress.measure_stress(plot_of(tmp_path), [])
 
 
-KIT_FILES = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
-             "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
-             "continuous/models_fet.spice", "corners/tt.spice"]
-
-CELLS = """* inverter chain
-.subckt chain A Y VDD VSS
-xfirst A mid VDD VSS inv
-xsecond mid Y VDD VSS inv
-.ends chain
-.subckt inv A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends inv
-"""
-
 BENCH = """v18 vdd18 0 1.8
 vin a 0 pulse(0 1.8 1n 100p 100p 2n 5n)
 xdut a y vdd18 0 chain
@@ -91,16 +74,9 @@ write eye.raw
 """
 
 
-def test_inverter_chain_simulated_with_the_kit(tmp_path):
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    header = ["* run at tt", ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
-              ".param process_mc_factor=1 mismatch_factor=1"]
-    header += [f".include {kit / name}" for name in KIT_FILES]
-    (tmp_path / "run.sp").write_text("\n".join(header + [".include cells.spice", BENCH]))
-    (tmp_path / "cells.spice").write_text(CELLS)
-    completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                               text=True, timeout=120)
-    assert completed.returncode == 0, completed.stdout[-2000:]
+def test_inverter_chain_simulated_with_the_kit(tmp_path, simulate_at_tt):
+    (tmp_path / "cells.spice").write_text(INVERTER_CHAIN.read_text())
+    simulate_at_tt(tmp_path, [".include cells.spice", BENCH])
 
     deck = read_deck(tmp_path)
     assert [device.name for device in deck.devices()] == ["xdut.xfirst.xn", "xdut.xfirst.xp",
