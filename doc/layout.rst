@@ -58,7 +58,8 @@ to the VBN line on a metal 3 riser. The keep-alive device sits left of the T1 ro
 of the TAIL strip. VDD18 reaches both cascode gates on one metal 4 line.
 
 Every port and every net that a bench or the stress measurement reads (MIDP, MIDN, TAIL,
-tail_mid, bleed_p, bleed_n) is labelled on metal in the top cell.
+tail_mid, bleed_p, bleed_n) is labelled on metal in the top cell. The guard rings of the two
+bleed cascodes have no metal tie of their own and reach VSS through the substrate.
 
 Matching
 --------
