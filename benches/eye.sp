@@ -1,6 +1,7 @@
 eye: PRBS7 at 1.25 Gb/s after 1 us holds of each level, whole macro
 
 .include ../spice/ldd_top.spice
+.include ../spice/ldd_seq_cosim.spice
 .include board.spice
 .include fixture.spice
 .include ../build/stimulus/prbs7_data.spice

@@ -1,6 +1,7 @@
 pdown: settled power-down, a short burst, then 2 us of power-down entry
 
 .include ../spice/ldd_top.spice
+.include ../spice/ldd_seq_cosim.spice
 .include board.spice
 .include fixture.spice
 .include ../build/stimulus/pattern1100_data.spice

@@ -1,6 +1,7 @@
 wake: three wake-ups with data running, one after a full burst and one after an abort in mid-count
 
 .include ../spice/ldd_top.spice
+.include ../spice/ldd_seq_cosim.spice
 .include board.spice
 .include fixture.spice
 .include ../build/stimulus/pattern1100_data.spice

@@ -1,4 +1,4 @@
-.subckt ldd_seq_cosim CLK EN RST_N BIAS_EN FAST_CHARGE MUTE VDD18 VSS
+.subckt ldd_seq CLK EN RST_N BIAS_EN FAST_CHARGE MUTE VDD18 VSS
 
 * XSPICE bridges, gates and d_cosim default to 1 ns of delay, which would shift
 * every edge of the sequence. Each delay below is set to a few ps, except that of
@@ -56,4 +56,4 @@ xbias_en bias_en_n VSS VSS VDD18 VDD18 BIAS_EN sky130_fd_sc_hd__inv_2
 xfast_charge fast_charge_n VSS VSS VDD18 VDD18 FAST_CHARGE sky130_fd_sc_hd__inv_8
 xmute mute_n VSS VSS VDD18 VDD18 MUTE sky130_fd_sc_hd__inv_2
 
-.ends
+.ends ldd_seq

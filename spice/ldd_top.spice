@@ -1,9 +1,7 @@
-.include ldd_seq_cosim.spice
-
 .subckt ldd_top DINP DINN CLK EN RST_N IREF OUTP OUTN VDD18 VDD33 VSS
 
 * sequencer
-xseq CLK EN RST_N bias_en fast_charge mute VDD18 VSS ldd_seq_cosim
+xseq CLK EN RST_N bias_en fast_charge mute VDD18 VSS ldd_seq
 
 * bias
 xbias IREF bias_en fast_charge vbn vbc vbc_core keep VDD18 VSS ldd_bias

@@ -21,7 +21,7 @@ ven en_source 0 pwl(0 0 26n 0 26.1n {vdd} 90n {vdd} 90.1n 0
 + 266n 0 266.1n {vdd})
 ren en_source en 50
 
-xseq clk en rst_n bias_en fast_charge mute vdd18 0 ldd_seq_cosim
+xseq clk en rst_n bias_en fast_charge mute vdd18 0 ldd_seq
 
 * loads
 cbias_en bias_en 0 50f
