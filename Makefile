@@ -4,7 +4,7 @@ JOBS ?= 2
 CELLS := ldd_inbuf ldd_predrv ldd_gdrv ldd_core ldd_bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: setup all netlists seq stimulus layout layout-plot saves test eye signoff crossings mismatch-worst clean
+.PHONY: setup all netlists seq stimulus layout layout-plot saves test eye signoff datasheet crossings mismatch-worst clean
 
 all: setup netlists seq stimulus layout saves
 
@@ -64,6 +64,11 @@ eye: all
 	signoff sim signoff/ldd.toml eye --corner tt --samples 0
 	@mkdir -p doc/figures
 	$(PYTHON) -m ldd.plot eye build/signoff/ldd.sim.eye/spec/eye/tt doc/figures/eye_tt.png
+
+# the datasheet's table and curves, from the last whole run of signoff/ldd.toml
+datasheet: layout-plot
+	$(PYTHON) -m ldd.datasheet --run build/signoff/ldd --config signoff/ldd.toml --figures doc/figures \
+		--table doc/characteristics.rst --commit "$(COMMIT)"
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

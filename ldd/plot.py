@@ -27,7 +27,7 @@ def eye_traces(time, differential, eye):
     return offsets, values
 
 
-def draw_eye(time, differential, eye, output):
+def draw_eye(time, differential, eye, output, label=None):
     offsets, values = eye_traces(time, differential, eye)
     figure, axes = plt.subplots(figsize=(4.0, 3.0), dpi=100)
     segments = np.stack([np.broadcast_to(offsets * 1e12, values.shape), values], axis=-1)
@@ -38,7 +38,8 @@ def draw_eye(time, differential, eye, output):
     axes.axvline(0, color="0.5", linewidth=0.5)
     axes.set_xlabel("time from sampling instant (ps)")
     axes.set_ylabel("v(termn) - v(termp) (V)")
-    axes.set_title(f"opening {eye.opening:.3f} V", fontsize=9)
+    title = f"opening {eye.opening:.3f} V"
+    axes.set_title(f"{label}, {title}" if label else title, fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
