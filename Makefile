@@ -19,11 +19,19 @@ build/schematic/%.spice: cells/%.sch xschemrc
 	xschem -n -s -q -x --rcfile xschemrc -o build/schematic --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@test -s $@
 
-seq: build/seq/ldd_seq.vvp
+SEQ_RTL := $(wildcard rtl/*.sv)
+SEQ_BENCHES := build/seq/seq_bench.vvp build/seq/seq_reset.vvp
 
-build/seq/ldd_seq.vvp: rtl/ldd_seq.sv
+seq: build/seq/ldd_seq.vvp $(SEQ_BENCHES)
+
+build/seq/ldd_seq.vvp: $(SEQ_RTL)
 	@mkdir -p build/seq
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -o $@ -s ldd_seq $(SEQ_RTL)
+
+# signoff compiles the same sources again in its own folder, so these only catch errors early
+$(SEQ_BENCHES): build/seq/%.vvp: benches/seq/%.sv $(SEQ_RTL)
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ -s $* $< $(SEQ_RTL)
 
 stimulus: build/stimulus/.done
 
