@@ -43,8 +43,10 @@ First round
      - medium
      - The count is cleared asynchronously while EN is low.
      - ``wake`` bench (second burst after a full one, and an EN that falls in mid-count and rises
-       one period later), met at every corner, and the co-simulation test of the sequencer. The
-       RTL bench is pending.
+       one period later), met at every corner, and the co-simulation test of the sequencer.
+       ``seq_bench`` lets EN fall at every count and rise one period later, and is met (failures
+       = 0, RTL in Icarus, ``signoff sim``). The planted fault that clears the count only on a
+       clock edge fails it.
    * - R4
      - ff, 85 C, 1.89 V. The clock gate alone takes 2 uA at 125 MHz, and a clock buffer placed
        ahead of it adds 3 to 15 uA.
