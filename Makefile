@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/schematic/%.spice)
 all: setup netlists seq stimulus layout saves
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest docutils
 
 netlists: $(NETLISTS)
 

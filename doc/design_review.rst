@@ -144,7 +144,7 @@ unless a run on the extracted core is named.
    * - C1
      - pdown at ff, 85 C, VDD18 1.89 V, VDD33 3.465 V. In power-down ``src_mute`` of ldd_inbuf
        is held by leakage alone, and the edge of ``steer_mute`` at reset kicks it through a gate
-       capacitance, so the bleed ``xdut.xinbuf.xm10`` sees 1.997 V of |Vgd|. The crossings x4
+       capacitance, so the bleed ``xdut.xinbuf.xm10`` sees 1.997 V of \|Vgd\|. The crossings x4
        and x6 show the same 1.997 V in all three benches.
      - high
      - ``src_data``, ``src_mute`` and ``casc`` of ldd_inbuf each carry a keep-alive of about

@@ -55,7 +55,7 @@ CHARACTERISTICS = (
                    ("power",), "transistors, schematic cells and extracted ldd_core"),
     Characteristic("Power-down current", "both supplies, ff, 85 C, VDD18 1.89 V",
                    ("pd_current", "pd_current_mismatch"), TRANSISTORS),
-    Characteristic("Peak device voltage, data", "every 1.8 V device, |Vds|, |Vgs|, |Vgd|",
+    Characteristic("Peak device voltage, data", "every 1.8 V device, \\|Vds\\|, \\|Vgs\\|, \\|Vgd\\|",
                    ("stress_data", "stress_data_mismatch"), TRANSISTORS),
     Characteristic("Peak device voltage, wake-up", "every 1.8 V device",
                    ("stress_wake", "stress_wake_mismatch"), TRANSISTORS),
