@@ -4,9 +4,9 @@ JOBS ?= 2
 CELLS := ldd_inbuf ldd_predrv ldd_gdrv ldd_core ldd_bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: setup all netlists seq stimulus layout layout-plot saves test eye signoff crossings mismatch-worst clean
+.PHONY: setup all netlists seq stimulus layout layout-plot saves model test eye signoff crossings mismatch-worst clean
 
-all: setup netlists seq stimulus layout saves
+all: setup netlists seq stimulus layout saves model
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest
@@ -30,6 +30,13 @@ stimulus: build/stimulus/.done
 build/stimulus/.done: $(wildcard ldd/*.py)
 	$(PYTHON) -m ldd.stimulus build/stimulus
 	@touch $@
+
+model: build/model/ldd_model.osdi
+
+build/model/ldd_model.osdi: model/ldd_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
 
 layout: build/layout/ldd_core.gds build/layout/ldd_core.spice
 

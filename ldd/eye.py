@@ -71,23 +71,23 @@ def _edge(time, values, bits, centres, index, tbit, low, high):
                            "does not pass from 20% to 80% within its bits")
 
 
-def measure_eye(time, differential, bits, start, tbit):
-    """Latency by correlation, then the phase of widest opening on the second PRBS7 period."""
+def measure_eye(time, differential, bits, start, tbit, window=SECOND_PERIOD):
+    """Latency by correlation, then the phase of widest opening on the window (the second PRBS7 period)."""
     bits = np.asarray(bits)
-    if len(bits) < 2 * PRBS7_PERIOD:
-        raise MeasurementError(f"an eye needs two PRBS7 periods, {len(bits)} bits were sent")
+    if len(bits) < window.stop:
+        raise MeasurementError(f"the eye's window ends at bit {window.stop}, {len(bits)} bits were sent")
     sent = start + (np.arange(len(bits)) + 0.5) * tbit
     latency = find_latency(time, differential, sent, bits, MAX_LATENCY_BITS * tbit, tbit)
-    phase = best_phase(time, differential, sent[SECOND_PERIOD], bits[SECOND_PERIOD], latency, tbit)
+    phase = best_phase(time, differential, sent[window], bits[window], latency, tbit)
 
     centres = sent + phase
     samples = sample(time, differential, centres, "the eye's samples")
     errors = int(np.count_nonzero(np.sign(samples) != np.where(bits > 0, 1, -1)))
-    opening = float(eye_opening(samples[SECOND_PERIOD], bits[SECOND_PERIOD]))
+    opening = float(eye_opening(samples[window], bits[window]))
 
-    ones = bits[SECOND_PERIOD].astype(bool)
-    high = float(np.median(samples[SECOND_PERIOD][ones]))
-    low = float(np.median(samples[SECOND_PERIOD][~ones]))
+    ones = bits[window].astype(bool)
+    high = float(np.median(samples[window][ones]))
+    low = float(np.median(samples[window][~ones]))
     return Eye(bits, start, tbit, latency, phase, centres, samples, errors, opening, high, low)
 
 

@@ -48,8 +48,8 @@ def bursts_from_deck(deck, end_of_run):
     return bursts
 
 
-def measure_wake(time, differential, bursts, pattern_start, tbit):
-    """Fill in the wake time and final swing of every burst longer than MIN_BURST."""
+def measure_wake(time, differential, bursts, pattern_start, tbit, pattern=pattern1100):
+    """Fill in the wake time and final swing of every burst longer than MIN_BURST; pattern(count) gives the bits."""
     measured = [burst for burst in bursts if burst.measured]
     if not measured:
         raise MeasurementError("no burst is longer than 150 ns")
@@ -58,7 +58,7 @@ def measure_wake(time, differential, bursts, pattern_start, tbit):
             raise MeasurementError(f"the data pattern starts after burst {burst.number}")
 
     count = int((time[-1] - pattern_start) / tbit)
-    bits = pattern1100(count)
+    bits = pattern(count)
     sent = pattern_start + (np.arange(count) + 0.5) * tbit
     # one bit past the pattern period, so that a flat top that wraps is still seen whole
     max_delay = (len(PATTERN_1100) + 1) * tbit

@@ -102,7 +102,7 @@ def test_edge_that_falls_short_fails():
 
 def test_too_few_bits_fail():
     time, values = pwl(levels(), 337e-12)
-    with pytest.raises(MeasurementError, match="two PRBS7 periods"):
+    with pytest.raises(MeasurementError, match="window ends at bit 254"):
         measure_eye(time, values, BITS[:200], START, TBIT)
 
 

@@ -1,0 +1,478 @@
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, names
+from .errors import MeasurementError
+from .eye import measure_edges, measure_eye, slowest
+from .prbs import PRBS7_PERIOD, PRBS31_WINDOW, prbs7, prbs31
+from .raw import open_transient, read_plots
+from .wake import Burst, measure_wake
+from .waveform import window_average
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "spice" / "ldd_top.spice"
+MODEL_TOP = ROOT / "model" / "ldd_top.spice"
+SEQUENCER = ROOT / "spice" / "ldd_seq_cosim.spice"
+BOARD = ROOT / "benches" / "board.spice"
+FIXTURE = ROOT / "benches" / "fixture.spice"
+PRBS7_STIMULUS = ROOT / "build" / "stimulus" / "prbs7_data.spice"
+
+TOP_LINE = ".subckt ldd_top DINP DINN CLK EN RST_N IREF OUTP OUTN VDD18 VDD33 VSS"
+ANALOG_LINE = ".subckt ldd_analog DINP DINN bias_en fast_charge mute IREF OUTP OUTN VDD18 VDD33 VSS"
+
+TBIT = 800e-12
+EN_RISE = 8.5e-9
+PATTERN_START = 4e-9
+PRBS31_START = 48e-9
+# bits of the PRBS31 window left out of jitter and eye, while the bias lines settle after wake-up
+PRBS31_SKIP = 64
+AC_FREQUENCY = 1e9
+
+# step deck: mute release, data fall, data rise, end
+STEP_TIMES = (1e-9, 6e-9, 8e-9, 10e-9)
+FAST_WAKE_STOP = 40e-9
+NORMAL_WAKE_STOP = 200e-9
+WAKE_EDGE = 2e-9
+EDGE_TAUS = (2e-12, 4e-12, 8e-12, 12e-12, 16e-12, 24e-12, 32e-12, 48e-12, 64e-12, 96e-12, 128e-12,
+             192e-12)
+EDGE_FIT_TIMES = (2e-9, 4e-9, 6e-9)
+
+# fixed parameters of the model, not characterised
+FIXED = {"t_off": 1e-9, "line_knee": 0.01, "v_logic": 0.05, "v_compliance": 0.3}
+# the kit inverter's output crosses VDD18/2 about this long after its input ramp starts
+WAKE_DELAY = 150e-12
+
+
+@dataclass
+class Environment:
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+    vdd: float
+
+    @classmethod
+    def from_os(cls):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
+                                     "SIGNOFF_VDD") if not os.environ.get(name)]
+        if missing:
+            raise MeasurementError(f"{', '.join(missing)} not set; the bench runs under signoff")
+        return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                   Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_CORNER"],
+                   float(os.environ["SIGNOFF_VDD"]))
+
+
+def analog_subckt(top_text):
+    """The five analog blocks of ldd_top with their wire loads, the sequencer lines made ports."""
+    lines = top_text.splitlines()
+    if lines.count(TOP_LINE) != 1 or lines.count(".ends ldd_top") != 1:
+        raise MeasurementError("the top level does not define ldd_top exactly once")
+    sequencer = [line for line in lines if line.lower().startswith("xseq ")]
+    if len(sequencer) != 1:
+        raise MeasurementError("ldd_top does not instantiate the sequencer exactly once")
+    replaced = {TOP_LINE: ANALOG_LINE, ".ends ldd_top": ".ends ldd_analog", sequencer[0]: None}
+    return "\n".join(replaced.get(line, line) for line in lines
+                     if replaced.get(line, line) is not None) + "\n"
+
+
+def sequencer_text(cosim_text):
+    if "$ROOT" not in cosim_text:
+        raise MeasurementError("the sequencer wrapper names no $ROOT")
+    return cosim_text.replace("$ROOT", str(ROOT))
+
+
+def card(parameters):
+    values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    return f".model ldd_model_card ldd_model ({values})\n"
+
+
+def control(raw, lines=(), saves=()):
+    block = [".control", "set num_threads=1", "set filetype=binary"]
+    if saves:
+        block.append("save " + " ".join(saves))
+    block += list(lines) + ([f"write {raw}"] if raw else []) + [".endc", ".end"]
+    return block
+
+
+def kit_includes(environment):
+    return [f".include {environment.header}", f".include {environment.netlist}"]
+
+
+def fixture_lines(sequencer_lines):
+    """Supplies, reference, package loads and the kit inverters that drive the sequencer lines."""
+    return [
+        "v18 vdd18 0 {vdd}",
+        "v33 vdd33 0 {vdd33}",
+        "vterm_p vterm_p 0 {vdd33}",
+        "vterm_n vterm_n 0 {vdd33}",
+        "xreference iref_source 0 reference_source",
+        "vsense_iref iref_source iref 0",
+        "xload_p outp termp vterm_p 0 package_load",
+        "xload_n outn termn vterm_n 0 package_load",
+        *sequencer_lines,
+        "xbias_en bias_en_n 0 0 vdd18 vdd18 bias_en sky130_fd_sc_hd__inv_2",
+        "xfast_charge fast_charge_n 0 0 vdd18 vdd18 fast_charge sky130_fd_sc_hd__inv_8",
+        "xmute mute_n 0 0 vdd18 vdd18 mute sky130_fd_sc_hd__inv_2",
+        "rdata_p data_p_source dinp 100",
+        "rdata_n data_n_source dinn 100",
+        "xdut dinp dinn bias_en fast_charge mute iref outp outn vdd18 vdd33 0 ldd_analog",
+    ]
+
+
+def static_data(level):
+    return ["vdata_p data_p_source 0 {vdd" + ("}" if level > 0 else "-0.2}"),
+            "vdata_n data_n_source 0 {vdd" + ("-0.2}" if level > 0 else "}")]
+
+
+def block_deck(environment, title, body, raw, lines=(), saves=()):
+    return "\n".join([title] + kit_includes(environment) + [".include ldd_analog.spice", f".include {BOARD}"]
+                     + body + control(raw, lines, saves)) + "\n"
+
+
+def dc_deck(environment):
+    """Operating points active and powered down, and a sweep of the differential input."""
+    body = fixture_lines(["vbias_en_in bias_en_n 0 dc 0", "vfast_in fast_charge_n 0 dc {vdd}",
+                          "vmute_in mute_n 0 dc {vdd}"])
+    body += ["vcommon data_common 0 {vdd-0.1}",
+             "vhalf data_p_source data_common dc 0.1",
+             "ehalf data_n_source data_common data_p_source data_common -1"]
+    lines = ["op", "write active.raw", f"alter vbias_en_in dc = {environment.vdd:g}",
+             "op", "write down.raw", "alter vbias_en_in dc = 0",
+             "dc vhalf -0.2 0.2 0.01"]
+    return block_deck(environment, "characterisation: operating points and input sweep", body, "sweep.raw",
+                      lines, ["v(termp)", "v(termn)", "i(vterm_p)", "i(vterm_n)", "i(v18)", "i(v33)",
+                              "i(vsense_iref)", "v(iref)", "v(data_p_source)", "v(data_n_source)"])
+
+
+def output_deck(environment):
+    """Output capacitance of the active macro at 1 GHz, outputs held at their two DC levels."""
+    body = [line for line in fixture_lines(["vbias_en_in bias_en_n 0 dc 0", "vfast_in fast_charge_n 0 dc {vdd}",
+                                            "vmute_in mute_n 0 dc {vdd}"])
+            if not line.startswith(("xload_", "vterm_"))]
+    body += static_data(1)
+    body += ["vout_p outp 0 dc {vdd33-0.8} ac 1", "vout_n outn 0 dc {vdd33} ac 1"]
+    lines = [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+             f"let c_p = imag(i(vout_p)) / (-2 * pi * {AC_FREQUENCY:g})",
+             f"let c_n = imag(i(vout_n)) / (-2 * pi * {AC_FREQUENCY:g})",
+             "print c_p", "print c_n"]
+    return block_deck(environment, "characterisation: output capacitance", body, None, lines)
+
+
+def step_deck(environment):
+    """Mute release, then a falling and a rising data edge, bias settled."""
+    release, fall, rise, end = STEP_TIMES
+    body = fixture_lines(["vbias_en_in bias_en_n 0 dc 0", "vfast_in fast_charge_n 0 dc {vdd}",
+                          f"vmute_in mute_n 0 pwl(0 0 {release:g} 0 {release + 300e-12:g} {{vdd}})"])
+    points = f"0 1 {fall - 30e-12:g} 1 {fall + 30e-12:g} 0 {rise - 30e-12:g} 0 {rise + 30e-12:g} 1"
+    body += [f"vdata_p data_p_source 0 pwl({scale_points(points, '{vdd-0.2}', '{vdd}')})",
+             f"vdata_n data_n_source 0 pwl({scale_points(points, '{vdd}', '{vdd-0.2}')})",
+             f".tran 5p {end:g}"]
+    return block_deck(environment, "characterisation: mute release and data edges", body, "step.raw",
+                      ["run"], ["v(termp)", "v(termn)", "v(mute)", "v(dinp)", "v(dinn)"])
+
+
+def scale_points(points, zero, one):
+    tokens = points.split()
+    return " ".join(token if index % 2 == 0 else (one if token == "1" else zero)
+                    for index, token in enumerate(tokens))
+
+
+def wake_deck(environment, fast):
+    """Bias lines charging from power-down with their real loads, data high and mute released."""
+    edge = f"pwl(0 {{vdd}} {WAKE_EDGE:g} {{vdd}} {WAKE_EDGE + 300e-12:g} 0)"
+    body = fixture_lines([f"vbias_en_in bias_en_n 0 {edge}",
+                          f"vfast_in fast_charge_n 0 {edge if fast else 'dc {vdd}'}",
+                          "vmute_in mute_n 0 dc {vdd}"])
+    stop = FAST_WAKE_STOP if fast else NORMAL_WAKE_STOP
+    body += static_data(1) + [f".tran 50p {stop:g}"]
+    name = "fast" if fast else "normal"
+    return block_deck(environment, f"characterisation: wake-up at the {name} strength", body, f"wake_{name}.raw",
+                      ["run"], ["v(termp)", "v(termn)"])
+
+
+def edge_fit_deck(environment, parameters):
+    """Model copies with a range of tau_edge on one data step, to fit the transistors' edges."""
+    fall, rise, stop = EDGE_FIT_TIMES
+    points = f"0 1 {fall - 30e-12:g} 1 {fall + 30e-12:g} 0 {rise - 30e-12:g} 0 {rise + 30e-12:g} 1"
+    lines = ["edge fit: model copies with a range of tau_edge", f".include {environment.header}",
+             f".include {BOARD}",
+             "v18 vdd18 0 {vdd}", "v33 vdd33 0 {vdd33}",
+             "ven enable 0 {vdd}", "vlow low 0 0",
+             f"vdata_p data_p_source 0 pwl({scale_points(points, '{vdd-0.2}', '{vdd}')})",
+             f"vdata_n data_n_source 0 pwl({scale_points(points, '{vdd}', '{vdd-0.2}')})",
+             "rdata_p data_p_source dinp 100", "rdata_n data_n_source dinn 100"]
+    saves = []
+    for index, tau in enumerate(EDGE_TAUS):
+        copy = dict(parameters, tau_edge=tau)
+        values = " ".join(f"{name}={value:.6g}" for name, value in copy.items())
+        lines += [f".model ldd_fit{index} ldd_model ({values})",
+                  f"xreference{index} iref{index} 0 reference_source",
+                  f"nmodel{index} dinp dinn iref{index} enable low low outp{index} outn{index} vdd18 vdd33 0 "
+                  f"ldd_fit{index}",
+                  f"xload_p{index} outp{index} termp{index} vdd33 0 package_load",
+                  f"xload_n{index} outn{index} termn{index} vdd33 0 package_load"]
+        saves += [f"v(termp{index})", f"v(termn{index})"]
+    lines += [f".tran 5p {stop:g}"]
+    return "\n".join(lines + control("edge_fit.raw", ["run"], saves)) + "\n"
+
+
+def pattern_deck(environment, model, parameters=None):
+    """Wake-up after EN, then two PRBS7 periods, on the model or on the transistors."""
+    count = 2 * PRBS7_PERIOD
+    stop = PATTERN_START + count * TBIT + 5e-9
+    lines = [f"pattern: {'model' if model else 'transistors'}, wake-up and PRBS7 at 1.25 Gb/s",
+             f".include {environment.header}"]
+    if model:
+        lines += [f".include {environment.netlist}", ".include model_card.spice", f".include {MODEL_TOP}"]
+    else:
+        lines += [f".include {environment.netlist}", f".include {TOP}"]
+    lines += [".include ldd_seq_cosim.spice", f".include {BOARD}", f".include {FIXTURE}",
+              f".include {PRBS7_STIMULUS}",
+              f".param tbit={TBIT:g} tclk=8n",
+              f"venable enable_source 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 100e-12:g} {{vdd}})",
+              f"xdata data_p_source data_n_source prbs7_data start={PATTERN_START:g} tbit={TBIT:g} edge=60p "
+              "high={vdd} low={vdd-0.2}",
+              "rdata_p data_p_source dinp 100", "rdata_n data_n_source dinn 100",
+              f".tran 20p {stop:g}"]
+    raw = "model.raw" if model else "transistors.raw"
+    return "\n".join(lines + control(raw, ["run"], ["v(termp)", "v(termn)", "i(v18)", "i(v33)"])) + "\n"
+
+
+def prbs31_points(bits, start, tbit, edge, high, low):
+    """Time, DINP source and DINN source, edges centred on the bit boundaries."""
+    levels = np.where(np.asarray(bits) > 0, high, low)
+    rows = [(0.0, levels[0])]
+    for index in np.nonzero(np.diff(levels))[0] + 1:
+        boundary = start + index * tbit
+        rows += [(boundary - edge / 2, levels[index - 1]), (boundary + edge / 2, levels[index])]
+    rows = np.array(rows)
+    return np.column_stack([rows[:, 0], rows[:, 1], high + low - rows[:, 1]])
+
+
+def prbs31_deck(environment):
+    stop = PRBS31_START + PRBS31_WINDOW * TBIT + 5e-9
+    lines = ["prbs31: model, wake-up and a 2^15-bit window of PRBS31 at 1.25 Gb/s",
+             f".include {environment.header}", f".include {environment.netlist}", ".include model_card.spice",
+             f".include {MODEL_TOP}",
+             ".include ldd_seq_cosim.spice", f".include {BOARD}", f".include {FIXTURE}",
+             f".param tbit={TBIT:g} tclk=8n",
+             f"venable enable_source 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 100e-12:g} {{vdd}})",
+             # a file source, because a PWL of this length is searched from its start at every step
+             "astimulus %v([data_p_source data_n_source]) prbs31_source",
+             ".model prbs31_source filesource (file=\"prbs31_data.txt\" amploffset=[0 0] amplscale=[1 1] "
+             "timeoffset=0 timescale=1 timerelative=false amplstep=false)",
+             "rdata_p data_p_source dinp 100", "rdata_n data_n_source dinn 100",
+             f".tran 20p {stop:g}"]
+    return "\n".join(lines + control("prbs31.raw", ["run"], ["v(termp)", "v(termn)"])) + "\n"
+
+
+def run(folder, deck_name, text):
+    """Run one deck in ngspice and return its CPU seconds; any error fails the bench."""
+    (folder / deck_name).write_text(text)
+    log = folder / (Path(deck_name).stem + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        completed = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    problems = [line for line in log.read_text(errors="replace").splitlines()
+                if line.lower().lstrip().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+    if completed.returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit status {completed.returncode}"
+        raise MeasurementError(f"{deck_name} failed: {detail} (see {log})")
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"{deck_name}: {cpu:.1f} s of CPU", file=sys.stderr)
+    return cpu
+
+
+def plot_named(path, plotname):
+    plots = [plot for plot in read_plots(path) if plot.plotname.lower().startswith(plotname)]
+    if len(plots) != 1:
+        raise MeasurementError(f"{path} holds {len(plots)} plots named {plotname}, one is needed")
+    return plots[0]
+
+
+def printed(log, name):
+    """The one value that ngspice printed as 'name = value' in a log."""
+    found = re.findall(rf"^{name} = (\S+)$", Path(log).read_text(errors="replace"), re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{log} prints {name} {len(found)} times, once is needed")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{log} prints {name} as '{found[0]}'") from None
+    return value
+
+
+def differential(plot, suffix=""):
+    return plot.voltage(f"termn{suffix}") - plot.voltage(f"termp{suffix}")
+
+
+def characterise_blocks(environment):
+    """Parameters of the model from the block simulations of this corner."""
+    folder = environment.folder
+    (folder / "ldd_analog.spice").write_text(analog_subckt(TOP.read_text()))
+    (folder / "ldd_seq_cosim.spice").write_text(sequencer_text(SEQUENCER.read_text()))
+
+    run(folder, "dc.sp", dc_deck(environment))
+    active = plot_named(folder / "active.raw", "operating point")
+    down = plot_named(folder / "down.raw", "operating point")
+    sweep = plot_named(folder / "sweep.raw", "dc transfer")
+    vdd33 = float(os.environ.get("SIGNOFF_VDD33", "nan"))
+    if not math.isfinite(vdd33):
+        raise MeasurementError("SIGNOFF_VDD33 is not set")
+    differential_input = sweep.voltage("data_p_source") - sweep.voltage("data_n_source")
+    current_p = -sweep.current("vterm_p")
+    current_n = -sweep.current("vterm_n")
+    transfer = characterise.transfer(differential_input, current_p, current_n)
+    reference = float(active.current("vsense_iref")[0])
+    parameters = {
+        "r_reference": characterise.checked("r_reference", active.voltage("iref")[0] / reference),
+        "ratio_modulation": characterise.checked("ratio_modulation", transfer.i_modulation / reference),
+        "ratio_standing": characterise.checked("ratio_standing", transfer.i_standing / reference),
+        "v_limit": characterise.checked("v_limit", transfer.v_limit),
+        "i18_active": characterise.checked("i18_active", -active.current("v18")[0]),
+        "i18_down": characterise.checked("i18_down", -down.current("v18")[0]),
+        "i33_active": characterise.checked("i33_active", -active.current("v33")[0]),
+        "i33_down": characterise.checked("i33_down", -down.current("v33")[0]),
+    }
+
+    run(folder, "output.sp", output_deck(environment))
+    parameters["c_out"] = characterise.checked(
+        "c_out", (printed(folder / "output.log", "c_p") + printed(folder / "output.log", "c_n")) / 2)
+
+    run(folder, "step.sp", step_deck(environment))
+    plot = open_transient(folder / "step.raw")
+    time = plot.time()
+    figures = characterise.step(time, differential(plot), plot.voltage("mute"),
+                                plot.voltage("dinp") - plot.voltage("dinn"), environment.vdd, STEP_TIMES)
+    parameters["tau_mute"] = characterise.checked("tau_mute", characterise.mute_tau(figures))
+
+    timings = {}
+    for fast in (True, False):
+        name = "fast" if fast else "normal"
+        run(folder, f"wake_{name}.sp", wake_deck(environment, fast))
+        plot = open_transient(folder / f"wake_{name}.raw")
+        time, values = plot.time(), differential(plot)
+        stop = FAST_WAKE_STOP if fast else NORMAL_WAKE_STOP
+        final = characterise.settled_level(time, values, stop, 0.1 * stop)
+        timings[name] = characterise.wake_times(time, values, WAKE_EDGE + WAKE_DELAY, final)
+    threshold = characterise.checked("line_threshold", characterise.line_threshold(*timings["fast"]))
+    parameters["line_threshold"] = threshold
+    for name in ("fast", "normal"):
+        parameters[f"t_{name}"] = characterise.checked(
+            f"t_{name}", characterise.line_charge_time(timings[name][1], threshold))
+
+    parameters.update(FIXED)
+    run(folder, "edge_fit.sp", edge_fit_deck(environment, dict(parameters, tau_edge=EDGE_TAUS[0])))
+    plot = open_transient(folder / "edge_fit.raw")
+    time = plot.time()
+    durations = []
+    fall, rise, stop = EDGE_FIT_TIMES
+    for index in range(len(EDGE_TAUS)):
+        values = differential(plot, str(index))
+        high = characterise.settled_level(time, values, fall - 50e-12, 0.5e-9)
+        low = characterise.settled_level(time, values, rise - 50e-12, 0.5e-9)
+        durations.append((characterise.edge_duration(time, values, low, high, rise - 0.2e-9, stop, True)
+                          + characterise.edge_duration(time, values, low, high, fall - 0.2e-9, rise, False)) / 2)
+    parameters["tau_edge"] = characterise.checked(
+        "tau_edge", characterise.fit_tau(EDGE_TAUS, durations, (figures.rise + figures.fall) / 2))
+    (folder / "model_card.spice").write_text(card(parameters))
+    return parameters
+
+
+@dataclass
+class PatternFigures:
+    swing: float
+    eye: float
+    rise: float
+    fall: float
+    wake: float
+    cpu: float
+
+
+def pattern_figures(raw, cpu):
+    plot = open_transient(raw)
+    time, values = plot.time(), differential(plot)
+    bits = prbs7(2 * PRBS7_PERIOD)
+    eye = measure_eye(time, values, bits, PATTERN_START, TBIT)
+    edges = measure_edges(time, values, eye)
+    end = PATTERN_START + len(bits) * TBIT
+    bursts = measure_wake(time, values, [Burst(1, EN_RISE, end)], PATTERN_START, TBIT, prbs7)
+    return PatternFigures(swing=eye.high - eye.low, eye=eye.opening, rise=slowest(edges, True),
+                          fall=slowest(edges, False), wake=bursts[0].wake, cpu=cpu)
+
+
+def percent(model, transistors):
+    return 100.0 * (model - transistors) / transistors
+
+
+def model_bench(environment):
+    characterise_blocks(environment)
+    folder = environment.folder
+    model_cpu = run(folder, "model.sp", pattern_deck(environment, True))
+    transistor_cpu = run(folder, "transistors.sp", pattern_deck(environment, False))
+    model = pattern_figures(folder / "model.raw", model_cpu)
+    transistors = pattern_figures(folder / "transistors.raw", transistor_cpu)
+    if not model_cpu > 0:
+        raise MeasurementError("the model run took no measurable CPU time")
+    return [("swing_error_pct", abs(percent(model.swing, transistors.swing))),
+            ("swing_model_v", model.swing), ("swing_transistors_v", transistors.swing),
+            ("eye_model_v", model.eye), ("eye_transistors_v", transistors.eye),
+            ("rise_error_pct", percent(model.rise, transistors.rise)),
+            ("fall_error_pct", percent(model.fall, transistors.fall)),
+            ("rise_model_ps", model.rise * 1e12), ("rise_transistors_ps", transistors.rise * 1e12),
+            ("fall_model_ps", model.fall * 1e12), ("fall_transistors_ps", transistors.fall * 1e12),
+            ("wake_error_ns", (model.wake - transistors.wake) * 1e9),
+            ("wake_model_ns", model.wake * 1e9), ("wake_transistors_ns", transistors.wake * 1e9),
+            ("cpu_ratio", transistor_cpu / model_cpu),
+            ("cpu_model_s", model_cpu), ("cpu_transistors_s", transistor_cpu)]
+
+
+def prbs31_bench(environment):
+    characterise_blocks(environment)
+    folder = environment.folder
+    bits = prbs31(PRBS31_WINDOW)
+    rows = prbs31_points(bits, PRBS31_START, TBIT, 60e-12, environment.vdd, environment.vdd - 0.2)
+    np.savetxt(folder / "prbs31_data.txt", rows, fmt="%.9e")
+    cpu = run(folder, "prbs31.sp", prbs31_deck(environment))
+    plot = open_transient(folder / "prbs31.raw")
+    time, values = plot.time(), differential(plot)
+    window = slice(PRBS31_SKIP, PRBS31_WINDOW)
+    eye = measure_eye(time, values, bits, PRBS31_START, TBIT, window)
+    jitter = characterise.isi_jitter(time, values, PRBS31_START + eye.phase, TBIT, PRBS31_SKIP, PRBS31_WINDOW)
+    return [("isi_jitter_ps", jitter * 1e12), ("eye_v", eye.opening), ("errors", eye.errors),
+            ("cpu_model_s", cpu)]
+
+
+BENCHES = {"model": model_bench, "prbs31": prbs31_bench}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print("usage: python3 -m ldd.model_bench model|prbs31", file=sys.stderr)
+        return 2
+    try:
+        environment = Environment.from_os()
+        figures = BENCHES[arguments[0]](environment)
+    except MeasurementError as error:
+        print(f"ldd.model_bench {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"ldd.model_bench {arguments[0]}: figure {name} is not a finite number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
