@@ -6,8 +6,8 @@ import numpy as np
 from .errors import MeasurementError
 from .waveform import crossings, sample
 
-# tanh(1): the input at which the limiting input passes this share of its full output
-LIMIT_SHARE = math.tanh(1.0)
+# largest change over the last two points of a sweep that counts as limited
+FLAT = 0.02
 WAKE_FIRST = 0.05
 WAKE_LAST = 0.9
 
@@ -70,13 +70,20 @@ def transfer(differential_input, current_p, current_n):
     if not full_high > 0 > full_low:
         raise MeasurementError("the output current does not follow the sign of the input")
 
-    upper = crossings(differential_input, output, LIMIT_SHARE * full_high, 0.0, differential_input[-1], 1)
-    lower = crossings(differential_input, output, LIMIT_SHARE * full_low, differential_input[0], 0.0, 1)
-    if not upper.size or not lower.size:
-        raise MeasurementError("the output does not reach 76% of its full swing within the sweep")
+    if abs(output[-1] - output[-3]) > FLAT * full_high or abs(output[0] - output[2]) > FLAT * -full_low:
+        raise MeasurementError("the output is not limited at the ends of the input sweep")
+
+    # each point between 10% and 95% of the full output gives the limiting voltage of a tanh
+    share = np.where(differential_input > 0, output / full_high, -output / full_low)
+    used = (np.abs(share) > 0.1) & (np.abs(share) < 0.95)
+    if np.count_nonzero(used) < 2:
+        raise MeasurementError("fewer than two points of the input sweep lie on the slope")
+    estimates = differential_input[used] / np.arctanh(share[used])
+    if np.any(estimates <= 0):
+        raise MeasurementError("the output moves against the input on the slope")
     modulation = (current_p[-1] - current_p[0] + current_n[0] - current_n[-1]) / 2
     standing = (current_p[0] + current_n[-1]) / 2
-    return Transfer(float(modulation), float(standing), float((upper[0] - lower[-1]) / 2))
+    return Transfer(float(modulation), float(standing), float(np.median(estimates)))
 
 
 def edge_duration(time, values, low, high, start, stop, rising):

@@ -34,6 +34,7 @@ PATTERN_START = 4e-9
 PRBS31_START = 48e-9
 # bits of the PRBS31 window left out of jitter and eye, while the bias lines settle after wake-up
 PRBS31_SKIP = 64
+DATA_EDGE = 60e-12
 AC_FREQUENCY = 1e9
 
 # step deck: mute release, data fall, data rise, end
@@ -246,31 +247,44 @@ def pattern_deck(environment, model, parameters=None):
     return "\n".join(lines + control(raw, ["run"], ["v(termp)", "v(termn)", "i(v18)", "i(v33)"])) + "\n"
 
 
-def prbs31_points(bits, start, tbit, edge, high, low):
-    """Time, DINP source and DINN source, edges centred on the bit boundaries."""
-    levels = np.where(np.asarray(bits) > 0, high, low)
-    rows = [(0.0, levels[0])]
-    for index in np.nonzero(np.diff(levels))[0] + 1:
-        boundary = start + index * tbit
-        rows += [(boundary - edge / 2, levels[index - 1]), (boundary + edge / 2, levels[index])]
-    rows = np.array(rows)
-    return np.column_stack([rows[:, 0], rows[:, 1], high + low - rows[:, 1]])
+def prbs31_events(bits, start, tbit, edge):
+    """d_source rows of DINP and DINN, each change early by half an edge so that edges centre on the boundaries."""
+    bits = np.asarray(bits)
+    states = {1: "1s 0s", 0: "0s 1s"}
+    rows = [f"0 {states[int(bits[0])]}"]
+    for index in np.nonzero(np.diff(bits))[0] + 1:
+        rows.append(f"{start + index * tbit - edge / 2:.9e} {states[int(bits[index])]}")
+    return "\n".join(rows) + "\n"
+
+
+def guard_points(stop, step):
+    return " ".join(f"{index * step:.6g} 0" for index in range(int(round(stop / step)) + 1))
 
 
 def prbs31_deck(environment):
     stop = PRBS31_START + PRBS31_WINDOW * TBIT + 5e-9
     lines = ["prbs31: model, wake-up and a 2^15-bit window of PRBS31 at 1.25 Gb/s",
              f".include {environment.header}", f".include {environment.netlist}", ".include model_card.spice",
-             f".include {MODEL_TOP}",
-             ".include ldd_seq_cosim.spice", f".include {BOARD}", f".include {FIXTURE}",
+             f".include {MODEL_TOP}", ".include ldd_seq_cosim.spice", f".include {BOARD}", f".include {FIXTURE}",
              f".param tbit={TBIT:g} tclk=8n",
              f"venable enable_source 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 100e-12:g} {{vdd}})",
-             # a file source, because a PWL of this length is searched from its start at every step
-             "astimulus %v([data_p_source data_n_source]) prbs31_source",
-             ".model prbs31_source filesource (file=\"prbs31_data.txt\" amploffset=[0 0] amplscale=[1 1] "
-             "timeoffset=0 timescale=1 timerelative=false amplstep=false)",
+             # A PWL source of this length is searched from its start at every time point, so the
+             # bits come from a digital source whose bridge ramps also mark every edge as a breakpoint.
+             "adata [data_p data_n] prbs31_source",
+             ".model prbs31_source d_source (input_file=\"prbs31_data.txt\")",
+             "adata_bridge [data_p data_n] [data_p_source data_n_source] prbs31_bridge",
+             ".model prbs31_bridge dac_bridge (out_low={vdd-0.2} out_high={vdd} out_undef={vdd-0.1} "
+             f"input_load=0 t_rise={DATA_EDGE:g} t_fall={DATA_EDGE:g})",
              "rdata_p data_p_source dinp 100", "rdata_n data_n_source dinn 100",
-             f".tran 20p {stop:g}"]
+             # Steps of up to 100 ps with the analog truncation tolerance (XSPICE alone would cut it to 1)
+             # and bypass of unchanged devices keep the kit inverters of the sequencer from dominating
+             # the run; the crossings then move by a few ps against a 20 ps fixed-step run.
+             ".option xtrtol=7 bypass=1",
+             # Breakpoints every 20 ps until the window starts hold the steps of the wake-up within the
+             # 25 ps output delay of the co-simulated sequencer, which longer steps can send back in time.
+             f"vstep_guard step_guard 0 pwl({guard_points(PRBS31_START, 20e-12)})",
+             "rstep_guard step_guard 0 1meg",
+             f".tran 20p {stop:g} 0 100p"]
     return "\n".join(lines + control("prbs31.raw", ["run"], ["v(termp)", "v(termn)"])) + "\n"
 
 
@@ -441,8 +455,7 @@ def prbs31_bench(environment):
     characterise_blocks(environment)
     folder = environment.folder
     bits = prbs31(PRBS31_WINDOW)
-    rows = prbs31_points(bits, PRBS31_START, TBIT, 60e-12, environment.vdd, environment.vdd - 0.2)
-    np.savetxt(folder / "prbs31_data.txt", rows, fmt="%.9e")
+    (folder / "prbs31_data.txt").write_text(prbs31_events(bits, PRBS31_START, TBIT, DATA_EDGE))
     cpu = run(folder, "prbs31.sp", prbs31_deck(environment))
     plot = open_transient(folder / "prbs31.raw")
     time, values = plot.time(), differential(plot)

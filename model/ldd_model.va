@@ -5,7 +5,7 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     electrical DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18, VDD33, VSS;
 
     // state nodes, dimensionless: bias lines, mute release, switching-current filter
-    electrical line, unmute, steer_first, steer;
+    electrical line, line_slope, unmute, steer_first, steer;
 
     // reference and swing
     parameter real r_reference = 6e3 from (0:inf);
@@ -36,7 +36,11 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     // the state nodes carry c_state * rate as their current, which keeps them in the milliamperes
     parameter real c_state = 1e-12 from (0:inf);
 
-    real threshold, enabled, fast, muted, rate, overdrive, bias, i_reference, i_standing, i_modulation, direction;
+    // the line's slope is kept as a node, in share per t_unit, so that its operating point is linear
+    parameter real g_state = 1e-3 from (0:inf);
+    parameter real t_unit = 1e-9 from (0:inf);
+
+    real threshold, enabled, fast, muted, rate, knee_distance, overdrive, bias, i_reference, i_standing, i_modulation, direction;
 
     analog begin
         // sequencer lines
@@ -49,10 +53,12 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
         I(IREF, VSS) <+ V(IREF, VSS) / r_reference;
         i_reference = V(IREF, VSS) / r_reference;
 
-        // bias lines, as a share of their settled level, charge at a constant rate
+        // bias lines, as a share of their settled level, charge at a constant rate and settle
+        // within line_knee of bias_en: knee_distance * dline/dt = rate * (enabled - line)
         rate = enabled * (fast / t_fast + (1 - fast) / t_normal) + (1 - enabled) / t_off;
-        I(line) <+ c_state * ddt(V(line));
-        I(line) <+ -c_state * rate * tanh((enabled - V(line)) / line_knee);
+        knee_distance = sqrt(pow(enabled - V(line), 2) + line_knee * line_knee);
+        I(line_slope) <+ g_state * (V(line_slope) - t_unit * ddt(V(line)));
+        I(line) <+ g_state * (knee_distance * V(line_slope) - t_unit * rate * (enabled - V(line)));
 
         // tails conduct above line_threshold, in square law
         overdrive = 0.5 * (V(line) - line_threshold

@@ -1,0 +1,95 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ldd import model_bench
+from ldd.errors import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI = ROOT / "build" / "model" / "ldd_model.osdi"
+
+
+def test_analog_subckt_keeps_the_blocks_and_loads_and_drops_the_sequencer():
+    text = model_bench.analog_subckt((ROOT / "spice" / "ldd_top.spice").read_text())
+    lines = text.splitlines()
+    assert model_bench.ANALOG_LINE in lines and ".ends ldd_analog" in lines
+    assert not [line for line in lines if line.lower().startswith("xseq")]
+    for name in ("xbias ", "xinbuf ", "xpredrv ", "xgdrv ", "xcore ", "cwire_mute ", "cwire_vbn "):
+        assert [line for line in lines if line.startswith(name)], name
+
+
+def test_analog_subckt_of_a_garbled_top_fails():
+    top = (ROOT / "spice" / "ldd_top.spice").read_text()
+    with pytest.raises(MeasurementError, match="exactly once"):
+        model_bench.analog_subckt(top.replace(".subckt ldd_top", ".subckt ldd_other"))
+    with pytest.raises(MeasurementError, match="sequencer"):
+        model_bench.analog_subckt(top.replace("xseq ", "* xseq "))
+
+
+def test_sequencer_text_names_the_project():
+    text = model_bench.sequencer_text("sim_args=[\"$ROOT/build/seq/ldd_seq.vvp\"]")
+    assert f"{ROOT}/build/seq/ldd_seq.vvp" in text
+    with pytest.raises(MeasurementError, match="ROOT"):
+        model_bench.sequencer_text("sim_args=[\"ldd_seq.vvp\"]")
+
+
+def test_printed_reads_one_value(tmp_path):
+    log = tmp_path / "output.log"
+    log.write_text("c_p = 1.725e-13\nc_n = 1.700e-13\n")
+    assert model_bench.printed(log, "c_p") == pytest.approx(1.725e-13)
+    log.write_text("c_p = 1e-13\nc_p = 2e-13\n")
+    with pytest.raises(MeasurementError, match="2 times"):
+        model_bench.printed(log, "c_p")
+    log.write_text("c_p = nonsense\n")
+    with pytest.raises(MeasurementError, match="nonsense"):
+        model_bench.printed(log, "c_p")
+    with pytest.raises(MeasurementError, match="0 times"):
+        model_bench.printed(log, "c_n")
+
+
+def test_prbs31_events_centre_the_edges():
+    rows = model_bench.prbs31_events([1, 1, 0, 1], 10e-9, 800e-12, 60e-12).splitlines()
+    assert rows[0] == "0 1s 0s"
+    assert [float(row.split()[0]) for row in rows[1:]] == pytest.approx([11.57e-9, 12.37e-9])
+    assert [row.split()[1:] for row in rows[1:]] == [["0s", "1s"], ["1s", "0s"]]
+
+
+def test_card_lists_every_parameter():
+    text = model_bench.card({"ratio_modulation": 154.9, "tau_edge": 2.6e-11})
+    assert text == ".model ldd_model_card ldd_model (ratio_modulation=154.9 tau_edge=2.6e-11)\n"
+
+
+def test_a_failing_deck_fails_the_bench(tmp_path):
+    with pytest.raises(MeasurementError, match="broken.sp failed"):
+        model_bench.run(tmp_path, "broken.sp", "broken\nr1 a 0 nomodel_xyz\n.op\n.end\n")
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    completed = subprocess.run([sys.executable, "-m", "ldd.model_bench", "model"], cwd=ROOT,
+                               capture_output=True, text=True)
+    assert completed.returncode == 1
+    assert "SIGNOFF_DIR" in completed.stderr and completed.stdout == ""
+
+
+@pytest.mark.parametrize("data, sinking, idle", [(("1.8", "1.6"), "outp", "outn"),
+                                                  (("1.6", "1.8"), "outn", "outp")])
+def test_model_sinks_the_mirrored_current_on_the_side_of_the_data(tmp_path, data, sinking, idle):
+    lines = ["model dc", "v18 vdd18 0 1.8", "v33 vdd33 0 3.3", "ven en 0 1.8", "vlow low 0 0",
+             "iref 0 iref 100u", f"vp dinp 0 {data[0]}", f"vn dinn 0 {data[1]}",
+             "nmodel dinp dinn iref en low low outp outn vdd18 vdd33 0 card",
+             ".model card ldd_model (r_reference=6k ratio_modulation=150 ratio_standing=1 v_limit=0.02)",
+             "rp outp vdd33 50", "rn outn vdd33 50",
+             ".control", f"pre_osdi {OSDI}", "op", "print v(outp) v(outn) v(iref)", ".endc", ".end"]
+    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
+    completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                               env={"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(tmp_path)})
+    assert completed.returncode == 0, completed.stdout[-2000:]
+    values = {name: float(value) for name, value
+              in re.findall(r"^(v\(\w+\)) = (\S+)$", completed.stdout, re.MULTILINE)}
+    assert values["v(iref)"] == pytest.approx(0.6, rel=1e-3)
+    assert 3.3 - values[f"v({sinking})"] == pytest.approx(50 * 151 * 100e-6, rel=0.01)
+    assert 3.3 - values[f"v({idle})"] == pytest.approx(50 * 1 * 100e-6, rel=0.01)
