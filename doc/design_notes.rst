@@ -207,3 +207,46 @@ then accept a time before it, which Icarus cannot return to. The same happened w
 precision of 1 fs in Icarus. The ``delay`` of d_cosim is now 25 ps, longer than the 20 ps
 largest step of the benches, so an output is always scheduled from where it is found and no step
 is cut back. The sequencer's edges move by 23 ps.
+
+Model wake-up as a first-order lag
+----------------------------------
+
+The first cut of the model charged the bias lines as a first-order lag, fitted on the 10% and
+90% points of the swing after BIAS_EN. The block simulation of ldd_bias with its loads shows no
+output current for about 8 ns with fast_charge high (38 ns with it low), then a rise within
+about 7 ns, because a current source charges the lines at a constant rate and the tails conduct
+only above their threshold. The fit read only the final rise and gave 1.0 ns and 1.8 ns (model
+bench at tt, extracted core). The lines of the model now charge at a constant rate and the
+tails conduct in square law above a threshold, fitted on the 5% and 90% points of the same
+simulations.
+
+Operating point of the model was singular
+-----------------------------------------
+
+With the slew of the bias lines written as ``tanh`` of the distance to the settled level, every
+operating point of a model deck reported a singular matrix at the line node, went through gmin
+and source stepping and fell back to a transient operating point. At the first iteration the
+line sits far from its level, where the ``tanh`` has no slope. The slope of the line is now a
+node of its own, so the operating point equation of the line is linear and converges at once.
+
+PRBS31 window from a PWL source
+-------------------------------
+
+A PWL source of the 2^15-bit window took 127 s of CPU on the model alone with no sequencer, and
+each time point took longer than the last, because ngspice searches a PWL list from its start at
+every evaluation. An XSPICE file source took 28 s, but it sets no breakpoints, so with the
+analog truncation tolerance its edges were stepped over and the crossings spread by 76 ps
+(first 4096 bits, tt). The bits now come from an XSPICE digital source through a DAC bridge with
+60 ps edges, which marks every edge as a breakpoint.
+
+PRBS31 run dominated by the sequencer
+-------------------------------------
+
+On the model deck each time point costs 0.3 ms to 0.4 ms of CPU, almost all of it in the kit
+inverters that drive the sequencer lines and in the co-simulation of the sequencer, so at the
+20 ps steps of the macro's benches the 2^15-bit window would take about 11 minutes (83 s for
+the first 4096 bits at tt). With steps of up to 100 ps, the analog truncation tolerance
+(``xtrtol=7``; XSPICE otherwise sets 1) and device bypass, the same 4096 bits take 15 s, the
+jitter reads 4.1 ps instead of 1.6 ps and the eye changes by 0.01 mV. Breakpoints every 20 ps
+until the window starts keep the steps of the wake-up within the 25 ps output delay of the
+co-simulated sequencer.

@@ -33,14 +33,18 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     parameter real i33_active = 5e-3 from [0:inf);
     parameter real i33_down = 1e-6 from [0:inf);
 
-    // the state nodes carry c_state * rate as their current, which keeps them in the milliamperes
+    // Each first-order state is a capacitance c_state with a conductance c_state / tau, which keeps
+    // its currents within the range of the circuit's own and the tolerances meaningful.
     parameter real c_state = 1e-12 from (0:inf);
 
-    // the line's slope is kept as a node, in share per t_unit, so that its operating point is linear
+    // The line's slope is a node of its own, in share per t_unit, so that the line's operating
+    // point is linear. A tanh of the distance to the settled line has no slope far from it, and the
+    // first iteration of an operating point then found a singular matrix.
     parameter real g_state = 1e-3 from (0:inf);
     parameter real t_unit = 1e-9 from (0:inf);
 
-    real threshold, enabled, fast, muted, rate, knee_distance, overdrive, bias, i_reference, i_standing, i_modulation, direction;
+    real threshold, enabled, fast, muted, rate, knee_distance, overdrive, bias;
+    real i_reference, i_standing, i_modulation, direction;
 
     analog begin
         // sequencer lines
@@ -49,7 +53,7 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
         fast = 0.5 * (1 + tanh((V(FAST_CHARGE, VSS) - threshold) / v_logic));
         muted = 0.5 * (1 + tanh((V(MUTE, VSS) - threshold) / v_logic));
 
-        // reference diode
+        // reference input
         I(IREF, VSS) <+ V(IREF, VSS) / r_reference;
         i_reference = V(IREF, VSS) / r_reference;
 
