@@ -9,13 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, names
+from . import characterise
 from .errors import MeasurementError
-from .eye import measure_edges, measure_eye, slowest
+from .eye import average_power, measure_edges, measure_eye, slowest
 from .prbs import PRBS7_PERIOD, PRBS31_WINDOW, prbs7, prbs31
 from .raw import open_transient, read_plots
 from .wake import Burst, measure_wake
-from .waveform import window_average
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "ldd_top.spice"
@@ -128,9 +127,8 @@ def fixture_lines(sequencer_lines):
     ]
 
 
-def static_data(level):
-    return ["vdata_p data_p_source 0 {vdd" + ("}" if level > 0 else "-0.2}"),
-            "vdata_n data_n_source 0 {vdd" + ("-0.2}" if level > 0 else "}")]
+def data_high():
+    return ["vdata_p data_p_source 0 {vdd}", "vdata_n data_n_source 0 {vdd-0.2}"]
 
 
 def block_deck(environment, title, body, raw, lines=(), saves=()):
@@ -158,7 +156,7 @@ def output_deck(environment):
     body = [line for line in fixture_lines(["vbias_en_in bias_en_n 0 dc 0", "vfast_in fast_charge_n 0 dc {vdd}",
                                             "vmute_in mute_n 0 dc {vdd}"])
             if not line.startswith(("xload_", "vterm_"))]
-    body += static_data(1)
+    body += data_high()
     body += ["vout_p outp 0 dc {vdd33-0.8} ac 1", "vout_n outn 0 dc {vdd33} ac 1"]
     lines = [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
              f"let c_p = imag(i(vout_p)) / (-2 * pi * {AC_FREQUENCY:g})",
@@ -193,7 +191,7 @@ def wake_deck(environment, fast):
                           f"vfast_in fast_charge_n 0 {edge if fast else 'dc {vdd}'}",
                           "vmute_in mute_n 0 dc {vdd}"])
     stop = FAST_WAKE_STOP if fast else NORMAL_WAKE_STOP
-    body += static_data(1) + [f".tran 50p {stop:g}"]
+    body += data_high() + [f".tran 50p {stop:g}"]
     name = "fast" if fast else "normal"
     return block_deck(environment, f"characterisation: wake-up at the {name} strength", body, f"wake_{name}.raw",
                       ["run"], ["v(termp)", "v(termn)"])
@@ -225,16 +223,13 @@ def edge_fit_deck(environment, parameters):
     return "\n".join(lines + control("edge_fit.raw", ["run"], saves)) + "\n"
 
 
-def pattern_deck(environment, model, parameters=None):
+def pattern_deck(environment, model):
     """Wake-up after EN, then two PRBS7 periods, on the model or on the transistors."""
     count = 2 * PRBS7_PERIOD
     stop = PATTERN_START + count * TBIT + 5e-9
     lines = [f"pattern: {'model' if model else 'transistors'}, wake-up and PRBS7 at 1.25 Gb/s",
-             f".include {environment.header}"]
-    if model:
-        lines += [f".include {environment.netlist}", ".include model_card.spice", f".include {MODEL_TOP}"]
-    else:
-        lines += [f".include {environment.netlist}", f".include {TOP}"]
+             f".include {environment.header}", f".include {environment.netlist}"]
+    lines += [".include model_card.spice", f".include {MODEL_TOP}"] if model else [f".include {TOP}"]
     lines += [".include ldd_seq_cosim.spice", f".include {BOARD}", f".include {FIXTURE}",
               f".include {PRBS7_STIMULUS}",
               f".param tbit={TBIT:g} tclk=8n",
@@ -244,7 +239,8 @@ def pattern_deck(environment, model, parameters=None):
               "rdata_p data_p_source dinp 100", "rdata_n data_n_source dinn 100",
               f".tran 20p {stop:g}"]
     raw = "model.raw" if model else "transistors.raw"
-    return "\n".join(lines + control(raw, ["run"], ["v(termp)", "v(termn)", "i(v18)", "i(v33)"])) + "\n"
+    saves = ["v(termp)", "v(termn)", "v(vdd18)", "v(vdd33)", "i(v18)", "i(v33)"]
+    return "\n".join(lines + control(raw, ["run"], saves)) + "\n"
 
 
 def prbs31_events(bits, start, tbit, edge):
@@ -410,6 +406,7 @@ class PatternFigures:
     rise: float
     fall: float
     wake: float
+    power: float
     cpu: float
 
 
@@ -421,8 +418,10 @@ def pattern_figures(raw, cpu):
     edges = measure_edges(time, values, eye)
     end = PATTERN_START + len(bits) * TBIT
     bursts = measure_wake(time, values, [Burst(1, EN_RISE, end)], PATTERN_START, TBIT, prbs7)
+    supplies = [(plot.voltage("vdd18"), plot.current("v18")), (plot.voltage("vdd33"), plot.current("v33"))]
+    power = average_power(time, supplies, PATTERN_START + PRBS7_PERIOD * TBIT, end)
     return PatternFigures(swing=eye.high - eye.low, eye=eye.opening, rise=slowest(edges, True),
-                          fall=slowest(edges, False), wake=bursts[0].wake, cpu=cpu)
+                          fall=slowest(edges, False), wake=bursts[0].wake, power=power, cpu=cpu)
 
 
 def percent(model, transistors):
@@ -447,6 +446,8 @@ def model_bench(environment):
             ("fall_model_ps", model.fall * 1e12), ("fall_transistors_ps", transistors.fall * 1e12),
             ("wake_error_ns", (model.wake - transistors.wake) * 1e9),
             ("wake_model_ns", model.wake * 1e9), ("wake_transistors_ns", transistors.wake * 1e9),
+            ("power_error_pct", percent(model.power, transistors.power)),
+            ("power_model_mw", model.power * 1e3), ("power_transistors_mw", transistors.power * 1e3),
             ("cpu_ratio", transistor_cpu / model_cpu),
             ("cpu_model_s", model_cpu), ("cpu_transistors_s", transistor_cpu)]
 
