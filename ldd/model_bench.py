@@ -56,18 +56,16 @@ class Environment:
     folder: Path
     header: Path
     netlist: Path
-    corner: str
     vdd: float
 
     @classmethod
     def from_os(cls):
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
-                                     "SIGNOFF_VDD") if not os.environ.get(name)]
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
         if missing:
             raise MeasurementError(f"{', '.join(missing)} not set; the bench runs under signoff")
         return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                   Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_CORNER"],
-                   float(os.environ["SIGNOFF_VDD"]))
+                   Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
 
 
 def analog_subckt(top_text):
@@ -336,9 +334,6 @@ def characterise_blocks(environment):
     active = plot_named(folder / "active.raw", "operating point")
     down = plot_named(folder / "down.raw", "operating point")
     sweep = plot_named(folder / "sweep.raw", "dc transfer")
-    vdd33 = float(os.environ.get("SIGNOFF_VDD33", "nan"))
-    if not math.isfinite(vdd33):
-        raise MeasurementError("SIGNOFF_VDD33 is not set")
     differential_input = sweep.voltage("data_p_source") - sweep.voltage("data_n_source")
     current_p = -sweep.current("vterm_p")
     current_n = -sweep.current("vterm_n")
