@@ -1,0 +1,250 @@
+ldd_top burst-mode laser-driver output macro
+============================================
+
+ldd_top is the output stage of a GE-PON ONU burst-mode laser driver on sky130. It takes a
+1.25 Gb/s CML data stream in the 1.8 V domain and sinks a switched modulation current of about
+16 mA from two open-drain outputs, each returned through the package to a 50 ohm termination on
+the 3.3 V supply. Between bursts it powers down to a few microamperes, and it wakes within 40 ns
+of its enable under the control of its own wake-up sequencer.
+
+Each output is a stack of two nfet_01v8 devices. The gate of the upper device is driven by a
+direct-coupled current switch of its own, so the mid node of the stack follows the output and
+the 3.3 V stand-off is shared by both devices. No 1.8 V device sees more than its 1.98 V rating,
+while switching, through wake-up, or in power-down with both outputs pulled to 3.3 V.
+
+- 1.25 Gb/s NRZ into 100 ohm differential, terminated to 3.3 V
+- power-down between bursts with wake-up inside 40 ns
+- 1.8 V and 3.3 V supplies, -40 to 85 C, no trim
+- Verilog-A model for long patterns
+
+Block diagram
+-------------
+
+::
+
+               +-----------+    +------------+  gate_p/n   +-----------------+  OUTP/OUTN
+   DINP/DINN ->| ldd_inbuf |--->| ldd_predrv |------+----->|    ldd_core     |----> pad, bond wire,
+               +-----------+    +------------+      |      | T1/T2 stacks,   |      50 ohm to VDD33
+                  ^ mute                            v      | bleeds, tail    |
+                  |                           +----------+ +-----------------+
+                  |                           | ldd_gdrv |--- g2p/g2n ---^
+                  |                           +----------+
+   CLK, EN,  +---------+ bias_en, fast_charge +----------+ vbn, vbc, keep
+   RST_N --->| ldd_seq |--------------------->| ldd_bias |---------------> every tail
+             +---------+                      +----------+
+                                                  ^ IREF
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - DINP, DINN
+     - in
+     - CML, 1.8 V domain
+     - data, 1.25 Gb/s NRZ, 400 mV peak-to-peak differential, common mode VDD18 - 0.1 V
+   * - CLK
+     - in
+     - 1.8 V CMOS
+     - 125 MHz sequencer clock
+   * - EN
+     - in
+     - 1.8 V CMOS
+     - burst enable, active high
+   * - RST_N
+     - in
+     - 1.8 V CMOS
+     - asynchronous reset of the sequencer, active low
+   * - IREF
+     - in
+     - analog
+     - 100 uA reference current into the macro, flowing in power-down too
+   * - OUTP, OUTN
+     - out
+     - open drain, 3.3 V
+     - modulation outputs, OUTP sinks the current when DINP is high
+   * - VDD18
+     - supply
+     - 1.8 V
+     - CML, bias and logic, stays on in power-down
+   * - VDD33
+     - supply
+     - 3.3 V
+     - returns of the terminations and the loads of the upper-gate driver
+   * - VSS
+     - ground
+     -
+     -
+
+Absolute maximum ratings
+------------------------
+
+The ratings are the limits of the conditions under which the macro has been simulated. No
+simulation goes beyond them, so no margin above them is claimed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+     - Note
+   * - VDD18
+     - 0
+     - 1.98
+     - V
+     - the rating of the kit's 1.8 V devices, which sit across VDD18
+   * - VDD33
+     - 0
+     - 3.465
+     - V
+     - with VDD18 at 1.71 V or more
+   * - VDD33 with VDD18 below 1.71 V
+     -
+     - 0
+     - V
+     - the T1 gates fall to VSS and T1 stands off the whole of VDD33
+   * - DINP, DINN, CLK, EN, RST_N
+     - 0
+     - VDD18
+     - V
+     -
+   * - Temperature
+     - -40
+     - 85
+     - C
+     -
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD18
+     - 1.71
+     - 1.8
+     - 1.89
+     - V
+   * - VDD33
+     - 3.135
+     - 3.3
+     - 3.465
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - IREF
+     -
+     - 100
+     -
+     - uA
+   * - CLK frequency
+     -
+     - 125
+     -
+     - MHz
+   * - Data rate
+     -
+     - 1.25
+     -
+     - Gb/s
+
+VDD18 must be applied before VDD33 and must stay up for as long as VDD33 is present. The two
+supplies may otherwise vary independently within their ranges. IREF must keep flowing in
+power-down, because the keep-alive currents that hold the stacks' inner nodes are taken from it.
+The figures below assume the load of the characterisation benches on each output: a 0.4 pF pad,
+a 1 nH bond wire with a Q of 20 at 1 GHz, and 50 ohm to VDD33. The data inputs are driven through
+100 ohm per side with 60 ps edges, and CLK, EN and RST_N through 50 ohm with 100 ps edges.
+
+Timing of EN against CLK
+------------------------
+
+EN must be launched from a rising edge of CLK and change only while CLK is high. The sequencer's
+clock gate is a latch that is transparent while CLK is low, so an EN that changes in the low
+phase can cut a gated clock pulse short. The benches launch EN 0.5 ns after the rising edge.
+RST_N is asynchronous on assertion. Its release takes effect at the next gated clock edge when EN
+is high.
+
+Electrical characteristics
+--------------------------
+
+Min and max are over the five locked corners (tt; ss at -40 C and 85 C; ff at -40 C and 85 C,
+with the supplies of the operating conditions skewed as each corner sets) and the fixed-seed
+mismatch samples. Typ is the tt corner at 27 C with both supplies nominal. Points counts the
+corners and samples behind each row.
+
+.. include:: characteristics.rst
+
+Wake-up
+-------
+
+::
+
+   EN          ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   CLK         ‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾‾
+   bias_en     ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   fast_charge ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________________
+   mute        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________
+   OUTP-OUTN   -----------------------------------X=X=X=X=X=X=X=X=X=X=X
+                   |<- about 15 ns ->|             |
+                   |<------------ about 31 ns ---->|
+
+bias_en and fast_charge follow EN at once, and the bias lines charge at the fast strength.
+fast_charge is released after two gated clock cycles and mute after four, and the data reach the
+outputs when mute is released. When EN falls, mute asserts and bias_en falls at once, and the
+count is cleared while EN is low, so every burst starts from the same state whether the previous
+one ended after a full count, in mid-count, or not at all.
+
+While mute is asserted, the differential output is not zero. A steady level of about 48 mV from
+the bleed of the input pair, and the edges of the data coupled through it, remain. The largest
+value is in the table above.
+
+.. figure:: figures/datasheet_wake_tt.png
+
+   Wake-up at tt, the first burst of the wake bench, with data running, from the same run as
+   the table. The red line is the wake-up time, the first instant after which the swing stays
+   within 10% of its final value.
+
+Typical curves
+--------------
+
+.. figure:: figures/datasheet_eye_tt.png
+
+   Differential eye at the termination at tt, second PRBS7 period at 1.25 Gb/s, extracted
+   ldd_core with the other cells as schematics, from the same run as the table.
+
+.. figure:: figures/datasheet_eye_worst.png
+
+   The same at the corner with the least opening of the run, named above the plot.
+
+.. figure:: figures/datasheet_stress.png
+
+   Peak \|Vds\|, \|Vgs\| or \|Vgd\| of the 1.8 V devices of each block over the eye, wake and pdown
+   runs at the five corners, against the 1.98 V rating.
+
+.. figure:: figures/datasheet_power_down.png
+
+   Power-down current from both supplies at each corner, and at ff, 85 C with VDD18 at 1.89 V
+   (the condition of the limit), with the routed sequencer at transistor level.
+
+.. figure:: figures/ldd_core_layout.png
+
+   Layout of ldd_core, the output stacks and the modulation tail in common centroid with
+   dummies.
+
+The curves and the table are made by ``make datasheet`` from the last ``signoff run
+signoff/ldd.toml`` in ``build/signoff/ldd``, so they always describe one run.
