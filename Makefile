@@ -70,8 +70,8 @@ saves: build/saves/nodes.spice
 
 # the nodes that the benches write, from the same netlists that signoff simulates
 build/saves/nodes.spice: $(NETLISTS) spice/ldd_top.spice spice/ldd_seq_cosim.spice benches/board.spice \
-		benches/fixture.spice ldd/saves.py ldd/netlist.py ldd/names.py
-	$(PYTHON) -m ldd.saves build/saves $(NETLISTS) spice/ldd_top.spice spice/ldd_seq_cosim.spice benches/board.spice benches/fixture.spice
+		benches/fixture.spice ldd/saves.py ldd/netlist.py ldd/names.py signoff/ldd.toml
+	$(PYTHON) -m ldd.saves --config signoff/ldd.toml build/saves $(NETLISTS) spice/ldd_top.spice spice/ldd_seq_cosim.spice benches/board.spice benches/fixture.spice
 
 test: all
 	$(PYTHON) -m pytest -q

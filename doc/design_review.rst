@@ -88,7 +88,8 @@ First round
      - low
      - VDD18 before VDD33 is an absolute requirement of the datasheet. No row is added, because the
        operating conditions have VDD18 on.
-     - The datasheet is pending.
+     - ``doc/datasheet.rst``, absolute maximum ratings (VDD33 with VDD18 below 1.71 V is not
+       permitted) and operating conditions (VDD18 before VDD33, held while VDD33 is present).
 
 Second round
 ------------

@@ -45,6 +45,11 @@ EDGE_TAUS = (2e-12, 4e-12, 8e-12, 12e-12, 16e-12, 24e-12, 32e-12, 48e-12, 64e-12
              192e-12)
 EDGE_FIT_TIMES = (2e-9, 4e-9, 6e-9)
 
+# CLK stops after this many periods in the prbs31 deck, once the wake-up count is done. The model
+# has no path from CLK, and the co-simulated sequencer's clock events would otherwise set the run
+# time of the long window.
+PRBS31_CLOCK_PERIODS = 8
+
 # fixed parameters of the model, not characterised
 FIXED = {"t_off": 1e-9, "line_knee": 0.01, "v_logic": 0.05, "v_compliance": 0.3}
 # the kit inverter's output crosses VDD18/2 about this long after its input ramp starts
@@ -255,11 +260,22 @@ def guard_points(stop, step):
     return " ".join(f"{index * step:.6g} 0" for index in range(int(round(stop / step)) + 1))
 
 
+def stopped_clock_fixture(text, periods):
+    """The bench fixture with its CLK source limited to a number of periods."""
+    lines = text.splitlines()
+    clocks = [index for index, line in enumerate(lines) if line.split()[:1] == ["vclock"]]
+    if len(clocks) != 1 or not lines[clocks[0]].rstrip().endswith("{tclk})"):
+        raise MeasurementError("the fixture has no single vclock pulse ending in {tclk}")
+    lines[clocks[0]] = lines[clocks[0]].rstrip()[:-1] + f" {periods})"
+    return "\n".join(lines) + "\n"
+
+
 def prbs31_deck(environment):
     stop = PRBS31_START + PRBS31_WINDOW * TBIT + 5e-9
     lines = ["prbs31: model, wake-up and a 2^15-bit window of PRBS31 at 1.25 Gb/s",
              f".include {environment.header}", f".include {environment.netlist}", ".include model_card.spice",
-             f".include {MODEL_TOP}", ".include ldd_seq_cosim.spice", f".include {BOARD}", f".include {FIXTURE}",
+             f".include {MODEL_TOP}", ".include ldd_seq_cosim.spice", f".include {BOARD}",
+             ".include fixture_prbs31.spice",
              f".param tbit={TBIT:g} tclk=8n",
              f"venable enable_source 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 100e-12:g} {{vdd}})",
              # A PWL source of this length is searched from its start at every time point, so the
@@ -452,6 +468,11 @@ def prbs31_bench(environment):
     folder = environment.folder
     bits = prbs31(PRBS31_WINDOW)
     (folder / "prbs31_data.txt").write_text(prbs31_events(bits, PRBS31_START, TBIT, DATA_EDGE))
+    try:
+        fixture = FIXTURE.read_text()
+    except OSError as error:
+        raise MeasurementError(f"can't read {FIXTURE}: {error.strerror}") from None
+    (folder / "fixture_prbs31.spice").write_text(stopped_clock_fixture(fixture, PRBS31_CLOCK_PERIODS))
     cpu = run(folder, "prbs31.sp", prbs31_deck(environment))
     plot = open_transient(folder / "prbs31.raw")
     time, values = plot.time(), differential(plot)

@@ -1,6 +1,8 @@
+import argparse
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from . import names
@@ -69,7 +71,24 @@ def save_lines(nodes, currents):
     return "\n".join([HEADER] + lines) + "\n"
 
 
-def write_saves(folder, netlists, kit_root=None):
+def extracted_kit_cells(config):
+    """Kit cells that a configuration simulates from the kit's extracted layout (parasitics = "c")."""
+    try:
+        table = tomllib.loads(Path(config).read_text())
+    except OSError as error:
+        raise MeasurementError(f"can't read {config}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"{config} is not valid TOML: {error}") from None
+    return {entry["name"].lower() for entry in table.get("cell", [])
+            if entry.get("parasitics") == "c" and KIT_CELL.fullmatch(entry.get("name", "").lower())}
+
+
+def as_extracted(text):
+    """A kit cell's text with the node names of its extracted layout, which drop the kit's '#'."""
+    return text.replace("#", "")
+
+
+def write_saves(folder, netlists, kit_root=None, extracted=()):
     """Write folder/nodes.spice from the netlists of the benches' circuit, fixture and cells."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -85,23 +104,27 @@ def write_saves(folder, netlists, kit_root=None):
     wrapper.write_text("* the benches' circuit, read by python3 -m ldd.saves\n"
                        + "".join(f".include {path}\n" for path in [kit_file.resolve()] + sources))
     cells = undefined_kit_cells(read_deck(wrapper, kit_root))
-    kit_file.write_text(kit_file.read_text() + "".join(
-        kit_subcircuit(kit_library(cell, kit_root), cell) for cell in cells))
+    texts = [kit_subcircuit(kit_library(cell, kit_root), cell) for cell in cells]
+    texts = [as_extracted(text) if cell in extracted else text for cell, text in zip(cells, texts)]
+    kit_file.write_text(kit_file.read_text() + "".join(texts))
     nodes = saved_nodes(read_deck(wrapper, kit_root))
     (folder / "nodes.spice").write_text(save_lines(nodes, MEASURED_CURRENTS))
     return nodes
 
 
 def main(arguments):
-    if len(arguments) < 2:
-        print("usage: python3 -m ldd.saves FOLDER NETLIST ...", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m ldd.saves")
+    parser.add_argument("--config", help="configuration whose [[cell]] entries name the extracted kit cells")
+    parser.add_argument("folder")
+    parser.add_argument("netlists", nargs="+")
+    args = parser.parse_args(arguments)
     try:
-        nodes = write_saves(arguments[0], arguments[1:])
+        extracted = extracted_kit_cells(args.config) if args.config else set()
+        nodes = write_saves(args.folder, args.netlists, extracted=extracted)
     except MeasurementError as error:
         print(f"ldd.saves: {error}", file=sys.stderr)
         return 1
-    print(f"ldd.saves: {len(nodes)} nodes and {len(MEASURED_CURRENTS)} currents in {arguments[0]}/nodes.spice")
+    print(f"ldd.saves: {len(nodes)} nodes and {len(MEASURED_CURRENTS)} currents in {args.folder}/nodes.spice")
     return 0
 
 

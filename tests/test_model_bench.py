@@ -93,3 +93,18 @@ def test_model_sinks_the_mirrored_current_on_the_side_of_the_data(tmp_path, data
     assert values["v(iref)"] == pytest.approx(0.6, rel=1e-3)
     assert 3.3 - values[f"v({sinking})"] == pytest.approx(50 * 151 * 100e-6, rel=0.01)
     assert 3.3 - values[f"v({idle})"] == pytest.approx(50 * 1 * 100e-6, rel=0.01)
+
+
+def test_stopped_clock_fixture_limits_only_the_clock():
+    text = ("vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})\n"
+            "vreset reset_source 0 pwl(0 0 2n 0 2.1n {vdd})\n")
+    lines = model_bench.stopped_clock_fixture(text, 8).splitlines()
+    assert lines[0] == "vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk} 8)"
+    assert lines[1] == "vreset reset_source 0 pwl(0 0 2n 0 2.1n {vdd})"
+
+
+def test_stopped_clock_fixture_needs_one_clock():
+    with pytest.raises(MeasurementError):
+        model_bench.stopped_clock_fixture("vreset reset_source 0 dc 0\n", 8)
+    with pytest.raises(MeasurementError):
+        model_bench.stopped_clock_fixture("vclock a 0 dc 0\n", 8)

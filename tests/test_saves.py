@@ -95,3 +95,24 @@ def test_ngspice_writes_only_the_saved_nodes(tmp_path, simulate_at_tt):
     plot, deck = simulate(simulate_at_tt, tmp_path / "short", save_list.replace(" v(xdut.mid)", ""))
     with pytest.raises(MeasurementError, match="node xdut.mid .*xdut.xfirst.xn"):
         stress.measure(plot, deck)
+
+
+def test_extracted_kit_cell_nodes_drop_the_hash(tmp_path):
+    saves.write_saves(tmp_path, [CASE / "cells.spice", CASE / "fixture.spice"], KIT,
+                      extracted={"sky130_fd_sc_hd__buf_1"})
+    nodes = re.findall(r"v\(([^)]+)\)", (tmp_path / "nodes.spice").read_text())
+    assert "xdut.xbuffer.a_27_47" in nodes
+    assert not any("#" in node for node in nodes)
+
+
+def test_extracted_kit_cells_of_a_config(tmp_path):
+    config = tmp_path / "ldd.toml"
+    config.write_text('[[cell]]\nname = "ldd_core"\nlayout = "core.gds"\n\n'
+                      '[[cell]]\nname = "sky130_fd_sc_hd__inv_2"\nparasitics = "c"\nschematic = ""\n\n'
+                      '[[cell]]\nname = "sky130_fd_sc_hd__inv_8"\n')
+    assert saves.extracted_kit_cells(config) == {"sky130_fd_sc_hd__inv_2"}
+    config.write_text("[[cell]\n")
+    with pytest.raises(MeasurementError, match="not valid TOML"):
+        saves.extracted_kit_cells(config)
+    with pytest.raises(MeasurementError, match="can't read"):
+        saves.extracted_kit_cells(tmp_path / "absent.toml")
