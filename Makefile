@@ -21,9 +21,9 @@ build/schematic/%.spice: cells/%.sch xschemrc
 
 seq: build/seq/ldd_seq.vvp
 
-build/seq/ldd_seq.vvp: rtl/ldd_seq.sv
+build/seq/ldd_seq.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p build/seq
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -s ldd_seq -o $@ $^
 
 stimulus: build/stimulus/.done
 

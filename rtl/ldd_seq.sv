@@ -17,7 +17,6 @@ module ldd_seq #(
 
   logic             active;
   logic             count_done;
-  logic             gate_open;
   logic             gated_clk;
   logic [WIDTH-1:0] count;
 
@@ -28,12 +27,13 @@ module ldd_seq #(
   assign count_done = (count == WIDTH'(LAST));
 
   // clock gate
-  // Keep the latch as the only load of clk. A clock buffer placed ahead of
+  // Keep the gate as the only load of clk. A clock buffer placed ahead of
   // it draws more than the power-down current budget of the logic.
-  always_latch
-    if (!clk) gate_open = en & ~count_done;
-
-  assign gated_clk = clk & gate_open;
+  ldd_seq_clock_gate clock_gate (
+      .clk(clk),
+      .enable(en & ~count_done),
+      .gated_clk(gated_clk)
+  );
 
   // wake-up count
   // Cleared asynchronously because no gated edge arrives while en is low.
