@@ -57,6 +57,22 @@ build/saves/nodes.spice: $(NETLISTS) spice/ldd_top.spice spice/ldd_seq_cosim.spi
 		benches/fixture.spice ldd/saves.py ldd/netlist.py ldd/names.py
 	$(PYTHON) -m ldd.saves build/saves $(NETLISTS) spice/ldd_top.spice spice/ldd_seq_cosim.spice benches/board.spice benches/fixture.spice
 
+# the pdown bench on the routed sequencer, whose kit cells need a list of their own
+build/saves/pdown_routed/nodes.spice: $(NETLISTS) spice/ldd_top.spice build/flow/ldd_seq.spice benches/board.spice \
+		benches/fixture.spice ldd/saves.py ldd/netlist.py ldd/names.py
+	$(PYTHON) -m ldd.saves build/saves/pdown_routed $(NETLISTS) spice/ldd_top.spice build/flow/ldd_seq.spice \
+		benches/board.spice benches/fixture.spice
+
+# the routed sequencer, cells by their kit names and the extracted capacitance of each net
+.PHONY: flow pdown-routed
+all: flow
+flow: build/flow/ldd_seq.spice
+
+build/flow/ldd_seq.spice: $(wildcard rtl/*.sv) flow/run.sh flow/config.mk flow/ldd_seq.sdc flow/post_cts.tcl \
+		ldd/routed.py
+	flow/run.sh build/flow
+	$(PYTHON) -m ldd.routed build/flow/ldd_seq.cdl build/flow/ldd_seq.spef $@
+
 test: all
 	$(PYTHON) -m pytest -q
 
@@ -102,3 +118,11 @@ mismatch-worst: all
 
 clean:
 	rm -rf build
+
+# pdown with the routed sequencer, outside CI because each run takes about 15 CPU-minutes
+PDOWN_ROUTED_CORNERS := tt,ss_hot,ff_hot
+
+pdown-routed: all build/saves/pdown_routed/nodes.spice
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/pdown_routed.toml pdown_routed --corner $(PDOWN_ROUTED_CORNERS) --samples 0 -j $(JOBS) \
+		--out build/sweeps/pdown_routed 2>&1 | tee build/sweeps/pdown_routed.log
