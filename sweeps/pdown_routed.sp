@@ -2,8 +2,8 @@ pdown_routed: the pdown bench with the routed kit cells of ldd_seq in place of t
 
 .include ../spice/ldd_top.spice
 .include ../build/flow/ldd_seq.spice
-.include board.spice
-.include fixture.spice
+.include ../benches/board.spice
+.include ../benches/fixture.spice
 .include ../build/stimulus/pattern1100_data.spice
 
 * saved nodes

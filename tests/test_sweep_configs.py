@@ -40,6 +40,8 @@ def test_routed_pdown_differs_from_pdown_only_in_its_sequencer():
     changed = [(old, new) for old, new in zip(pdown[1:], routed[1:]) if old != new]
     assert len(pdown) == len(routed)
     assert changed == [(".include ../spice/ldd_seq_cosim.spice", ".include ../build/flow/ldd_seq.spice"),
+                       (".include board.spice", ".include ../benches/board.spice"),
+                       (".include fixture.spice", ".include ../benches/fixture.spice"),
                        (".include ../build/saves/nodes.spice", ".include ../build/saves/pdown_routed/nodes.spice")]
     config = load("sweeps/pdown_routed.toml")
     assert config["include"] == "signoff/ldd.toml"
