@@ -51,8 +51,9 @@ First round
      - medium
      - Budget re-split (analog 3 uA, logic 3 uA, margin 4 uA), the gate is the only cell on CLK,
        the bench clock has its own supply and idd is averaged over whole CLK periods.
-     - ``pdown`` bench averages over whole periods. The gate-level sequencer at transistor level
-       in that bench and the routed-netlist check are pending.
+     - ``pdown`` bench averages over whole periods. The routed-netlist check is in the flow script
+       (``seq_flow`` bench). The routed sequencer at transistor level runs in ``make
+       pdown-routed``, outside CI, and is pending (``doc/flow.rst``).
    * - R5
      - Power-down at tt and cold. The ldd_gdrv nodes were held only by picoampere leakage and
        would need 10^5 to 10^6 clock cycles to settle.
@@ -121,7 +122,10 @@ Second round
      - medium
      - The pdown bench must use the routed netlist with its wire loads, and the flow script must
        fail when CLK drives anything but the clock gate.
-     - Pending with the flow script.
+     - ``flow/run.sh`` fails when CLK drives anything but the clock gate after routing
+       (``seq_flow`` bench). ``make pdown-routed`` runs pdown on the routed netlist with its
+       extracted wire capacitance, 5.12 uA at ff, 85 C and 1.89 V; it is outside CI and pending,
+       because the kit cells' inner nodes exceed the 1.98 V rating.
 
 Cases from the first cut's runs
 -------------------------------
