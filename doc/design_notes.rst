@@ -212,8 +212,8 @@ Routed sequencer overstressed its own cells
 -------------------------------------------
 
 With the routed kit cells of ldd_seq in place of the co-simulation (``sweeps/pdown_routed.sp``),
-the peak device voltage of the pdown bench rose to 2.253 V at tt, on the |Vds| of a pfet in the
-latch of dlclkp_1 at a falling CLK edge, and to 2.262 V at ff_hot and VDD18 1.89 V, on a pfet of
+the peak device voltage of the pdown bench rose to 2.253 V at tt, across drain and source of a
+pfet in the latch of dlclkp_1 at a falling CLK edge, and to 2.262 V at ff_hot and VDD18 1.89 V, on a pfet of
 the hold buffer on RST_N at the reset edge (``signoff sim`` of that deck, schematic cells and
 extracted ldd_core). The analog blocks stayed as before. The peaks sit on inner nodes of the kit
 cells, the stack and latch nodes of dlclkp_1, dfrtp_1, ha_1 and the delay buffers, which are

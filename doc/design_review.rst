@@ -53,7 +53,8 @@ First round
        the bench clock has its own supply and idd is averaged over whole CLK periods.
      - ``pdown`` bench averages over whole periods. The routed-netlist check is in the flow script
        (``seq_flow`` bench). The routed sequencer at transistor level runs in ``make
-       pdown-routed``, outside CI, and is pending (``doc/flow.rst``).
+       pdown-routed``, outside CI, and is pending (*Sequencer flow*, section Power-down with the
+       routed sequencer).
    * - R5
      - Power-down at tt and cold. The ldd_gdrv nodes were held only by picoampere leakage and
        would need 10^5 to 10^6 clock cycles to settle.

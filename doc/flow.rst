@@ -188,11 +188,11 @@ cells, extracted ldd_core, kit standard cells as the kit's SPICE netlists).
    * - tt
      - 4.03 uA
      - 2.253 V
-     - |Vds| of a pfet of dlclkp_1, at a falling CLK edge
+     - drain-source voltage of a pfet of dlclkp_1, at a falling CLK edge
    * - ff_hot, VDD18 1.89 V
      - 5.12 uA
      - 2.262 V
-     - |Vds| of a pfet of the hold buffer on RST_N, at the reset edge
+     - drain-source voltage of a pfet of the hold buffer on RST_N, at the reset edge
 
 The power-down current stays within the 10 uA of the specification, about 1 uA above the
 co-simulated bench at ff_hot and 1.89 V, which leaves out the logic. The peak device voltage
