@@ -212,20 +212,20 @@ Routed sequencer overstressed its own cells
 -------------------------------------------
 
 With the routed kit cells of ldd_seq in place of the co-simulation (``sweeps/pdown_routed.sp``),
-the peak device voltage of the pdown bench rose to 2.253 V at tt, across drain and source of a
-pfet in the latch of dlclkp_1 at a falling CLK edge, and to 2.262 V at ff_hot and VDD18 1.89 V, on a pfet of
-the hold buffer on RST_N at the reset edge (``signoff sim`` of that deck, schematic cells and
-extracted ldd_core). The analog blocks stayed as before. The peaks sit on inner nodes of the kit
-cells, the stack and latch nodes of dlclkp_1, dfrtp_1, ha_1 and the delay buffers, which are
-pushed beyond the rails by their own gates' coupling at each edge. The kit's SPICE netlists of
-these cells carry no junction areas and no wiring capacitance, so those nodes are held by little
-more than gate capacitance. The macro's own drivers were kept to kit inverters for the same
-reason (see the sequencer drivers above). No fix is in place, so the pdown bench of
-``signoff/ldd.toml`` still co-simulates the sequencer, and the gate-level sequencer stands in
-``signoff/pending``.
+the peak device voltage of the pdown bench rose to 2.253 V at tt and 2.337 V at ss_hot, across
+drain and source of a pfet in the latch of dlclkp_1 at a falling CLK edge, and to 2.262 V at
+ff_hot and VDD18 1.89 V, on a pfet of the hold buffer on RST_N at the reset edge (``make
+pdown-routed``, schematic cells and extracted ldd_core). The other blocks stayed within 1.907 V.
+The peaks sit on inner nodes of the kit cells, the stack and latch nodes of dlclkp_1, dfrtp_1,
+ha_1 and the delay buffers, which are pushed beyond the rails by their own gates' coupling at
+each edge. The kit's SPICE netlists of these cells carry no junction areas and no wiring
+capacitance, so those nodes are held by little more than gate capacitance. The macro's own
+drivers were kept to kit inverters for the same reason (see the sequencer drivers above). No fix
+is in place, so the pdown bench of ``signoff/ldd.toml`` still co-simulates the sequencer, and the
+gate-level sequencer stands in ``signoff/pending``.
 
 The same runs also cost about 15 CPU-minutes each, against about 2 for the co-simulated bench,
-because the 296 transistors of the routed cells triple the devices of the macro and switch at
-every CLK edge through the 2.4 us of the bench. The pdown rows run 21 times in CI, counting the
+because the 296 transistors of the routed cells, against 83 low-voltage devices in the rest of
+the macro, switch at every CLK edge through the 2.4 us of the bench. The pdown rows run 21 times in CI, counting the
 mismatch samples and the planted fault, so the routed bench is run by ``make pdown-routed``
 instead.
