@@ -5,7 +5,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
 
-# the bench's sources, 50 ohm with 100 ps edges
+# sources of 50 ohm with 100 ps edges
 set_input_transition 0.1 [all_inputs]
 
 # en and rst_n are launched 0.5 ns after a rising edge of clk at the pins
