@@ -4,10 +4,10 @@ JOBS ?= 2
 CELLS := ldd_inbuf ldd_predrv ldd_gdrv ldd_core ldd_bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: setup all netlists seq stimulus layout layout-plot saves model test eye signoff datasheet crossings \
+.PHONY: setup all netlists seq flow stimulus layout layout-plot saves model test eye signoff datasheet crossings \
 	mismatch-worst clean
 
-all: setup netlists seq stimulus layout saves model
+all: setup netlists seq flow stimulus layout saves model
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib pytest docutils
@@ -66,22 +66,20 @@ layout-plot: build/layout/ldd_core.gds
 	@mkdir -p doc/figures
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/ldd_core.gds doc/figures/ldd_core_layout.png
 
-saves: build/saves/nodes.spice
+saves: build/saves/nodes.spice build/saves/pdown/nodes.spice
 
 # the nodes that the benches write, from the same netlists that signoff simulates
 build/saves/nodes.spice: $(NETLISTS) spice/ldd_top.spice spice/ldd_seq_cosim.spice benches/board.spice \
 		benches/fixture.spice ldd/saves.py ldd/netlist.py ldd/names.py signoff/ldd.toml
 	$(PYTHON) -m ldd.saves --config signoff/ldd.toml build/saves $(NETLISTS) spice/ldd_top.spice spice/ldd_seq_cosim.spice benches/board.spice benches/fixture.spice
 
-# the pdown bench on the routed sequencer, whose kit cells need a list of their own
-build/saves/pdown_routed/nodes.spice: $(NETLISTS) spice/ldd_top.spice build/flow/ldd_seq.spice benches/board.spice \
-		benches/fixture.spice ldd/saves.py ldd/netlist.py ldd/names.py
-	$(PYTHON) -m ldd.saves build/saves/pdown_routed $(NETLISTS) spice/ldd_top.spice build/flow/ldd_seq.spice \
-		benches/board.spice benches/fixture.spice
+# the pdown bench runs the routed sequencer, whose kit cells need a list of their own
+build/saves/pdown/nodes.spice: $(NETLISTS) spice/ldd_top.spice build/flow/ldd_seq.spice benches/board.spice \
+		benches/fixture.spice ldd/saves.py ldd/netlist.py ldd/names.py signoff/ldd.toml
+	$(PYTHON) -m ldd.saves --config signoff/ldd.toml build/saves/pdown $(NETLISTS) spice/ldd_top.spice \
+		build/flow/ldd_seq.spice benches/board.spice benches/fixture.spice
 
 # the routed sequencer, cells by their kit names and the extracted capacitance of each net
-.PHONY: flow pdown-routed
-all: flow
 flow: build/flow/ldd_seq.spice
 
 build/flow/ldd_seq.spice: $(wildcard rtl/*.sv) flow/run.sh flow/config.mk flow/ldd_seq.sdc flow/post_cts.tcl \
@@ -139,11 +137,3 @@ mismatch-worst: all
 
 clean:
 	rm -rf build
-
-# pdown with the routed sequencer, outside CI because each run takes about 15 CPU-minutes
-PDOWN_ROUTED_CORNERS := tt,ss_hot,ff_hot
-
-pdown-routed: all build/saves/pdown_routed/nodes.spice
-	@mkdir -p build/sweeps
-	-signoff sim sweeps/pdown_routed.toml pdown_routed --corner $(PDOWN_ROUTED_CORNERS) --samples 0 -j $(JOBS) \
-		--out build/sweeps/pdown_routed 2>&1 | tee build/sweeps/pdown_routed.log

@@ -187,7 +187,6 @@ with the supplies of the operating conditions skewed as each corner sets) and th
 mismatch samples. Typ is the tt corner at 27 C with both supplies nominal. Points counts the
 corners and samples behind each row.
 
-.. include:: characteristics.rst
 
 Wake-up
 -------

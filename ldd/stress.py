@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import names
 from .errors import MeasurementError
 
 QUANTITIES = ("vds", "vgs", "vgd")
@@ -13,12 +14,22 @@ class Stress:
     peaks: np.ndarray
     times: np.ndarray
 
-    def worst(self):
+    def worst(self, keep=None):
         """Device, quantity, peak and time of the largest peak; the first listed wins a tie."""
-        index = int(np.argmax(self.peaks))
-        device, quantity = divmod(index, len(QUANTITIES))
+        rows = [row for row, device in enumerate(self.devices) if keep is None or keep(device)]
+        if not rows:
+            raise MeasurementError("no device of the run is in the group asked for")
+        index = int(np.argmax(self.peaks[rows]))
+        row, quantity = divmod(index, len(QUANTITIES))
+        device = rows[row]
         return (self.devices[device], QUANTITIES[quantity], float(self.peaks[device, quantity]),
                 float(self.times[device, quantity]))
+
+
+def in_analog_block(device):
+    """A device of ldd_inbuf, ldd_predrv, ldd_gdrv, ldd_core or ldd_bias, not of the sequencer's kit cells."""
+    parts = device.name.lower().split(".")
+    return len(parts) > 2 and parts[0] == names.DUT and parts[1] in names.ANALOG_BLOCKS
 
 
 def measure_stress(plot, devices):
@@ -64,7 +75,10 @@ def measure_stress(plot, devices):
 def measure(plot, deck):
     stress = measure_stress(plot, deck.devices())
     device, quantity, peak, time = stress.worst()
-    figures = [("stress_v", peak)]
+    blocks_device, blocks_quantity, blocks_peak, blocks_time = stress.worst(in_analog_block)
+    figures = [("stress_v", peak), ("stress_blocks_v", blocks_peak)]
     notes = [f"stress peak |{quantity}| {peak:.4f} V on {device.name} ({device.model}) "
-             f"at {time * 1e9:.4f} ns, {len(stress.devices)} devices of 1.8 V checked"]
+             f"at {time * 1e9:.4f} ns, {len(stress.devices)} devices of 1.8 V checked",
+             f"stress peak of the analog blocks |{blocks_quantity}| {blocks_peak:.4f} V on "
+             f"{blocks_device.name} at {blocks_time * 1e9:.4f} ns"]
     return figures, notes, []

@@ -10,13 +10,22 @@ MACRO_BENCHES = [deck for deck in DECKS if "\n.include ../spice/ldd_top.spice\n"
 @pytest.mark.parametrize("deck", MACRO_BENCHES, ids=lambda path: path.stem)
 def test_deck_writes_only_the_saved_nodes(deck):
     text = deck.read_text()
-    assert re.search(r"(?m)^\.include \.\./build/saves/nodes\.spice$", text)
+    assert re.search(r"(?m)^\.include \.\./build/saves/(pdown/)?nodes\.spice$", text)
     assert not re.search(r"(?im)^\s*\.?save\b", text)
     assert re.search(rf"(?m)^write {deck.stem}\.raw$", text)
 
 
 def test_macro_benches():
     assert [deck.stem for deck in MACRO_BENCHES] == ["eye", "pdown", "wake"]
+
+
+@pytest.mark.parametrize("deck", MACRO_BENCHES, ids=lambda path: path.stem)
+def test_sequencer_of_each_macro_bench(deck):
+    text = deck.read_text()
+    routed = deck.stem == "pdown"
+    assert (".include ../build/flow/ldd_seq.spice" in text) == routed
+    assert (".include ../spice/ldd_seq_cosim.spice" in text) != routed
+    assert (".include ../build/saves/pdown/nodes.spice" in text) == routed
 
 
 @pytest.mark.parametrize("deck", sorted(set(DECKS) - set(MACRO_BENCHES)), ids=lambda path: path.stem)

@@ -211,8 +211,9 @@ def test_post_eye_folder(tmp_path):
     assert figures["skew_ps"] == pytest.approx(15, abs=0.5)
     assert figures["skew_worst_ps"] == pytest.approx(15, abs=0.5)
     assert figures["stress_v"] == pytest.approx(worst_stress, abs=1e-6)
+    assert figures["stress_blocks_v"] == figures["stress_v"]
     assert set(figures) == {"errors", "eye_v", "rise_ps", "fall_ps", "power_mw", "skew_ps",
-                            "skew_worst_ps", "stress_v"}
+                            "skew_worst_ps", "stress_v", "stress_blocks_v"}
 
 
 def test_post_eye_missing_count_fails(tmp_path):

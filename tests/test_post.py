@@ -13,7 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 RUN = """* pdown case
 .param tclk=8n settled_start=8n settled_stop=40n
 .param entry_start = 48n entry_stop={entry_start + 6*tclk}
-xdut vdd33 vdd18 0 pair
+xdut vdd33 vdd18 0 top
+.subckt top OUT BIAS VSS
+xcore OUT BIAS VSS pair
+.ends
 .subckt pair OUT BIAS VSS
 XM1 OUT BIAS MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XM2 MID BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -28,7 +31,7 @@ def pdown_folder(folder, run=RUN):
     i33 = np.full_like(time, -3e-6)
     mid = np.where(time < 60e-9, 1.4, 1.7)
     data = np.column_stack([time, np.full_like(time, 1.8), np.full_like(time, 3.3), mid, i18, i33])
-    write_raw(folder / "pdown.raw", ["time", "v(vdd18)", "v(vdd33)", "v(xdut.mid)", "i(v18)", "i(v33)"],
+    write_raw(folder / "pdown.raw", ["time", "v(vdd18)", "v(vdd33)", "v(xdut.xcore.mid)", "i(v18)", "i(v33)"],
               ["time", "voltage", "voltage", "voltage", "current", "current"], data)
     (folder / "run.sp").write_text(run)
 
@@ -119,7 +122,7 @@ def test_node_absent_from_raw_fails(tmp_path):
     pdown_folder(tmp_path, RUN.replace("XM2 MID", "XM2 LOST"))
     completed = post("pdown", str(tmp_path))
     assert completed.returncode == 1
-    assert "node xdut.lost is not" in completed.stderr
+    assert "node xdut.xcore.lost is not" in completed.stderr
 
 
 def test_unparsable_netlist_line_fails(tmp_path):

@@ -89,12 +89,11 @@ def test_ngspice_writes_only_the_saved_nodes(tmp_path, simulate_at_tt):
     plot, deck = simulate(simulate_at_tt, tmp_path / "whole", save_list)
     assert sorted(plot.names) == sorted(["time", "v(a)", "v(xdut.mid)", "v(termp)", "v(vdd18)", "v(vdd33)",
                                          "i(v18)", "i(v33)"])
-    figures, _, problems = stress.measure(plot, deck)
-    assert problems == [] and 1.8 <= figures[0][1] < 1.9
+    assert 1.8 <= stress.measure_stress(plot, deck.devices()).worst()[2] < 1.9
 
     plot, deck = simulate(simulate_at_tt, tmp_path / "short", save_list.replace(" v(xdut.mid)", ""))
     with pytest.raises(MeasurementError, match="node xdut.mid .*xdut.xfirst.xn"):
-        stress.measure(plot, deck)
+        stress.measure_stress(plot, deck.devices())
 
 
 def test_extracted_kit_cell_nodes_drop_the_hash(tmp_path):

@@ -63,7 +63,10 @@ def test_no_device_fails(tmp_path):
 
 BENCH = """v18 vdd18 0 1.8
 vin a 0 pulse(0 1.8 1n 100p 100p 2n 5n)
-xdut a y vdd18 0 chain
+xdut a y vdd18 0 wrapper
+.subckt wrapper A Y VDD VSS
+xcore A Y VDD VSS chain
+.ends
 cload y 0 5f
 .control
 set num_threads=1
@@ -79,11 +82,36 @@ def test_inverter_chain_simulated_with_the_kit(tmp_path, simulate_at_tt):
     simulate_at_tt(tmp_path, [".include cells.spice", BENCH])
 
     deck = read_deck(tmp_path)
-    assert [device.name for device in deck.devices()] == ["xdut.xfirst.xn", "xdut.xfirst.xp",
-                                                          "xdut.xsecond.xn", "xdut.xsecond.xp"]
+    assert [device.name for device in deck.devices()] == ["xdut.xcore.xfirst.xn", "xdut.xcore.xfirst.xp",
+                                                          "xdut.xcore.xsecond.xn", "xdut.xcore.xsecond.xp"]
     figures, notes, problems = stress.measure(open_transient(tmp_path / "eye.raw"), deck)
     assert problems == []
-    assert figures[0][0] == "stress_v"
+    assert [name for name, _ in figures] == ["stress_v", "stress_blocks_v"]
     assert 1.8 <= figures[0][1] < 1.9
-    assert re.search(r"on xdut\.x(first|second)\.x[np] ", notes[0])
+    assert figures[1][1] == figures[0][1]
+    assert re.search(r"on xdut\.xcore\.x(first|second)\.x[np] ", notes[0])
     assert " = " not in notes[0]
+
+
+def test_worst_of_the_analog_blocks_leaves_out_the_sequencer(tmp_path):
+    sequencer = Device("xdut.xseq.xcount.x1", "sky130_fd_pr__nfet_01v8", "b_d", "0", "b_s", "0")
+    core = Device("xdut.xcore.x1", "sky130_fd_pr__nfet_01v8", "a_d", "a_g", "0", "0")
+    for order in ([sequencer, core], [core, sequencer]):
+        result = stress.measure_stress(plot_of(tmp_path), order)
+        assert result.worst()[0] is sequencer
+        device, quantity, peak, _ = result.worst(stress.in_analog_block)
+        assert device is core
+        assert (quantity, peak) == ("vgs", pytest.approx(1.5))
+
+
+def test_worst_of_an_empty_group_fails(tmp_path):
+    result = stress.measure_stress(plot_of(tmp_path), [DEVICE_A, DEVICE_B])
+    with pytest.raises(MeasurementError, match="no device"):
+        result.worst(stress.in_analog_block)
+
+
+def test_analog_block_membership():
+    assert stress.in_analog_block(Device("XDUT.XBIAS.XM1", "m", "d", "g", "s", "b"))
+    assert not stress.in_analog_block(Device("xdut.xseq.xmute.x0", "m", "d", "g", "s", "b"))
+    assert not stress.in_analog_block(Device("xload_p.x1", "m", "d", "g", "s", "b"))
+    assert not stress.in_analog_block(Device("xdut.xcore", "m", "d", "g", "s", "b"))

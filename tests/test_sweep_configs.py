@@ -33,16 +33,3 @@ def test_mismatch_copy_equals_signoff():
              if row.get("samples") and row["figure"].split(".")[0] in ("eye", "wake", "pdown")}
     assert {row["name"] for row in copy["spec"]} == swept
 
-
-def test_routed_pdown_differs_from_pdown_only_in_its_sequencer():
-    pdown = (ROOT / "benches" / "pdown.sp").read_text().splitlines()
-    routed = (ROOT / "sweeps" / "pdown_routed.sp").read_text().splitlines()
-    changed = [(old, new) for old, new in zip(pdown[1:], routed[1:]) if old != new]
-    assert len(pdown) == len(routed)
-    assert changed == [(".include ../spice/ldd_seq_cosim.spice", ".include ../build/flow/ldd_seq.spice"),
-                       (".include board.spice", ".include ../benches/board.spice"),
-                       (".include fixture.spice", ".include ../benches/fixture.spice"),
-                       (".include ../build/saves/nodes.spice", ".include ../build/saves/pdown_routed/nodes.spice")]
-    config = load("sweeps/pdown_routed.toml")
-    assert config["include"] == "signoff/ldd.toml"
-    assert [bench["deck"] for bench in config["bench"]] == ["sweeps/pdown_routed.sp"]

@@ -85,7 +85,8 @@ def run_lines(drop=None):
     parameters.update({f"en_fall{index + 1}": f"{value * 1e9:g}n" for index, value in enumerate(FALLS)})
     parameters.pop(drop, None)
     return ["* wake case"] + [f".param {name}={value}" for name, value in parameters.items()] + [
-        "xdut termp termn vdd18 0 stage",
+        "xdut termp termn vdd18 0 top",
+        ".subckt top OUTP OUTN BIAS VSS", "xcore OUTP OUTN BIAS VSS stage", ".ends",
         ".subckt stage OUTP OUTN BIAS VSS",
         "XM1 OUTP BIAS mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15",
         "XM2 OUTN BIAS mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15", ".ends", ".end"]
@@ -95,7 +96,7 @@ def wake_folder(folder, drop=None):
     differential = envelope((20e-9, 27e-9, 5e-9, 15e-9)) * square()
     signals = [2.9 - differential / 2, 2.9 + differential / 2, np.full_like(GRID, 1.8),
                np.full_like(GRID, 0.6)]
-    write_raw(folder / "wake.raw", ["time", "v(termp)", "v(termn)", "v(vdd18)", "v(xdut.mid)"],
+    write_raw(folder / "wake.raw", ["time", "v(termp)", "v(termn)", "v(vdd18)", "v(xdut.xcore.mid)"],
               ["time"] + ["voltage"] * 4, np.column_stack([GRID] + signals))
     (folder / "run.sp").write_text("\n".join(run_lines(drop)) + "\n")
 
@@ -106,7 +107,7 @@ def test_post_wake_folder(tmp_path):
                                capture_output=True, text=True, timeout=60, cwd=ROOT)
     assert completed.returncode == 0, completed.stderr
     figures = dict(line.split(" = ") for line in completed.stdout.splitlines() if " = " in line)
-    assert set(figures) == {"wake_ns", "wake1_ns", "wake2_ns", "wake4_ns", "stress_v"}
+    assert set(figures) == {"wake_ns", "wake1_ns", "wake2_ns", "wake4_ns", "stress_v", "stress_blocks_v"}
     assert float(figures["wake_ns"]) == pytest.approx(expected_wake(RISES[1], 27e-9) * 1e9, abs=1e-4)
     assert float(figures["wake4_ns"]) == pytest.approx(expected_wake(RISES[3], 15e-9) * 1e9, abs=1e-4)
     assert float(figures["stress_v"]) == pytest.approx(2.9 + 0.4 - 0.6, abs=1e-3)

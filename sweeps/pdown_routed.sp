@@ -1,36 +1,0 @@
-pdown_routed: the pdown bench with the routed kit cells of ldd_seq in place of the co-simulation
-
-.include ../spice/ldd_top.spice
-.include ../build/flow/ldd_seq.spice
-.include ../benches/board.spice
-.include ../benches/fixture.spice
-.include ../build/stimulus/pattern1100_data.spice
-
-* saved nodes
-* Only these are written: every terminal of each 1.8 V device, which stress_v reads, and the nodes
-* and currents of the other figures. Device-internal nodes would otherwise fill most of the raw file.
-.include ../build/saves/pdown_routed/nodes.spice
-
-.param vdd=1.8 vdd33=3.3
-.param tbit=800p tclk=8n pattern_start=4n
-.param settled_start=8n settled_stop=208n
-.param en_rise=208.5n en_fall=408.5n
-.param entry_start=1408n entry_stop=2408n tstop=2412n
-
-* enable, launched 0.5 ns after a rising clock edge
-venable enable_source 0 pwl(0 0 {en_rise} 0 {en_rise+100p} {vdd} {en_fall} {vdd} {en_fall+100p} 0)
-
-* data, 100 ohm per side
-xdata data_p_source data_n_source pattern1100_data start={pattern_start} tbit={tbit} edge=60p high={vdd} low={vdd-0.2}
-rdata_p data_p_source dinp 100
-rdata_n data_n_source dinn 100
-
-.tran 20p {tstop}
-
-.control
-set num_threads=1
-set filetype=binary
-run
-write pdown.raw
-.endc
-.end
