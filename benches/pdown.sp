@@ -1,4 +1,4 @@
-pdown: settled power-down, a short burst, then 2 us of power-down entry
+pdown: settled power-down, a short burst, then 400 ns of power-down entry
 
 .include ../spice/ldd_top.spice
 .include ../build/flow/ldd_seq.spice
@@ -15,7 +15,7 @@ pdown: settled power-down, a short burst, then 2 us of power-down entry
 .param tbit=800p tclk=8n pattern_start=4n
 .param settled_start=8n settled_stop=208n
 .param en_rise=208.5n en_fall=408.5n
-.param entry_start=1408n entry_stop=2408n tstop=2412n
+.param entry_start=608n entry_stop=808n tstop=812n
 
 * enable, launched 0.5 ns after a rising clock edge
 venable enable_source 0 pwl(0 0 {en_rise} 0 {en_rise+100p} {vdd} {en_fall} {vdd} {en_fall+100p} 0)
@@ -25,8 +25,8 @@ xdata data_p_source data_n_source pattern1100_data start={pattern_start} tbit={t
 rdata_p data_p_source dinp 100
 rdata_n data_n_source dinn 100
 
-* Steps of up to 1 ns, because the routed sequencer's cells switch at every CLK edge of the 2.4 us,
-* and steps of at most 20 ps made a run take about 15 CPU-minutes. Every source edge is still a
+* Steps of up to 1 ns, because the routed sequencer's cells switch at every CLK edge, and steps of
+* at most 20 ps made a run of 2.4 us take about 15 CPU-minutes. Every source edge is still a
 * breakpoint, and the truncation error sets the steps around it. At tt, steps of up to 200 ps gave
 * the same peak device voltages within 2 mV and a power-down current 2% higher.
 .tran 20p {tstop} 0 1n

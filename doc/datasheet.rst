@@ -174,10 +174,12 @@ Timing of EN against CLK
 ------------------------
 
 EN must be launched from a rising edge of CLK and change only while CLK is high. The sequencer's
-clock gate is a latch that is transparent while CLK is low, so an EN that changes in the low
-phase can cut a gated clock pulse short. The benches launch EN 0.5 ns after the rising edge.
-RST_N is asynchronous on assertion. Its release takes effect at the next gated clock edge when EN
-is high.
+clock gate is the kit's latch-based gate, transparent while CLK is low, so an EN that changes in
+the low phase can cut a gated clock pulse short. The benches launch EN and RST_N 0.5 ns after the
+rising edge, and the sequencer is timed with them arriving 0.5 to 0.6 ns after it, at the slow
+and fast Liberty corners with a 5% derate. RST_N is asynchronous on assertion. Its release takes
+effect at the next gated clock edge when EN is high. CLK may keep running in power-down, where
+only the clock gate toggles.
 
 Electrical characteristics
 --------------------------
@@ -244,6 +246,28 @@ Typical curves
 
    Layout of ldd_core, the output stacks and the modulation tail in common centroid with
    dummies.
+
+Verilog-A model
+---------------
+
+``model/ldd_model.va`` models the five analog blocks for system simulation and long patterns. It
+covers the swing, the edge rate and the wake-up at the fast and normal charging strengths, and
+the supply currents, with continuous filters and no events. It is compiled by OpenVAF (``make
+model``) and used through ``model/ldd_top.spice``, which has the ports of the macro and keeps the
+co-simulated sequencer:
+
+.. code-block:: spice
+
+   .include model_card.spice
+   .include ../model/ldd_top.spice
+   .include ../spice/ldd_seq_cosim.spice
+
+The OSDI library must be loaded before the netlist is read, for example by ``pre_osdi
+build/model/ldd_model.osdi`` in ``.spiceinit``. The card ``ldd_model_card`` holds the parameters of
+one corner, which the model and prbs31 benches characterise from block simulations at that
+corner. The equations, the parameters and the agreement with the transistors are in the document
+*Behavioural model*. The model leaves out the output while muted and the input capacitance of the
+sequencer lines.
 
 The curves and the table are made by ``make datasheet`` from the last ``signoff run
 signoff/ldd.toml`` in ``build/signoff/ldd``, so they always describe one run.

@@ -254,21 +254,37 @@ co-simulated sequencer.
 Routed sequencer overstressed its own cells
 -------------------------------------------
 
-With the routed kit cells of ldd_seq in place of the co-simulation (``sweeps/pdown_routed.sp``),
-the peak device voltage of the pdown bench rose to 2.253 V at tt and 2.337 V at ss_hot, across
-drain and source of a pfet in the latch of dlclkp_1 at a falling CLK edge, and to 2.262 V at
-ff_hot and VDD18 1.89 V, on a pfet of the hold buffer on RST_N at the reset edge (``make
-pdown-routed``, schematic cells and extracted ldd_core). The other blocks stayed within 1.907 V.
-The peaks sit on inner nodes of the kit cells, the stack and latch nodes of dlclkp_1, dfrtp_1,
-ha_1 and the delay buffers, which are pushed beyond the rails by their own gates' coupling at
-each edge. The kit's SPICE netlists of these cells carry no junction areas and no wiring
-capacitance, so those nodes are held by little more than gate capacitance. The macro's own
-drivers were kept to kit inverters for the same reason (see the sequencer drivers above). No fix
-is in place, so the pdown bench of ``signoff/ldd.toml`` still co-simulates the sequencer, and the
-gate-level sequencer stands in ``signoff/pending``.
+With the routed kit cells of ldd_seq in place of the co-simulation in the pdown bench, the
+peak device voltage exceeded the 1.98 V rating on inner nodes of the kit cells. The five analog
+blocks stayed within it. Three attempts were run (signoff sim, extracted ldd_core, other blocks
+schematic):
 
-The same runs also cost about 15 CPU-minutes each, against about 2 for the co-simulated bench,
-because the 296 transistors of the routed cells, against 83 low-voltage devices in the rest of
-the macro, switch at every CLK edge through the 2.4 us of the bench. The pdown rows run 21 times in CI, counting the
-mismatch samples and the planted fault, so the routed bench is run by ``make pdown-routed``
-instead.
+#. The kit cells as the kit's own SPICE netlists: 2.253 V at tt and 2.337 V at ss_hot, on a pfet
+   in the latch of dlclkp_1 at a falling CLK edge and on the hold buffer on RST_N at reset. These
+   netlists carry no junction areas and no wiring capacitance, so the cells' stack and latch
+   nodes are held by little more than gate capacitance.
+#. Every kit cell from the kit's extracted layout (``parasitics = "c"``): 2.195 V at tt, now on
+   an nfet in the master latch of dfrtp_1 when RESET_B falls at the count's asynchronous clear.
+   The node between the reset device and the latch is kicked 0.55 V below VSS, where its
+   junction clamps it.
+#. The count's clear net loaded with 200 fF to slow its falling edge: 2.197 V at tt, because the
+   kick is the reset device's own channel and overlap charge on a floating node, whatever the
+   edge rate.
+
+In the same runs dfrtp_1 and ha_1 reach 2.15 V at every clocked edge of the count, so a different
+clear alone would not meet the row.
+
+The locked stress rows of the pdown bench are therefore unmet and stand in ``signoff/pending``
+with these attempts. The rating is met by every device of the five analog blocks, which the
+project's own rows ``stress_pdown_blocks`` hold on the same runs. The eye and wake benches keep
+the co-simulated sequencer with its kit output inverters, whose devices stay within the rating.
+
+The same bench first took about 15 CPU-minutes a run, against about 2 for the co-simulated bench,
+because the 296 transistors of the routed cells switch at every CLK edge and the steps were held
+to 20 ps through the 2.4 us. Steps of up to 1 ns between source edges brought it to about
+3 CPU-minutes, with the same peak device voltages within 2 mV and a power-down current 2% lower
+than with steps of up to 200 ps (tt). The 21 runs of the pdown rows and their faults still made
+CI take 42 minutes, so the entry window now starts 200 ns after EN falls instead of 1 us, and
+the run ends at 812 ns instead of 2.4 us. At ff_hot and VDD18 1.89 V the power-down current of
+the shorter run is 6.18 uA against 6.09 uA, and the peak device voltages are the same within
+1 mV (signoff sim).

@@ -53,10 +53,9 @@ First round
      - medium
      - Budget re-split (analog 3 uA, logic 3 uA, margin 4 uA), the gate is the only cell on CLK,
        the bench clock has its own supply and idd is averaged over whole CLK periods.
-     - ``pdown`` bench averages over whole periods. The routed-netlist check is in the flow script
-       (``seq_flow`` bench). The routed sequencer at transistor level runs in ``make
-       pdown-routed``, outside CI, and is pending (*Sequencer flow*, section Power-down with the
-       routed sequencer).
+     - ``pdown`` bench, on the routed sequencer at transistor level from the kit's extracted cells,
+       averages over whole periods (pd_current, ``signoff run``). The routed-netlist check is in
+       the flow script (``seq_flow`` bench).
    * - R5
      - Power-down at tt and cold. The ldd_gdrv nodes were held only by picoampere leakage and
        would need 10^5 to 10^6 clock cycles to settle.
@@ -84,7 +83,8 @@ First round
        PRBS31 on the model.
      - CI time of each landing, in the README. The merged extraction of the drawn core has 14
        devices (the 11 of the schematic and three dummy groups), against 501 in signoff's own
-       unmerged extraction. The prbs31 bench is pending.
+       unmerged extraction. The ``prbs31`` bench runs the model on the 2^15-bit window at every
+       corner (isi_jitter, ``signoff run``).
    * - R9
      - VDD33 present with VDD18 at 0 V. The T1 gates fall to VSS and T1 stands off about 3 V.
      - low
@@ -127,9 +127,8 @@ Second round
      - The pdown bench must use the routed netlist with its wire loads, and the flow script must
        fail when CLK drives anything but the clock gate.
      - ``flow/run.sh`` fails when CLK drives anything but the clock gate after routing
-       (``seq_flow`` bench). ``make pdown-routed`` runs pdown on the routed netlist with its
-       extracted wire capacitance, 5.12 uA at ff, 85 C and 1.89 V; it is outside CI and pending,
-       because the kit cells' inner nodes exceed the 1.98 V rating.
+       (``seq_flow`` bench), and the ``pdown`` bench runs the routed netlist with its extracted
+       wire capacitance (pd_current, ``signoff run``).
 
 Cases from the first cut's runs
 -------------------------------
@@ -210,5 +209,16 @@ unless a run on the extracted core is named.
      - A 14 fF MIM from each input of ldd_inbuf to its opposite output cancels the coupling
        through the switched pair. The largest differential output while muted is now 65 mV,
        mostly a steady level of about 48 mV from the bleed of the input pair, which the
-       datasheet will state.
-     - wake bench at tt, read from its waveforms. No row judges it.
+       datasheet states.
+     - The datasheet's electrical characteristics, read by ``make datasheet`` from the wake runs
+       of ``signoff run`` at every corner. No row judges it.
+   * - C7
+     - pdown on the routed sequencer at tt. Inner nodes of the kit's own cells (dfrtp_1 at the
+       count's asynchronous clear) reach 2.2 V, over the 1.98 V rating, while the analog blocks
+       stay within it.
+     - medium
+     - None found in three attempts (the kit's extracted cells, a slowed clear edge), recorded in
+       the design notes. The locked stress rows of the pdown bench stand in ``signoff/pending``
+       as unmet.
+     - ``stress_pdown_blocks`` rows of the pdown bench, met at every corner and sample
+       (``signoff run``); the unmet rows are printed by every run.

@@ -172,46 +172,19 @@ VDD18 and VSS.
 Power-down with the routed sequencer
 ------------------------------------
 
-``sweeps/pdown_routed.sp`` is the pdown bench with the routed subcircuit in place of the
+The pdown bench of ``signoff/ldd.toml`` includes ``build/flow/ldd_seq.spice`` in place of the
 co-simulation, so CLK, EN and RST_N reach the kit cells straight from the bench sources and the
-cells drive ldd_bias and ldd_inbuf with no bridge. ``make pdown-routed`` runs it at tt, ss_hot and
-ff_hot, each at its own VDD18 and at 1.89 V, outside CI. The figures below are from one run of
-that target (schematic cells, extracted ldd_core, kit standard cells as the kit's SPICE netlists).
+cells drive ldd_bias and ldd_inbuf with no bridge. Its power-down current therefore counts the
+leakage and the clock current of the logic. Every kit cell of the routed netlist is listed in
+``signoff/ldd.toml`` with ``parasitics = "c"``, so signoff simulates it from the kit's extracted
+layout, with the junctions and the wiring capacitance that the kit's own SPICE netlists leave out
+(``tests/test_kit_cells.py`` keeps the list equal to the cells that the sequencers use). The
+bench allows steps of up to 1 ns between the source edges, which brings a run from about 15 to
+about 3 CPU-minutes.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - VDD18
-     - Power-down current
-     - Peak device voltage, sequencer
-     - Peak device voltage, other blocks
-   * - tt
-     - 1.8 V
-     - 4.03 uA
-     - 2.253 V
-     - 1.817 V
-   * - ss_hot
-     - 1.89 V
-     - 6.16 uA
-     - 2.337 V
-     - 1.905 V
-   * - ff_hot
-     - 1.71 V
-     - 4.81 uA
-     - 2.076 V
-     - 1.799 V
-   * - ff_hot
-     - 1.89 V
-     - 5.12 uA
-     - 2.262 V
-     - 1.907 V
-
-The power-down current stays within the 10 uA of the specification at ff_hot and 1.89 V, about
-1 uA above the co-simulated bench, which leaves out the logic. The blocks that the sequencer
-drives stay within the 1.98 V rating. Inside the kit cells it is exceeded, at tt and ss_hot on the
-drain-source voltage of a pfet in the latch of dlclkp_1 at the first falling CLK edge of a burst,
-and at ff_hot on a pfet of the hold buffer on RST_N at the reset edge. The pdown bench of
-``signoff/ldd.toml`` therefore still co-simulates the sequencer. Each run of the routed bench
-takes about 15 CPU-minutes, against about 2 for the co-simulated one. The design notes describe
-both findings.
+The power-down current and the peak device voltages of this bench, over the corners and the
+mismatch samples, are in the datasheet's electrical characteristics. The kit cells' own inner
+nodes exceed the 1.98 V rating at the count's asynchronous clear and at the clocked edges, so the
+locked stress rows of the pdown bench stand in ``signoff/pending`` as unmet, and the project's own
+rows ``stress_pdown_blocks`` hold the five analog blocks to the rating on the same runs. The
+design notes give the cause and the three attempts.

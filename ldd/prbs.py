@@ -5,17 +5,22 @@ PRBS31_WINDOW = 2 ** 15
 PATTERN_1100 = (1, 1, 0, 0)
 
 
-def prbs7(count, seed=0x7F):
-    """Bits of x^7 + x^6 + 1, taken from the last stage of a Fibonacci register."""
-    if not 0 < seed < 0x80:
-        raise ValueError("a PRBS7 seed must be a nonzero 7-bit value")
+def fibonacci(count, order, tap, seed):
+    """Bits of x^order + x^tap + 1, taken from the last stage of a Fibonacci register."""
+    mask = (1 << order) - 1
+    if not 0 < seed <= mask:
+        raise ValueError(f"a seed must be a nonzero {order}-bit value")
     state = seed
     bits = np.empty(count, dtype=np.int8)
     for index in range(count):
-        bits[index] = (state >> 6) & 1
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | feedback) & 0x7F
+        bits[index] = (state >> (order - 1)) & 1
+        feedback = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | feedback) & mask
     return bits
+
+
+def prbs7(count, seed=0x7F):
+    return fibonacci(count, 7, 6, seed)
 
 
 def pattern1100(count):
@@ -23,13 +28,4 @@ def pattern1100(count):
 
 
 def prbs31(count, seed=0x7FFFFFFF):
-    """Bits of x^31 + x^28 + 1, taken from the last stage of a Fibonacci register."""
-    if not 0 < seed < 0x80000000:
-        raise ValueError("a PRBS31 seed must be a nonzero 31-bit value")
-    state = seed
-    bits = np.empty(count, dtype=np.int8)
-    for index in range(count):
-        bits[index] = (state >> 30) & 1
-        feedback = ((state >> 30) ^ (state >> 27)) & 1
-        state = ((state << 1) | feedback) & 0x7FFFFFFF
-    return bits
+    return fibonacci(count, 31, 28, seed)
