@@ -61,6 +61,10 @@ CHARACTERISTICS = (
                    ("stress_wake", "stress_wake_mismatch"), TRANSISTORS),
     Characteristic("Peak device voltage, power-down", "every 1.8 V device, outputs at VDD33",
                    ("stress_pdown", "stress_pdown_mismatch", "stress_pdown_high_supply"), TRANSISTORS),
+    Characteristic("Peak device voltage, power-down, analog blocks",
+                   "every 1.8 V device but the sequencer's kit cells",
+                   ("stress_pdown_blocks", "stress_pdown_blocks_mismatch", "stress_pdown_blocks_high_supply"),
+                   TRANSISTORS),
     Characteristic("Model swing error", "model against transistors, wake-up and PRBS7",
                    ("model_agreement",), "model and transistors"),
 )
