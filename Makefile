@@ -92,8 +92,7 @@ test: all
 
 eye: all
 	signoff sim signoff/ldd.toml eye --corner tt --samples 0
-	@mkdir -p doc/figures
-	$(PYTHON) -m ldd.plot eye build/signoff/ldd.sim.eye/spec/eye/tt doc/figures/eye_tt.png
+	$(PYTHON) -m ldd.plot eye build/signoff/ldd.sim.eye/spec/eye/tt build/eye_tt.png
 
 # the datasheet's table and curves, from the last whole run of signoff/ldd.toml
 datasheet: layout-plot

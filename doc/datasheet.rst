@@ -189,6 +189,13 @@ with the supplies of the operating conditions skewed as each corner sets) and th
 mismatch samples. Typ is the tt corner at 27 C with both supplies nominal. Points counts the
 corners and samples behind each row.
 
+.. include:: characteristics.rst
+
+The power-down row over every 1.8 V device is not met. Inner nodes of the sequencer's kit cells
+(the count registers at their asynchronous clear, and the hold buffer on RST_N at reset) exceed
+the 1.98 V rating at their own switching edges. Every device of the analog blocks stays within
+it, as the row of the analog blocks shows. The row stands in ``signoff/pending`` with its three attempts.
+
 
 Wake-up
 -------

@@ -224,7 +224,9 @@ The first 64 bits are left out. ``isi_jitter_ps`` is the peak-to-peak spread of 
 crossings of the differential voltage at the termination against the bit clock, and ``eye_v``
 the eye opening by ``ldd/eye.py`` over the rest of the window. The bits come from an XSPICE
 digital source through a DAC bridge with 60 ps edges, because a PWL source of this length is
-searched from its start at every time point. The run allows steps of up to 100 ps with the
+searched from its start at every time point. CLK stops after eight periods, once the wake-up
+count is done, because the model has no path from CLK and the sequencer's clock events would
+otherwise add to the cost of the whole window. The run allows steps of up to 100 ps with the
 analog truncation tolerance and device bypass, because the kit inverters and the co-simulation
 of the sequencer dominate the cost of every time point. On the first 4096 bits at tt this moved
 the jitter from 1.6 ps (20 ps steps) to 4.1 ps, and the eye by 0.01 mV. Breakpoints every 20 ps
@@ -238,10 +240,10 @@ in the model runs.
 Results
 -------
 
-Each figure below comes from one run of ``signoff sim signoff/ldd.toml BENCH --corner CORNER
---samples 0`` on the sources of revision 990d2c2, whose model differs from this one in its
-comments only. The model is characterised at the same corner on the extracted ldd_core with the
-other four cells as schematics, and the transistor runs use the same netlists.
+Each figure below comes from the run of ``signoff run signoff/ldd.toml`` in ``.ci/run`` on a
+clean clone at 8a5d057, read from the command logs of the model and prbs31 benches. The model is
+characterised at the same corner on the extracted ldd_core with the other four cells as
+schematics, and the transistor runs use the same netlists.
 
 Model bench, model against transistors on the same wake-up and PRBS7 pattern:
 
@@ -255,6 +257,7 @@ Model bench, model against transistors on the same wake-up and PRBS7 pattern:
      - Rise, model / transistors
      - Fall, model / transistors
      - Wake-up, model / transistors
+     - Supply power, model / transistors
      - cpu_ratio
    * - tt
      - 1.5542 V
@@ -263,7 +266,8 @@ Model bench, model against transistors on the same wake-up and PRBS7 pattern:
      - 58.1 / 58.8 ps
      - 57.7 / 58.7 ps
      - 32.85 / 32.93 ns
-     - 5.3
+     - 84.22 / 84.08 mW
+     - 5.0
    * - ss_cold
      - 1.4537 V
      - 1.4551 V
@@ -271,7 +275,8 @@ Model bench, model against transistors on the same wake-up and PRBS7 pattern:
      - 55.7 / 56.2 ps
      - 55.4 / 56.0 ps
      - 32.85 / 32.94 ns
-     - 5.2
+     - 75.08 / 74.93 mW
+     - 5.1
    * - ss_hot
      - 1.6052 V
      - 1.6060 V
@@ -279,15 +284,17 @@ Model bench, model against transistors on the same wake-up and PRBS7 pattern:
      - 60.0 / 60.5 ps
      - 59.8 / 60.2 ps
      - 32.86 / 32.96 ns
-     - 4.9
+     - 83.79 / 83.67 mW
+     - 8.0
    * - ff_cold
      - 1.4773 V
      - 1.4771 V
-     - 0.017
+     - 0.018
      - 48.9 / 49.3 ps
      - 48.4 / 49.1 ps
      - 32.85 / 32.91 ns
-     - 5.0
+     - 82.58 / 82.40 mW
+     - 5.2
    * - ff_hot
      - 1.5511 V
      - 1.5550 V
@@ -295,15 +302,11 @@ Model bench, model against transistors on the same wake-up and PRBS7 pattern:
      - 65.8 / 66.5 ps
      - 65.4 / 66.5 ps
      - 32.86 / 32.94 ns
-     - 4.4
+     - 86.79 / 86.59 mW
+     - 4.9
 
-The supply power over the second PRBS7 period (``power_error_pct``, added to the bench after
-these runs) was 84.22 mW on the model and 84.08 mW on the transistors in a later run at tt.
-
-The model run of 212 ns costs 4.7 s to 6.5 s of CPU and the transistor run 20 s to 34 s. Most
-of the model run is the kit inverters and the co-simulation of the sequencer, which both runs
-contain, so ``cpu_ratio`` stays near 5. A whole model bench costs 53 s to 74 s of CPU a corner
-(user plus system), its block simulations included.
+Most of the model run is the kit inverters and the co-simulation of the sequencer, which both runs
+contain, so ``cpu_ratio`` stays between 5 and 8.
 
 Prbs31 bench, model alone:
 
@@ -313,34 +316,36 @@ Prbs31 bench, model alone:
    * - Corner
      - isi_jitter_ps
      - eye_v
-     - CPU of the bench
+     - CPU of the model run
    * - tt
-     - 3.6
+     - 4.75
      - 1.554 V
-     - 198 s
+     - 194 s
    * - ss_cold
-     - 5.6
+     - 7.65
      - 1.454 V
-     - 206 s
+     - 197 s
    * - ss_hot
-     - 3.0
+     - 1.57
      - 1.605 V
-     - 192 s
+     - 195 s
    * - ff_cold
-     - 6.7
+     - 5.79
      - 1.477 V
-     - 217 s
+     - 197 s
    * - ff_hot
-     - 2.3
+     - 0.23
      - 1.551 V
-     - 189 s
+     - 198 s
 
 No bit error occurs in the window at any corner. The planted fault
 ``tests/faults/bias_reference_doubled.patch`` (the IREF diode of ldd_bias with two copies) was
-applied to a copy of the project, whose netlists were rebuilt, and the same bench was run there.
-The model, characterised from the faulted blocks (``ratio_modulation`` 79.9 against 154.9 at tt),
-gives an eye of 0.801 V at tt and 0.753 V at ss_cold, so ``prbs31_eye`` fails. The model bench
-on the same faulted copy at tt gives a swing of 0.8011 V on the model and 0.7999 V on the
-transistors (``swing_error_pct`` 0.15), so ``model_agreement`` cannot see the fault. The wake-up
-of that run is 45.7 ns on the model and 40.2 ns on the transistors, so the model's wake-up is not
-to be trusted on a bias this far from the design.
+applied to a copy of the project at 990d2c2, whose netlists were rebuilt, and the same bench was
+run there (``signoff sim``). The model, characterised from the faulted blocks
+(``ratio_modulation`` 79.9 against 154.9 at tt), gives an eye of 0.801 V at tt and 0.753 V at
+ss_cold, under the 1.0 V of ``prbs31_eye`` and of ``prbs31_eye_slow``, the row of one run at
+ss_cold that the fault is aimed at. The model bench on the same faulted copy at tt gives a swing
+of 0.8011 V on the model and 0.7999 V on the transistors (``swing_error_pct`` 0.15), so
+``model_agreement`` cannot see the fault. The wake-up of that run is 45.7 ns on the model and
+40.2 ns on the transistors, so the model's wake-up is not to be trusted on a bias this far from
+the design.

@@ -223,7 +223,7 @@ def draw_stress(peaks, output):
     axes.bar(range(len(blocks)), [peaks[block] for block in blocks], color="tab:blue")
     axes.axhline(RATING_V, color="tab:red", linewidth=1, label=f"rating {RATING_V} V")
     axes.set_xticks(range(len(blocks)), blocks, rotation=30, ha="right", fontsize=8)
-    axes.set_ylim(0, 2.2)
+    axes.set_ylim(0, max(2.2, 1.05 * max(peaks[block] for block in blocks)))
     axes.set_ylabel("peak |Vds|, |Vgs|, |Vgd| (V)")
     axes.legend(fontsize=8, loc="lower right")
     _save(figure, output)
@@ -264,7 +264,7 @@ def draw_wake(run, output, before=5e-9, after=60e-9):
     axes[-1].axvline(wake * 1e9, color="tab:red", linewidth=0.8, label=f"wake-up {wake * 1e9:.1f} ns")
     axes[-1].set_ylabel("v(termn) - v(termp) (V)", fontsize=8)
     axes[-1].set_xlabel("time from EN rising (ns)")
-    axes[-1].legend(fontsize=8, loc="lower right")
+    axes[-1].legend(fontsize=8, loc="upper left")
     _save(figure, output)
 
 
