@@ -9,8 +9,9 @@ of its enable under the control of its own wake-up sequencer.
 
 Each output is a stack of two nfet_01v8 devices. The gate of the upper device is driven by a
 direct-coupled current switch of its own, so the mid node of the stack follows the output and
-the 3.3 V stand-off is shared by both devices. No 1.8 V device sees more than its 1.98 V rating,
-while switching, through wake-up, or in power-down with both outputs pulled to 3.3 V.
+the 3.3 V stand-off is shared by both devices. No 1.8 V device of the analog blocks sees more
+than its 1.98 V rating, while switching, through wake-up, or in power-down with both outputs
+pulled to 3.3 V.
 
 - 1.25 Gb/s NRZ into 100 ohm differential, terminated to 3.3 V
 - power-down between bursts with wake-up inside 40 ns
