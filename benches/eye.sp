@@ -14,6 +14,8 @@ eye: PRBS7 at 1.25 Gb/s after 1 us holds of each level, whole macro
 .param vdd=1.8 vdd33=3.3
 .param tbit=800p tclk=8n
 .param en_rise=8.5n hold_zero=1.05u prbs_start=2.05u prbs_count=254
+* settled swing, the last 100 ns of each hold
+.param settled_span=100n
 .param tstop={prbs_start + prbs_count*tbit + 5n}
 
 * enable, launched 0.5 ns after a rising clock edge

@@ -11,7 +11,9 @@ rreset reset_source rst_n 50
 * enable, 50 ohm, from the bench's enable_source
 renable enable_source en 50
 
-xreference iref 0 reference_source
+* reference, its current read by vreference
+xreference reference vdd18 0 reference_source
+vreference reference iref 0
 
 xdut dinp dinn clk en rst_n iref outp outn vdd18 vdd33 0 ldd_top
 

@@ -15,6 +15,7 @@ pdown: settled power-down, a short burst, then 400 ns of power-down entry
 .param tbit=800p tclk=8n pattern_start=4n
 .param settled_start=8n settled_stop=208n
 .param en_rise=208.5n en_fall=408.5n
+.param burst_start=304n burst_stop=408n
 .param entry_start=608n entry_stop=808n tstop=812n
 
 * enable, launched 0.5 ns after a rising clock edge

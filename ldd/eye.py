@@ -132,6 +132,15 @@ def average_power(time, supplies, start, stop):
     return window_average(time, power, start, stop, "the power window")
 
 
+def settled_swing(time, differential, one_stop, zero_stop, span):
+    """Differential level at the end of the held ones minus that at the end of the held zeros."""
+    one = window_average(time, differential, one_stop - span, one_stop, "the held ones")
+    zero = window_average(time, differential, zero_stop - span, zero_stop, "the held zeros")
+    if not one > zero:
+        raise MeasurementError(f"the held ones settle at {one:.4f} V, not above the held zeros at {zero:.4f} V")
+    return one - zero
+
+
 def prbs_window(deck):
     """Start, bit time and bit count of the PRBS7 stimulus."""
     tbit = deck.parameter("tbit")
@@ -160,7 +169,10 @@ def measure(plot, deck):
     nodes = [(plot.voltage(g2), plot.voltage(mid))
              for g2, mid in ((names.G2_P, names.MID_P), (names.G2_N, names.MID_N))]
 
-    figures = [("errors", eye.errors), ("eye_v", eye.opening), ("power_mw", power * 1e3)]
+    swing = settled_swing(time, differential, deck.parameter("hold_zero"), deck.parameter("prbs_start"),
+                          deck.parameter("settled_span"))
+
+    figures = [("errors", eye.errors), ("eye_v", eye.opening), ("power_mw", power * 1e3), ("swing_v", swing)]
     notes = [f"eye sampled at {eye.phase * 1e12:.1f} ps from the centre of each sent bit "
              f"(correlation peak {eye.latency * 1e12:.1f} ps), levels {eye.low:.4f} V and {eye.high:.4f} V"]
     problems = []

@@ -116,7 +116,7 @@ def fixture_lines(sequencer_lines):
         "v33 vdd33 0 {vdd33}",
         "vterm_p vterm_p 0 {vdd33}",
         "vterm_n vterm_n 0 {vdd33}",
-        "xreference iref_source 0 reference_source",
+        "xreference iref_source vdd18 0 reference_source",
         "vsense_iref iref_source iref 0",
         "xload_p outp termp vterm_p 0 package_load",
         "xload_n outn termn vterm_n 0 package_load",
@@ -216,7 +216,7 @@ def edge_fit_deck(environment, parameters):
         copy = dict(parameters, tau_edge=tau)
         values = " ".join(f"{name}={value:.6g}" for name, value in copy.items())
         lines += [f".model ldd_fit{index} ldd_model ({values})",
-                  f"xreference{index} iref{index} 0 reference_source",
+                  f"xreference{index} iref{index} vdd18 0 reference_source",
                   f"nmodel{index} dinp dinn iref{index} enable low low outp{index} outn{index} vdd18 vdd33 0 "
                   f"ldd_fit{index}",
                   f"xload_p{index} outp{index} termp{index} vdd33 0 package_load",

@@ -17,12 +17,17 @@ def measure(plot, deck):
     period = deck.parameter("tclk")
     time = plot.time()
     delivered = -(plot.current(names.SUPPLY_18) + plot.current(names.SUPPLY_33))
+    reference = plot.current(names.REFERENCE)
     averages = {}
-    for window in ("settled", "entry"):
+    references = {}
+    for window in ("settled", "entry", "burst"):
         start = deck.parameter(f"{window}_start")
         stop = deck.parameter(f"{window}_stop")
         averages[window] = average_current(time, delivered, start, stop, period, f"the {window} window")
-    figures = [("idd_ua", max(averages.values()) * 1e6),
+        references[window] = average_current(time, reference, start, stop, period, f"the {window} window")
+    figures = [("idd_ua", max(averages["settled"], averages["entry"]) * 1e6),
                ("idd_settled_ua", averages["settled"] * 1e6),
-               ("idd_entry_ua", averages["entry"] * 1e6)]
+               ("idd_entry_ua", averages["entry"] * 1e6),
+               ("iref_down_ua", max(references["settled"], references["entry"]) * 1e6),
+               ("iref_burst_ua", references["burst"] * 1e6)]
     return figures, [], []

@@ -7,7 +7,7 @@ import pytest
 
 from ldd import names
 from ldd.errors import MeasurementError
-from ldd.eye import average_power, measure_edges, measure_eye, measure_skew, slowest
+from ldd.eye import average_power, measure_edges, measure_eye, measure_skew, settled_swing, slowest
 from ldd.prbs import prbs7
 from ldd.raw import write_raw
 
@@ -149,9 +149,25 @@ def test_power_counts_delivered_current_in_its_window():
         average_power(time, supplies, 10e-9, 120e-9)
 
 
+HOLD_ZERO = 8e-9
+
+
+def test_settled_swing_known_levels_and_order():
+    time = np.linspace(0, 100e-9, 1001)
+    held = np.where(time < 40e-9, 0.8, -0.75) + 0.01 * np.sin(2 * np.pi * time / 5e-9)
+    assert settled_swing(time, held, 40e-9, 90e-9, 20e-9) == pytest.approx(1.55, abs=1e-9)
+    assert settled_swing(time, held / 2, 40e-9, 90e-9, 20e-9) == pytest.approx(0.775, abs=1e-9)
+    with pytest.raises(MeasurementError, match="not above"):
+        settled_swing(time, -held, 40e-9, 90e-9, 20e-9)
+    with pytest.raises(MeasurementError, match="outside the run"):
+        settled_swing(time, held, 40e-9, 120e-9, 20e-9)
+
+
 def eye_folder(folder, polarity=1.0, run_lines=()):
     grid = np.arange(0, END, 2e-12)
     differential = np.interp(grid, *pwl(levels(), 337e-12)) * polarity
+    differential[grid < START] = -0.75 * polarity
+    differential[grid < HOLD_ZERO] = 0.8 * polarity
     (mid_time, mid), (g2_time, g2) = side_nodes(280e-12, 1.25, 2.0, 2.4, 2.8, 15e-12)
     signals = {
         f"v({names.TERMINATION_P})": 2.9 - differential / 2,
@@ -169,6 +185,7 @@ def eye_folder(folder, polarity=1.0, run_lines=()):
     write_raw(folder / "eye.raw", ["time"] + list(signals), kinds,
               np.column_stack([grid] + list(signals.values())))
     lines = ["* eye case", f".param tbit=800p prbs_start={START * 1e9:g}n prbs_count=254 tclk=8n",
+             f".param hold_zero={HOLD_ZERO * 1e9:g}n settled_span=4n",
              "xdut termp termn 0 ldd_top",
              ".subckt ldd_top OUTP OUTN VSS", "xcore OUTP OUTN g2p g2n VSS core", ".ends",
              ".subckt core OUTP OUTN G2P G2N VSS",
@@ -208,11 +225,12 @@ def test_post_eye_folder(tmp_path):
     assert figures["rise_ps"] == pytest.approx(60, abs=0.5)
     assert figures["fall_ps"] == pytest.approx(90, abs=0.5)
     assert figures["power_mw"] == pytest.approx(84)
+    assert figures["swing_v"] == pytest.approx(1.55, abs=1e-3)
     assert figures["skew_ps"] == pytest.approx(15, abs=0.5)
     assert figures["skew_worst_ps"] == pytest.approx(15, abs=0.5)
     assert figures["stress_v"] == pytest.approx(worst_stress, abs=1e-6)
     assert figures["stress_blocks_v"] == figures["stress_v"]
-    assert set(figures) == {"errors", "eye_v", "rise_ps", "fall_ps", "power_mw", "skew_ps",
+    assert set(figures) == {"errors", "eye_v", "rise_ps", "fall_ps", "power_mw", "swing_v", "skew_ps",
                             "skew_worst_ps", "stress_v", "stress_blocks_v"}
 
 

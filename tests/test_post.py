@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RUN = """* pdown case
 .param tclk=8n settled_start=8n settled_stop=40n
 .param entry_start = 48n entry_stop={entry_start + 6*tclk}
+.param burst_start=104n burst_stop=112n
 xdut vdd33 vdd18 0 top
 .subckt top OUT BIAS VSS
 xcore OUT BIAS VSS pair
@@ -30,9 +31,11 @@ def pdown_folder(folder, run=RUN):
     i18 = np.where(time < 44e-9, -1e-6, -(2e-6 + 4e-6 * (time - 48e-9) / 48e-9))
     i33 = np.full_like(time, -3e-6)
     mid = np.where(time < 60e-9, 1.4, 1.7)
-    data = np.column_stack([time, np.full_like(time, 1.8), np.full_like(time, 3.3), mid, i18, i33])
-    write_raw(folder / "pdown.raw", ["time", "v(vdd18)", "v(vdd33)", "v(xdut.xcore.mid)", "i(v18)", "i(v33)"],
-              ["time", "voltage", "voltage", "voltage", "current", "current"], data)
+    reference = np.where((time > 100e-9) & (time < 116e-9), 100e-6, np.where(time < 44e-9, 0.5e-6, 0.7e-6))
+    data = np.column_stack([time, np.full_like(time, 1.8), np.full_like(time, 3.3), mid, i18, i33, reference])
+    write_raw(folder / "pdown.raw", ["time", "v(vdd18)", "v(vdd33)", "v(xdut.xcore.mid)", "i(v18)", "i(v33)",
+                                     "i(vreference)"],
+              ["time", "voltage", "voltage", "voltage", "current", "current", "current"], data)
     (folder / "run.sp").write_text(run)
 
 
@@ -55,6 +58,8 @@ def test_pdown_figures(tmp_path):
     assert figures["idd_entry_ua"] == pytest.approx(3 + 2 + 2, rel=1e-4)
     assert figures["idd_ua"] == figures["idd_entry_ua"]
     assert figures["stress_v"] == pytest.approx(1.9)
+    assert figures["iref_burst_ua"] == pytest.approx(100)
+    assert figures["iref_down_ua"] == pytest.approx(0.7)
     for line in completed.stdout.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
@@ -70,6 +75,7 @@ def test_larger_window_wins_in_either_order(tmp_path):
     assert figures["idd_settled_ua"] == pytest.approx(7, rel=1e-4)
     assert figures["idd_entry_ua"] == pytest.approx(4.0)
     assert figures["idd_ua"] == figures["idd_settled_ua"]
+    assert figures["iref_down_ua"] == pytest.approx(0.7)
 
 
 def test_folder_from_signoff_dir(tmp_path):

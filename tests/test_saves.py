@@ -36,7 +36,7 @@ def test_supply_currents_and_continuations(tmp_path):
     assert lines[1].startswith(".save v(")
     assert all(line.startswith("+ ") for line in lines[2:])
     assert all(len(line) <= saves.LINE_WIDTH for line in lines[1:])
-    assert text.split()[-2:] == ["i(v18)", "i(v33)"]
+    assert text.split()[-3:] == ["i(v18)", "i(v33)", "i(vreference)"]
 
 
 def test_only_the_used_kit_cell_is_copied(tmp_path):
