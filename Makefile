@@ -58,7 +58,7 @@ build/layout/ldd_core.gds: layout/ldd_core.tcl
 
 build/layout/ldd_core.spice: build/layout/ldd_core.gds layout/extract.tcl
 	@mkdir -p build/layout/extract
-	rm -f $@
+	rm -f $@ build/layout/extract/ldd_core_merged.spice
 	cd build/layout/extract && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../../layout/extract.tcl > magic.log 2>&1 < /dev/null
 	@test -s $@
 

@@ -23,5 +23,16 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge conservative
-ext2spice -o ../ldd_core.spice
+ext2spice -o ldd_core_merged.spice
+
+# ext2spice writes the merged count as M alone, so all copies share the mismatch draw of one
+# finger. Each merged device also gets the kit's mult, which scales that draw to its whole area.
+# The netlist is written only after this step, so a Tcl error leaves none behind.
+set merged [open ldd_core_merged.spice]
+set text [read $merged]
+close $merged
+regsub -all {( M=(\S+))} $text {\1 mult=\2} text
+set netlist [open ../ldd_core.spice w]
+puts -nonewline $netlist $text
+close $netlist
 quit -noprompt
