@@ -4,8 +4,8 @@ JOBS ?= 2
 CELLS := ldd_inbuf ldd_predrv ldd_gdrv ldd_core ldd_bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: setup all netlists seq flow stimulus layout layout-plot saves model test eye signoff datasheet crossings \
-	mismatch-worst clean
+.PHONY: setup all netlists seq flow stimulus layout layout-plot saves model export test eye signoff datasheet \
+	crossings mismatch-worst clean
 
 all: setup netlists seq flow stimulus layout saves model
 
@@ -86,6 +86,15 @@ build/flow/ldd_seq.spice: $(wildcard rtl/*.sv) flow/run.sh flow/config.mk flow/l
 		ldd/routed.py
 	flow/run.sh build/flow
 	$(PYTHON) -m ldd.routed build/flow/ldd_seq.cdl build/flow/ldd_seq.spef $@
+
+# the macro for other decks: ldd_core as extracted, the other leaves as schematics
+EXPORT_NETLISTS := spice/ldd_top.spice $(filter-out build/schematic/ldd_core.spice,$(NETLISTS)) \
+	build/layout/ldd_core.spice spice/ldd_seq_cosim.spice
+
+export: build/export/ldd_macro.spice
+
+build/export/ldd_macro.spice: $(EXPORT_NETLISTS) build/seq/ldd_seq.vvp ldd/export.py ldd/saves.py ldd/netlist.py
+	$(PYTHON) -m ldd.export $@ $(EXPORT_NETLISTS)
 
 test: all
 	$(PYTHON) -m pytest -q
