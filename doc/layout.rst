@@ -200,13 +200,13 @@ Extraction
 signoff's own extraction of this layout is flat and unmerged, with 501 transistors, one a finger.
 ``layout/extract.tcl`` runs the same Magic extraction with ``ext2spice merge conservative``, which
 joins parallel fingers of equal size into one device with M, and gives 14 devices: the 11 of the
-schematic and three groups of dummies. ngspice gives all copies of such a device one mismatch
-draw, which the kit scales by the area of one finger, so the script adds the kit's ``mult`` with
-the value of M to every merged device. The mismatch of each device is then that of its whole
-area. It keeps all 84 coupling and ground capacitors, 953.5 fF
+schematic and three groups of dummies. It keeps all 84 coupling and ground capacitors, 953.5 fF
 in all, the same total as signoff's own extraction. The layout is flattened before it is
 extracted (see the design notes). signoff/ldd.toml runs every bench of the macro on this netlist,
-and signoff/ldd_core.toml signs it off.
+and signoff/ldd_core.toml signs it off. ngspice gives all copies of a merged device one mismatch
+draw, which the kit scales by the area of one finger, so the script also writes the kit's
+``mult`` with the value of M on every merged device. The mismatch of each device is then that of
+its whole area.
 
 .. list-table::
    :header-rows: 1

@@ -49,6 +49,9 @@ def test_outputs_switch_after_wake_up(exported):
     assert completed.returncode == 0, log[-3000:]
     values = {name: float(value) for name, value in MEASURE.findall(completed.stdout)}
     assert values["swing_v"] >= EYE_OPENING, log[-3000:]
+
+    # 16 mA into 50 ohm on each side is at most 1.6 V
+    assert values["swing_v"] < 1.7, log[-3000:]
     assert values["quiet_v"] < 0.25, log[-3000:]
 
 
