@@ -39,7 +39,7 @@ xload_n outn termn vdd33 0 package_load
 
 .control
 set num_threads=1
-save v(termp) v(termn) v(xdut.mute)
+save v(termp) v(termn)
 run
 let difference = v(termn) - v(termp)
 
