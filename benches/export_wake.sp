@@ -11,10 +11,8 @@ export_wake: wake-up of the exported macro in plain ngspice at tt, data 1100 at 
 v18 vdd18 0 {vdd}
 v33 vdd33 0 {vdd33}
 
-* reference, 100 uA from VDD18 with 10 Mohm and 0.2 pF
-iref vdd18 iref 100u
-rref vdd18 iref 10meg
-cref iref 0 0.2p
+* reference, 100 uA from a kit pfet on VDD18
+xreference iref vdd18 0 reference_source
 
 * clock, reset and enable, 50 ohm sources with 100 ps edges
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
