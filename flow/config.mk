@@ -20,6 +20,11 @@ export DIE_AREA = 0 0 46 46
 export CORE_AREA = 6 6 40 40
 export PLACE_DENSITY = 0.5
 
+# cells
+# Keep dlygate4sd3_1 out, because the kit's ss model of its 0.42 um by 0.5 um hvt pfets leaks
+# 1.3 uA at 85 C.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate4sd3_1
+
 # timing repair
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
