@@ -38,6 +38,9 @@ Settings
    * - ``FAST_LIB_FILES``
      - ``sky130_fd_sc_hd__ff_n40C_1v95.lib``
      - above the 1.89 V of the macro's fast corners
+   * - ``DONT_USE_CELLS``
+     - ``sky130_fd_sc_hd__dlygate4sd3_1``
+     - leaks at ss, see below
    * - ``HOLD_SLACK_MARGIN``
      - 0.1 ns
      - hold repair with some margin over the sign-off timing
@@ -83,7 +86,7 @@ Floorplan and cells
 -------------------
 
 The die is 46 um by 46 um, with the core at (6.44, 8.16) to (40, 40) after snapping to the rows.
-The routed design holds 288 um\ :sup:`2` of cells, 29% of the core, with 13 tap cells and 111
+The routed design holds 288 um\ :sup:`2` of cells, 29% of the core, with 13 tap cells and 110
 fill cells. The cells other than taps and fills are:
 
 .. list-table::
@@ -113,10 +116,10 @@ fill cells. The cells other than taps and fills are:
    * - buf_12
      - 1
      - fast_charge driver, sized by the flow for its 0.4 pF
-   * - clkdlybuf4s15_1
+   * - clkdlybuf4s25_1
      - 4
      - port buffers of EN, RST_N, bias_en and mute
-   * - dlygate4sd3_1
+   * - clkdlybuf4s50_1
      - 2
      - hold repair of the clear (removal check of the count registers)
    * - clkbuf_4, clkbuf_1
@@ -140,23 +143,23 @@ layout; ``make all`` printed the same figures.
      - Value
      - Limit
    * - setup slack, slow corner
-     - 4.430 ns
+     - 4.458 ns
      - at least 0
    * - hold slack, slow corner
-     - 0.845 ns
+     - 0.710 ns
      - at least 0
    * - setup slack, fast corner
-     - 6.300 ns
+     - 6.245 ns
      - at least 0
    * - hold slack, fast corner
-     - 0.284 ns
+     - 0.277 ns
      - at least 0
    * - DRC and antenna violations after detailed routing
      - 0
      - 0
 
 The DRC count is the detailed router's final count, and the antenna count is that of
-``check_antennas`` on the final database. The run took 2.3 minutes of wall time and 2.7
+``check_antennas`` on the final database. The run took 2.6 minutes of wall time and 2.6
 CPU-minutes.
 
 Routed netlist
@@ -165,7 +168,7 @@ Routed netlist
 ``python3 -m ldd.routed`` writes ``ldd_seq`` with the ports of the co-simulation wrapper
 (CLK, EN, RST_N, BIAS_EN, FAST_CHARGE, MUTE, VDD18, VSS). Each cell is instantiated by its kit
 name, so that signoff supplies its transistor netlist, and each routed net carries one capacitor
-to VSS of the net's total extracted capacitance in the SPEF, coupling included (51 fF over 27
+to VSS of the net's total extracted capacitance in the SPEF, coupling included (54 fF over 27
 nets). Tap and fill cells, which hold no devices, are left out. Power and well pins are tied to
 VDD18 and VSS.
 
@@ -181,6 +184,20 @@ layout, with the junctions and the wiring capacitance that the kit's own SPICE n
 (``tests/test_kit_cells.py`` keeps the list equal to the cells that the sequencers use). The
 bench allows steps of up to 1 ns between the source edges, which brings a run from about 15 to
 about 3 CPU-minutes.
+
+The flow must not use ``sky130_fd_sc_hd__dlygate4sd3_1``. Its two inner pfet_01v8_hvt devices are
+0.42 um wide and 0.5 um long, and at ss the kit's binned model of that size has a negative Dsub and
+Pclm. ngspice's parameter check stops on these, but the kit's ngspice settings skip the check, and
+the device leaks 1.28 uA when off at 85 C (0.27 uA at -40 C). Every other device size of the kit's
+hd cells leaks at most 70 pA at 1.89 V at tt, ss and ff. One of the two pfets is always off, so
+each hold cell drew 1.24 uA from VDD18 whatever its input. With the two of them the pdown bench
+read 7.29 uA at ss_hot against 6.18 uA at ff_hot. The hold repair now takes clkdlybuf4s50_1, and
+the port buffers become clkdlybuf4s25_1. The power-down current is then 4.80 uA at ss_hot and 6.19
+uA at ff_hot (``signoff sim signoff/ldd.toml pdown``, VDD18 1.89 V, kit cells from their extracted
+layout, ldd_core extracted, the other blocks as schematics). Between clock edges VDD18 then draws
+0.57 uA at ss_hot, all of it in the analog blocks, and the clock gate adds 1.95 uA on average,
+which is the charge of its own clock nodes at 125 MHz. ``tests/test_kit_leakage.py`` holds every
+device size of the sequencers' kit cells to an off current of 1 nA at tt, ss and ff.
 
 The power-down current and the peak device voltages of this bench, over the corners and the
 mismatch samples, are in the datasheet's electrical characteristics. The kit cells' own inner

@@ -213,5 +213,7 @@ early.
      - failures = 439
      - must fail
 
-The OpenROAD flow of the sequencer and its gate-level netlist in the pdown bench are not built
-yet and stand in ``signoff/pending``.
+The routed gate-level netlist, which the pdown bench simulates in place of the co-simulation,
+is described in *Sequencer flow*. Between clock edges its kit cells draw less than 1 nA in
+power-down at ss_hot, because the flow keeps out the one kit cell whose ss model leaks
+(*Sequencer flow*, Power-down with the routed sequencer).
