@@ -288,3 +288,67 @@ CI take 42 minutes, so the entry window now starts 200 ns after EN falls instead
 the run ends at 812 ns instead of 2.4 us. At ff_hot and VDD18 1.89 V the power-down current of
 the shorter run is 6.18 uA against 6.09 uA, and the peak device voltages are the same within
 1 mV (signoff sim).
+
+Reference path kept in power-down
+---------------------------------
+
+The first ldd_bias sank IREF into its reference diode in every mode, and the bench's reference
+drew its 100 uA from a 3.3 V supply of its own, so the 100.3 uA that the macro took through IREF
+in power-down was in no figure. With the reference fed from VDD18 the pdown bench would have read
+about 106 uA at the pins. IREF now enters the diode through a switch (``Mpath``, gate EN), and
+with EN low the only path from IREF is a 1.6 Mohm poly resistor into the keep-alive diode.
+IREF then rises to VDD18 and the reference's current falls to the trickle, 0.66 uA at tt
+(pdown bench, schematic).
+
+Switch on the reference starved at ss_cold
+------------------------------------------
+
+The switch sits between IREF and the diode, so its source is at the diode's 0.8 V and its body
+effect is large. At ss_cold a first switch of W = 2 um, L = 0.3 um, and a second of W = 10 um,
+L = 0.15 um, dropped 0.7 V and 0.38 V, and IREF rose until the bench's source left saturation,
+with 27 and 72 uA in the diode (operating points of ldd_bias alone with its loads). The switch
+is now 40 um wide and drops about 0.1 V at ss_cold. A switch at the foot of each stack was
+tried as well, but it leaves IREF at VDD18 on every copy's gate in power-down, so every copy
+would start from its full gate drive at the next wake-up.
+
+Self-cascoded mirrors left the copies low
+-----------------------------------------
+
+To match the mirror drains of D3 without a bias line, every mirror was first drawn as a
+self-cascode, a lower and an upper device on one gate. The lower device then runs in deep
+triode at 0.05 to 0.14 V, where a few millivolts of its Vds are a few percent of its current,
+and the upper device's own drain moved that node by up to 9 mV. At ss_cold the copy gave
+2.5 to 16 percent less than the reference, depending on the sizes (operating points of ldd_bias
+alone). The mirrors now have true cascodes on lines of their own, ``vcn`` for the nfets and
+``vcp`` for the pfets, set so that 0.2 to 0.27 V stand across each lower device, and the chain
+from IREF to a unit tail loses 1 to 3 percent at every corner.
+
+VBC_CORE drawn in eight fingers sat below VBC
+---------------------------------------------
+
+With the mirrors cascoded, VBC_CORE still settled 30 mV below VBC at ss_cold, so the core tail
+was 4.7 percent low. Its diode was one device of eight 1.5 um fingers, against a single finger
+for VBC, and the kit's model gives the two shapes different thresholds. Both diodes are now
+made of the same single-finger unit (``mult`` 8 and 9 for the core and fast-charge copies), and
+VBC was raised from VBN + 0.25 V to VBN + 0.3 V (unit diode W = 1.2 um), so that the tail units
+of every block stay saturated. The core tail is then within 2.3 percent of 16 mA at every corner
+(operating points of ldd_bias with a core tail at 0.6 V).
+
+Parked reference gate kicked the fast-charge switch
+----------------------------------------------------
+
+With the reference gate ``ref_top`` pulled to VSS in power-down, its fall at the end of a
+burst coupled through the 180 um fast-charge copy and drove that copy's floating drain below
+VSS, so the fast-charge switch saw 2.12 V of Vds (wake bench at tt, schematic). ``ref_top`` is
+now parked on KEEP, 0.07 V below its on level, so it hardly moves at either end of a burst.
+
+Charge of the IREF line at wake-up
+----------------------------------
+
+In power-down the IREF line sits at VDD18. When the switch closes, its charge lifts ``ref_top``
+and every copy runs high until the diode has drained it, so VBN overshoots during fast charge and
+ldd_gdrv pulls G2 lower than its on level while the core tail is still off. With ``ref_top``
+parked on KEEP, ``ref_top`` rose to 0.93 V against 0.76 V, VBN to 0.99 V against 0.85 V, and the
+largest voltage across T2 at wake-up rose from 1.821 V to 1.865 V (wake bench at tt). A 1.8 pF
+MIM capacitor on ``ref_top`` takes part of the charge and brings the peak to 1.855 V. A weaker
+switch, which spreads the charge over 5 ns, gave 1.875 V.
