@@ -162,185 +162,212 @@ C {lab_pin.sym} 1180 -300 0 0 {name=l93 lab=EN}
 C {lab_pin.sym} 1220 -270 0 1 {name=l94 lab=VSS}
 C {lab_pin.sym} 1220 -300 0 1 {name=l95 lab=VSS}
 T {enable inverter} 1240 -290 0 0 0.2 0.2 {}
+T {mid-node holds} 3300 -760 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -600 0 0 {name=Mhold_load_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -570 0 1 {name=l96 lab=load_mid}
+C {lab_pin.sym} 3280 -600 0 0 {name=l97 lab=EN}
+C {lab_pin.sym} 3320 -630 0 1 {name=l98 lab=VDD18}
+C {lab_pin.sym} 3320 -600 0 1 {name=l99 lab=VDD18}
+T {holds the pfet cascodes' mid nodes at VDD18 in power-down, where both pfets are off and their gates' rise kicked the node 0.08 V above VDD18} 3340 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -450 0 0 {name=Mhold_vbn_source_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -420 0 1 {name=l100 lab=vbn_source_mid}
+C {lab_pin.sym} 3280 -450 0 0 {name=l101 lab=EN}
+C {lab_pin.sym} 3320 -480 0 1 {name=l102 lab=VDD18}
+C {lab_pin.sym} 3320 -450 0 1 {name=l103 lab=VDD18}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -300 0 0 {name=Mhold_vbc_source_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -270 0 1 {name=l104 lab=vbc_source_mid}
+C {lab_pin.sym} 3280 -300 0 0 {name=l105 lab=EN}
+C {lab_pin.sym} 3320 -330 0 1 {name=l106 lab=VDD18}
+C {lab_pin.sym} 3320 -300 0 1 {name=l107 lab=VDD18}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -150 0 0 {name=Mhold_core_load_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -120 0 1 {name=l108 lab=core_load_mid}
+C {lab_pin.sym} 3280 -150 0 0 {name=l109 lab=EN}
+C {lab_pin.sym} 3320 -180 0 1 {name=l110 lab=VDD18}
+C {lab_pin.sym} 3320 -150 0 1 {name=l111 lab=VDD18}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=Mhold_vbc_core_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 30 0 1 {name=l112 lab=vbc_core_mid}
+C {lab_pin.sym} 3280 0 0 0 {name=l113 lab=EN}
+C {lab_pin.sym} 3320 -30 0 1 {name=l114 lab=VDD18}
+C {lab_pin.sym} 3320 0 0 1 {name=l115 lab=VDD18}
 T {cascode gates} 2700 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=Mvcn_source W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -570 0 1 {name=l96 lab=vcn}
-C {lab_pin.sym} 2680 -600 0 0 {name=l97 lab=en_n}
-C {lab_pin.sym} 2720 -630 0 1 {name=l98 lab=VDD18}
-C {lab_pin.sym} 2720 -600 0 1 {name=l99 lab=VDD18}
+C {lab_pin.sym} 2720 -570 0 1 {name=l116 lab=vcn}
+C {lab_pin.sym} 2680 -600 0 0 {name=l117 lab=en_n}
+C {lab_pin.sym} 2720 -630 0 1 {name=l118 lab=VDD18}
+C {lab_pin.sym} 2720 -600 0 1 {name=l119 lab=VDD18}
 T {about 2 uA} 2740 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -450 0 0 {name=Mvcn_diode W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -480 0 1 {name=l100 lab=vcn}
-C {lab_pin.sym} 2680 -450 0 0 {name=l101 lab=vcn}
-C {lab_pin.sym} 2720 -420 0 1 {name=l102 lab=VSS}
-C {lab_pin.sym} 2720 -450 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 2720 -480 0 1 {name=l120 lab=vcn}
+C {lab_pin.sym} 2680 -450 0 0 {name=l121 lab=vcn}
+C {lab_pin.sym} 2720 -420 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 2720 -450 0 1 {name=l123 lab=VSS}
 T {vcn near 1.05 V, 0.25 V across Mreference} 2740 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -300 0 0 {name=Mvcn_follower W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2720 -330 0 1 {name=l104 lab=VDD18}
-C {lab_pin.sym} 2680 -300 0 0 {name=l105 lab=FC}
-C {lab_pin.sym} 2720 -270 0 1 {name=l106 lab=vcn}
-C {lab_pin.sym} 2720 -300 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 2720 -330 0 1 {name=l124 lab=VDD18}
+C {lab_pin.sym} 2680 -300 0 0 {name=l125 lab=FC}
+C {lab_pin.sym} 2720 -270 0 1 {name=l126 lab=vcn}
+C {lab_pin.sym} 2720 -300 0 1 {name=l127 lab=VSS}
 T {lifts vcn above its on level in 1 ns while FC is high} 2740 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -150 0 0 {name=Mclamp_vcn W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -180 0 1 {name=l108 lab=vcn}
-C {lab_pin.sym} 2680 -150 0 0 {name=l109 lab=en_n}
-C {lab_pin.sym} 2720 -120 0 1 {name=l110 lab=VSS}
-C {lab_pin.sym} 2720 -150 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 2720 -180 0 1 {name=l128 lab=vcn}
+C {lab_pin.sym} 2680 -150 0 0 {name=l129 lab=en_n}
+C {lab_pin.sym} 2720 -120 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 2720 -150 0 1 {name=l131 lab=VSS}
 T {power-down clamp} 2740 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -450 0 0 {name=Mvcp_sink W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -480 0 1 {name=l112 lab=vcp}
-C {lab_pin.sym} 2980 -450 0 0 {name=l113 lab=EN}
-C {lab_pin.sym} 3020 -420 0 1 {name=l114 lab=VSS}
-C {lab_pin.sym} 3020 -450 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 3020 -480 0 1 {name=l132 lab=vcp}
+C {lab_pin.sym} 2980 -450 0 0 {name=l133 lab=EN}
+C {lab_pin.sym} 3020 -420 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 3020 -450 0 1 {name=l135 lab=VSS}
 T {about 3 uA} 3040 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -600 0 0 {name=Mvcp_diode W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -570 0 1 {name=l116 lab=vcp}
-C {lab_pin.sym} 2980 -600 0 0 {name=l117 lab=vcp}
-C {lab_pin.sym} 3020 -630 0 1 {name=l118 lab=VDD18}
-C {lab_pin.sym} 3020 -600 0 1 {name=l119 lab=VDD18}
+C {lab_pin.sym} 3020 -570 0 1 {name=l136 lab=vcp}
+C {lab_pin.sym} 2980 -600 0 0 {name=l137 lab=vcp}
+C {lab_pin.sym} 3020 -630 0 1 {name=l138 lab=VDD18}
+C {lab_pin.sym} 3020 -600 0 1 {name=l139 lab=VDD18}
 T {vcp about 0.45 V below Mload's gate} 3040 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -300 0 0 {name=Mvcp_pulldown W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -330 0 1 {name=l120 lab=vcp}
-C {lab_pin.sym} 2980 -300 0 0 {name=l121 lab=FC}
-C {lab_pin.sym} 3020 -270 0 1 {name=l122 lab=VSS}
-C {lab_pin.sym} 3020 -300 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 3020 -330 0 1 {name=l140 lab=vcp}
+C {lab_pin.sym} 2980 -300 0 0 {name=l141 lab=FC}
+C {lab_pin.sym} 3020 -270 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 3020 -300 0 1 {name=l143 lab=VSS}
 T {drops vcp in 1 ns while FC is high} 3040 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -150 0 0 {name=Mclamp_vcp W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -120 0 1 {name=l124 lab=vcp}
-C {lab_pin.sym} 2980 -150 0 0 {name=l125 lab=EN}
-C {lab_pin.sym} 3020 -180 0 1 {name=l126 lab=VDD18}
-C {lab_pin.sym} 3020 -150 0 1 {name=l127 lab=VDD18}
+C {lab_pin.sym} 3020 -120 0 1 {name=l144 lab=vcp}
+C {lab_pin.sym} 2980 -150 0 0 {name=l145 lab=EN}
+C {lab_pin.sym} 3020 -180 0 1 {name=l146 lab=VDD18}
+C {lab_pin.sym} 3020 -150 0 1 {name=l147 lab=VDD18}
 T {power-down clamp} 3040 -140 0 0 0.2 0.2 {}
 T {fast charge} 0 250 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 650 0 0 {name=Mfast_copy W=180 L=0.5 nf=36 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 620 0 1 {name=l128 lab=fast_copy_drain}
-C {lab_pin.sym} 280 650 0 0 {name=l129 lab=ref_top}
-C {lab_pin.sym} 320 680 0 1 {name=l130 lab=VSS}
-C {lab_pin.sym} 320 650 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 320 620 0 1 {name=l148 lab=fast_copy_drain}
+C {lab_pin.sym} 280 650 0 0 {name=l149 lab=ref_top}
+C {lab_pin.sym} 320 680 0 1 {name=l150 lab=VSS}
+C {lab_pin.sym} 320 650 0 1 {name=l151 lab=VSS}
 T {9x Mcopy, no cascode} 340 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=Mfast_enable W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 470 0 1 {name=l132 lab=pgate_fast}
-C {lab_pin.sym} 280 500 0 0 {name=l133 lab=FC}
-C {lab_pin.sym} 320 530 0 1 {name=l134 lab=fast_copy_drain}
-C {lab_pin.sym} 320 500 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 320 470 0 1 {name=l152 lab=pgate_fast}
+C {lab_pin.sym} 280 500 0 0 {name=l153 lab=FC}
+C {lab_pin.sym} 320 530 0 1 {name=l154 lab=fast_copy_drain}
+C {lab_pin.sym} 320 500 0 1 {name=l155 lab=VSS}
 T {switch} 340 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 350 0 0 {name=Mfast_load W=144 L=0.5 nf=36 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 380 0 1 {name=l136 lab=pgate_fast}
-C {lab_pin.sym} 280 350 0 0 {name=l137 lab=pgate_fast}
-C {lab_pin.sym} 320 320 0 1 {name=l138 lab=VDD18}
-C {lab_pin.sym} 320 350 0 1 {name=l139 lab=VDD18}
+C {lab_pin.sym} 320 380 0 1 {name=l156 lab=pgate_fast}
+C {lab_pin.sym} 280 350 0 0 {name=l157 lab=pgate_fast}
+C {lab_pin.sym} 320 320 0 1 {name=l158 lab=VDD18}
+C {lab_pin.sym} 320 350 0 1 {name=l159 lab=VDD18}
 T {9x diode, no cascode} 340 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=Mfast_pullup W=20 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 380 0 1 {name=l140 lab=pgate_fast}
-C {lab_pin.sym} -20 350 0 0 {name=l141 lab=FC}
-C {lab_pin.sym} 20 320 0 1 {name=l142 lab=VDD18}
-C {lab_pin.sym} 20 350 0 1 {name=l143 lab=VDD18}
+C {lab_pin.sym} 20 380 0 1 {name=l160 lab=pgate_fast}
+C {lab_pin.sym} -20 350 0 0 {name=l161 lab=FC}
+C {lab_pin.sym} 20 320 0 1 {name=l162 lab=VDD18}
+C {lab_pin.sym} 20 350 0 1 {name=l163 lab=VDD18}
 T {cuts the 9x sources within 0.3 ns} 40 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 350 0 0 {name=Mfast_vbn_source W=144 L=0.5 nf=36 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 380 0 1 {name=l144 lab=VBN}
-C {lab_pin.sym} 580 350 0 0 {name=l145 lab=pgate_fast}
-C {lab_pin.sym} 620 320 0 1 {name=l146 lab=VDD18}
-C {lab_pin.sym} 620 350 0 1 {name=l147 lab=VDD18}
+C {lab_pin.sym} 620 380 0 1 {name=l164 lab=VBN}
+C {lab_pin.sym} 580 350 0 0 {name=l165 lab=pgate_fast}
+C {lab_pin.sym} 620 320 0 1 {name=l166 lab=VDD18}
+C {lab_pin.sym} 620 350 0 1 {name=l167 lab=VDD18}
 T {9x source} 640 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=Mfast_switch_vbn W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 470 0 1 {name=l148 lab=VBN}
-C {lab_pin.sym} 580 500 0 0 {name=l149 lab=FC}
-C {lab_pin.sym} 620 530 0 1 {name=l150 lab=fast_reference_top}
-C {lab_pin.sym} 620 500 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 620 470 0 1 {name=l168 lab=VBN}
+C {lab_pin.sym} 580 500 0 0 {name=l169 lab=FC}
+C {lab_pin.sym} 620 530 0 1 {name=l170 lab=fast_reference_top}
+C {lab_pin.sym} 620 500 0 1 {name=l171 lab=VSS}
 T {switch} 640 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 650 0 0 {name=Mfast_cascode W=54 L=0.15 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 620 0 1 {name=l152 lab=fast_reference_top}
-C {lab_pin.sym} 580 650 0 0 {name=l153 lab=VBC}
-C {lab_pin.sym} 620 680 0 1 {name=l154 lab=fast_reference_mid}
-C {lab_pin.sym} 620 650 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 620 620 0 1 {name=l172 lab=fast_reference_top}
+C {lab_pin.sym} 580 650 0 0 {name=l173 lab=VBC}
+C {lab_pin.sym} 620 680 0 1 {name=l174 lab=fast_reference_mid}
+C {lab_pin.sym} 620 650 0 1 {name=l175 lab=VSS}
 T {9x Mcascode_reference} 640 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mfast_tail W=54 L=0.3 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 770 0 1 {name=l156 lab=fast_reference_mid}
-C {lab_pin.sym} 580 800 0 0 {name=l157 lab=VBN}
-C {lab_pin.sym} 620 830 0 1 {name=l158 lab=VSS}
-C {lab_pin.sym} 620 800 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 620 770 0 1 {name=l176 lab=fast_reference_mid}
+C {lab_pin.sym} 580 800 0 0 {name=l177 lab=VBN}
+C {lab_pin.sym} 620 830 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 620 800 0 1 {name=l179 lab=VSS}
 T {9x Mtail_reference} 640 810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 350 0 0 {name=Mfast_vbc_source W=144 L=0.5 nf=36 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 380 0 1 {name=l160 lab=VBC}
-C {lab_pin.sym} 880 350 0 0 {name=l161 lab=pgate_fast}
-C {lab_pin.sym} 920 320 0 1 {name=l162 lab=VDD18}
-C {lab_pin.sym} 920 350 0 1 {name=l163 lab=VDD18}
+C {lab_pin.sym} 920 380 0 1 {name=l180 lab=VBC}
+C {lab_pin.sym} 880 350 0 0 {name=l181 lab=pgate_fast}
+C {lab_pin.sym} 920 320 0 1 {name=l182 lab=VDD18}
+C {lab_pin.sym} 920 350 0 1 {name=l183 lab=VDD18}
 T {9x source} 940 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=Mfast_switch_vbc W=20 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 470 0 1 {name=l164 lab=VBC}
-C {lab_pin.sym} 880 500 0 0 {name=l165 lab=FC}
-C {lab_pin.sym} 920 530 0 1 {name=l166 lab=fast_diode_top}
-C {lab_pin.sym} 920 500 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 920 470 0 1 {name=l184 lab=VBC}
+C {lab_pin.sym} 880 500 0 0 {name=l185 lab=FC}
+C {lab_pin.sym} 920 530 0 1 {name=l186 lab=fast_diode_top}
+C {lab_pin.sym} 920 500 0 1 {name=l187 lab=VSS}
 T {switch} 940 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 650 0 0 {name=Mfast_vbc_diode W=1.2 L=0.3 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 620 0 1 {name=l168 lab=fast_diode_top}
-C {lab_pin.sym} 880 650 0 0 {name=l169 lab=VBC}
-C {lab_pin.sym} 920 680 0 1 {name=l170 lab=VSS}
-C {lab_pin.sym} 920 650 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 920 620 0 1 {name=l188 lab=fast_diode_top}
+C {lab_pin.sym} 880 650 0 0 {name=l189 lab=VBC}
+C {lab_pin.sym} 920 680 0 1 {name=l190 lab=VSS}
+C {lab_pin.sym} 920 650 0 1 {name=l191 lab=VSS}
 T {9x Mvbc_diode} 940 660 0 0 0.2 0.2 {}
 T {core cascode bias} 1500 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=Mcore_pullup W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -570 0 1 {name=l172 lab=pgate_core}
-C {lab_pin.sym} 1480 -600 0 0 {name=l173 lab=EN}
-C {lab_pin.sym} 1520 -630 0 1 {name=l174 lab=VDD18}
-C {lab_pin.sym} 1520 -600 0 1 {name=l175 lab=VDD18}
+C {lab_pin.sym} 1520 -570 0 1 {name=l192 lab=pgate_core}
+C {lab_pin.sym} 1480 -600 0 0 {name=l193 lab=EN}
+C {lab_pin.sym} 1520 -630 0 1 {name=l194 lab=VDD18}
+C {lab_pin.sym} 1520 -600 0 1 {name=l195 lab=VDD18}
 T {holds the mirror off} 1540 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=Mcore_load W=16 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -570 0 1 {name=l176 lab=core_load_mid}
-C {lab_pin.sym} 1780 -600 0 0 {name=l177 lab=pgate_core}
-C {lab_pin.sym} 1820 -630 0 1 {name=l178 lab=VDD18}
-C {lab_pin.sym} 1820 -600 0 1 {name=l179 lab=VDD18}
+C {lab_pin.sym} 1820 -570 0 1 {name=l196 lab=core_load_mid}
+C {lab_pin.sym} 1780 -600 0 0 {name=l197 lab=pgate_core}
+C {lab_pin.sym} 1820 -630 0 1 {name=l198 lab=VDD18}
+C {lab_pin.sym} 1820 -600 0 1 {name=l199 lab=VDD18}
 T {pmos diode} 1840 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -450 0 0 {name=Mcore_load_cascode W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -420 0 1 {name=l180 lab=pgate_core}
-C {lab_pin.sym} 1780 -450 0 0 {name=l181 lab=vcp}
-C {lab_pin.sym} 1820 -480 0 1 {name=l182 lab=core_load_mid}
-C {lab_pin.sym} 1820 -450 0 1 {name=l183 lab=VDD18}
+C {lab_pin.sym} 1820 -420 0 1 {name=l200 lab=pgate_core}
+C {lab_pin.sym} 1780 -450 0 0 {name=l201 lab=vcp}
+C {lab_pin.sym} 1820 -480 0 1 {name=l202 lab=core_load_mid}
+C {lab_pin.sym} 1820 -450 0 1 {name=l203 lab=VDD18}
 T {cascode} 1840 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=Mcore_replica W=6 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -330 0 1 {name=l184 lab=pgate_core}
-C {lab_pin.sym} 1780 -300 0 0 {name=l185 lab=VBN}
-C {lab_pin.sym} 1820 -270 0 1 {name=l186 lab=VSS}
-C {lab_pin.sym} 1820 -300 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 1820 -330 0 1 {name=l204 lab=pgate_core}
+C {lab_pin.sym} 1780 -300 0 0 {name=l205 lab=VBN}
+C {lab_pin.sym} 1820 -270 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 1820 -300 0 1 {name=l207 lab=VSS}
 T {tail unit on VBN, as the ldd_gdrv standing sinks. No cascode, because its mid node floated to -0.17 V in power-down and put 1.98 V across the cascode. Reads about 10% high.} 1840 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -600 0 0 {name=Mvbc_core_source W=128 L=0.5 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -570 0 1 {name=l188 lab=vbc_core_mid}
-C {lab_pin.sym} 2080 -600 0 0 {name=l189 lab=pgate_core}
-C {lab_pin.sym} 2120 -630 0 1 {name=l190 lab=VDD18}
-C {lab_pin.sym} 2120 -600 0 1 {name=l191 lab=VDD18}
+C {lab_pin.sym} 2120 -570 0 1 {name=l208 lab=vbc_core_mid}
+C {lab_pin.sym} 2080 -600 0 0 {name=l209 lab=pgate_core}
+C {lab_pin.sym} 2120 -630 0 1 {name=l210 lab=VDD18}
+C {lab_pin.sym} 2120 -600 0 1 {name=l211 lab=VDD18}
 T {8x Mcore_load, VBC_CORE charges its load in about 8 ns} 2140 -590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -450 0 0 {name=Mvbc_core_cascode W=128 L=0.15 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -420 0 1 {name=l192 lab=VBC_CORE}
-C {lab_pin.sym} 2080 -450 0 0 {name=l193 lab=vcp}
-C {lab_pin.sym} 2120 -480 0 1 {name=l194 lab=vbc_core_mid}
-C {lab_pin.sym} 2120 -450 0 1 {name=l195 lab=VDD18}
+C {lab_pin.sym} 2120 -420 0 1 {name=l212 lab=VBC_CORE}
+C {lab_pin.sym} 2080 -450 0 0 {name=l213 lab=vcp}
+C {lab_pin.sym} 2120 -480 0 1 {name=l214 lab=vbc_core_mid}
+C {lab_pin.sym} 2120 -450 0 1 {name=l215 lab=VDD18}
 T {8x Mcore_load_cascode} 2140 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -300 0 0 {name=Mvbc_core_diode W=1.2 L=0.3 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -330 0 1 {name=l196 lab=VBC_CORE}
-C {lab_pin.sym} 2080 -300 0 0 {name=l197 lab=VBC_CORE}
-C {lab_pin.sym} 2120 -270 0 1 {name=l198 lab=VSS}
-C {lab_pin.sym} 2120 -300 0 1 {name=l199 lab=VSS}
+C {lab_pin.sym} 2120 -330 0 1 {name=l216 lab=VBC_CORE}
+C {lab_pin.sym} 2080 -300 0 0 {name=l217 lab=VBC_CORE}
+C {lab_pin.sym} 2120 -270 0 1 {name=l218 lab=VSS}
+C {lab_pin.sym} 2120 -300 0 1 {name=l219 lab=VSS}
 T {8x Mvbc_diode, VBC_CORE settles at VBC} 2140 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -150 0 0 {name=Mclamp_vbc_core W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -180 0 1 {name=l200 lab=VBC_CORE}
-C {lab_pin.sym} 2080 -150 0 0 {name=l201 lab=en_n}
-C {lab_pin.sym} 2120 -120 0 1 {name=l202 lab=VSS}
-C {lab_pin.sym} 2120 -150 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 2120 -180 0 1 {name=l220 lab=VBC_CORE}
+C {lab_pin.sym} 2080 -150 0 0 {name=l221 lab=en_n}
+C {lab_pin.sym} 2120 -120 0 1 {name=l222 lab=VSS}
+C {lab_pin.sym} 2120 -150 0 1 {name=l223 lab=VSS}
 T {power-down clamp} 2140 -140 0 0 0.2 0.2 {}
 T {decoupling} 1500 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Cvbn model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 1 {name=l204 lab=VBN}
-C {lab_pin.sym} 1500 30 0 1 {name=l205 lab=VSS}
+C {lab_pin.sym} 1500 -30 0 1 {name=l224 lab=VBN}
+C {lab_pin.sym} 1500 30 0 1 {name=l225 lab=VSS}
 T {1.8 pF} 1530 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=Cvbc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 1 {name=l206 lab=VBC}
-C {lab_pin.sym} 1800 30 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 1800 -30 0 1 {name=l226 lab=VBC}
+C {lab_pin.sym} 1800 30 0 1 {name=l227 lab=VSS}
 T {1.8 pF} 1830 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Cvbc_core model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 1 {name=l208 lab=VBC_CORE}
-C {lab_pin.sym} 2100 30 0 1 {name=l209 lab=VSS}
+C {lab_pin.sym} 2100 -30 0 1 {name=l228 lab=VBC_CORE}
+C {lab_pin.sym} 2100 30 0 1 {name=l229 lab=VSS}
 T {3.6 pF, for the coupling of the 960 um core cascode} 2130 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=Cfc model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 1 {name=l210 lab=FC}
-C {lab_pin.sym} 2400 30 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 2400 -30 0 1 {name=l230 lab=FC}
+C {lab_pin.sym} 2400 30 0 1 {name=l231 lab=VSS}
 T {0.2 pF on FC. The fast-charge switch channels push FC above VDD18 while VBN and VBC charge, and its driver's own input edge adds to that at ss, 85 C.} 2430 0 0 0 0.2 0.2 {}

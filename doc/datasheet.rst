@@ -64,7 +64,7 @@ Pins
    * - IREF
      - in
      - analog
-     - 100 uA reference current into the macro, flowing in power-down too
+     - 100 uA reference current sunk while EN is high, at most 1 uA in power-down
    * - OUTP, OUTN
      - out
      - open drain, 3.3 V
@@ -165,8 +165,12 @@ Operating conditions
      - Gb/s
 
 VDD18 must be applied before VDD33 and must stay up for as long as VDD33 is present. The two
-supplies may otherwise vary independently within their ranges. IREF must keep flowing in
-power-down, because the keep-alive currents that hold the stacks' inner nodes are taken from it.
+supplies may otherwise vary independently within their ranges. The reference source must be able
+to drive IREF up to VDD18 and must never drive it above VDD18. While EN is high the macro sinks its
+100 uA at about 0.8 to 0.95 V. With EN low the macro opens the reference diode's path, IREF rises to
+the source's compliance, and only a trickle of 0.5 to 0.8 uA flows, through a 1.6 Mohm poly
+resistor into the diode of the keep-alive currents that hold the stacks' inner nodes. The path
+closes again at the next rising edge of EN and the reference is back within the wake-up time.
 The figures below assume the load of the characterisation benches on each output: a 0.4 pF pad,
 a 1 nH bond wire with a Q of 20 at 1 GHz, and 50 ohm to VDD33. The data inputs are driven through
 100 ohm per side with 60 ps edges, and CLK, EN and RST_N through 50 ohm with 100 ps edges.
@@ -192,10 +196,18 @@ corners and samples behind each row.
 
 .. include:: characteristics.rst
 
-The power-down row over every 1.8 V device is not met. Inner nodes of the sequencer's kit cells
-(the count registers at their asynchronous clear, and the hold buffer on RST_N at reset) exceed
-the 1.98 V rating at their own switching edges. Every device of the analog blocks stays within
-it, as the row of the analog blocks shows. The row stands in ``signoff/pending`` with its three attempts.
+The power-down row over every 1.8 V device is out of reach and is printed as unmet. The devices
+that exceed the 1.98 V rating are inner devices of the sequencer's kit cells: the master latch of
+sky130_fd_sc_hd__dfrtp_1 at the count's asynchronous clear and at its clocked edges, and the
+half adder of the count (ha_1) at its clocked edges. No kit cell with a latch node or a stacked
+mid-node can meet the rating on VDD18. Such a node is left floating by the cell's own switching and
+is lifted 0.25 to 0.4 V beyond its rail through gate capacitance, so at VDD18 = 1.89 V every
+flip-flop, latch, clock gate and two-input gate of the hd and hs libraries peaks at 2.1 to 2.3 V,
+and only inverters and buffers of drive 2 or more stay under 1.98 V. The kit's own model cards are
+valid to 1.95 V of Vds and Vgs, and its Liberty characterises these cells at a 1.95 V supply.
+Every device of the five analog blocks, the sequencer's output inverters included, stays within
+the rating, as the row of the analog blocks shows. The three rows stand in ``signoff/pending`` as
+out of reach, with their three recorded attempts.
 
 
 Wake-up

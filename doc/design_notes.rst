@@ -306,10 +306,11 @@ Switch on the reference starved at ss_cold
 The switch sits between IREF and the diode, so its source is at the diode's 0.8 V and its body
 effect is large. At ss_cold a first switch of W = 2 um, L = 0.3 um, and a second of W = 10 um,
 L = 0.15 um, dropped 0.7 V and 0.38 V, and IREF rose until the bench's source left saturation,
-with 27 and 72 uA in the diode (operating points of ldd_bias alone with its loads). The switch
-is now 40 um wide and drops about 0.1 V at ss_cold. A switch at the foot of each stack was
-tried as well, but it leaves IREF at VDD18 on every copy's gate in power-down, so every copy
-would start from its full gate drive at the next wake-up.
+with 27 and 72 uA in the diode (operating points of ldd_bias alone with its loads). A 40 um
+nfet_01v8 passed the 100 uA in steady state, but with less than 0.1 V of overdrive it could not
+drain the IREF line at wake-up (below). The switch is now a 40 um nfet_01v8_lvt. A switch at the
+foot of each stack was tried as well, but it leaves IREF at VDD18 on every copy's gate in
+power-down, so every copy would start from its full gate drive at the next wake-up.
 
 Self-cascoded mirrors left the copies low
 -----------------------------------------
@@ -350,5 +351,25 @@ and every copy runs high until the diode has drained it, so VBN overshoots durin
 ldd_gdrv pulls G2 lower than its on level while the core tail is still off. With ``ref_top``
 parked on KEEP, ``ref_top`` rose to 0.93 V against 0.76 V, VBN to 0.99 V against 0.85 V, and the
 largest voltage across T2 at wake-up rose from 1.821 V to 1.865 V (wake bench at tt). A 1.8 pF
-MIM capacitor on ``ref_top`` takes part of the charge and brings the peak to 1.855 V. A weaker
-switch, which spreads the charge over 5 ns, gave 1.875 V.
+MIM capacitor on ``ref_top`` brought it to 1.855 V, and a weaker switch, which spreads the
+charge over 5 ns, to 1.875 V.
+
+At ss_cold the line stayed high for 80 ns, and the wake-up took 42.5 ns against the 40 ns limit,
+because two devices were starved there. The switch had too little overdrive (above), and the
+follower that lifts ``vcn`` while FC is high stopped at FC less a threshold, 0.86 V at ss_cold,
+below the 1.02 V that the reference's cascode needs. Both are now nfet_01v8_lvt devices, and a
+diode from IREF into VBN, switched by FC (``Mdump``), drains the line into VBN, which must be
+charged in any case. It stops by itself once VBN is within a threshold of IREF. With these the
+1.8 pF on ``ref_top`` was taken out again, since it slowed the recovery to 34.5 ns at ss_cold.
+The wake-up is 32.9 to 33.0 ns at every corner, and the largest voltage across a device of the
+analog blocks during wake-up is 1.846 V at ss_cold and 1.924 V at ss_hot (wake bench, schematic).
+
+Mid nodes of the pfet cascodes above VDD18
+------------------------------------------
+
+In power-down both pfets of each cascoded pfet mirror are off, and the rise of their gates at the
+end of a burst kicked the node between them above VDD18, where nothing discharges it at -40 C.
+In the pdown bench at ss, -40 C with VDD18 at 1.89 V the node under the core cascode stayed at
+1.967 V for the rest of the run, and the cascode held 1.967 V of Vds. A small pfet on each of the
+five mid nodes, gated by EN, now holds it at VDD18 in power-down, and the same run peaks at
+1.930 V, for a few nanoseconds at the end of the burst.

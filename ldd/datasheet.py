@@ -36,6 +36,7 @@ class Characteristic:
     conditions: str
     rows: tuple
     source: str
+    names_greatest: bool = False
 
 
 CHARACTERISTICS = (
@@ -53,8 +54,12 @@ CHARACTERISTICS = (
                    ("wake_time", "wake_time_mismatch"), TRANSISTORS),
     Characteristic("Active power", "both supplies, terminations included, tt",
                    ("power",), "transistors, schematic cells and extracted ldd_core"),
-    Characteristic("Power-down current", "both supplies, ff, 85 C, VDD18 1.89 V",
-                   ("pd_current", "pd_current_mismatch"), TRANSISTORS),
+    Characteristic("Power-down current", "both supplies, the reference's current included",
+                   ("pd_current_corners", "pd_current", "pd_current_mismatch"), TRANSISTORS, names_greatest=True),
+    Characteristic("IREF current, power-down", "EN low, IREF at the source's compliance",
+                   ("iref_power_down", "iref_power_down_high_supply"), TRANSISTORS, names_greatest=True),
+    Characteristic("Settled differential swing", "each data level held for 1 us",
+                   ("swing_settled",), TRANSISTORS),
     Characteristic("Peak device voltage, data", "every 1.8 V device, \\|Vds\\|, \\|Vgs\\|, \\|Vgd\\|",
                    ("stress_data", "stress_data_mismatch"), TRANSISTORS),
     Characteristic("Peak device voltage, wake-up", "every 1.8 V device",
@@ -100,6 +105,19 @@ def characteristic_values(values, characteristic):
     return min(numbers), typical[0] if typical else None, max(numbers), len(numbers)
 
 
+def point_text(value):
+    """Corner, supply changes and sample of one value, as the table names them."""
+    words = [value.corner] + [f"{name} {level} V" for name, level in value.changes]
+    if value.sample is not None:
+        words.append(f"sample {value.sample}")
+    return ", ".join(words)
+
+
+def greatest_point(values, characteristic):
+    found = [value for value in values if value.row in characteristic.rows]
+    return point_text(max(found, key=lambda value: value.value))
+
+
 def limit_text(limits, row):
     minimum, maximum = limits[row]
     if minimum is not None:
@@ -123,7 +141,10 @@ def characteristics_table(values, limits, units, source_line, measured=()):
     for characteristic in CHARACTERISTICS:
         least, typical, greatest, count = characteristic_values(values, characteristic)
         first = characteristic.rows[0]
-        lines += table_line(characteristic.parameter, characteristic.conditions, least, typical, greatest,
+        conditions = characteristic.conditions
+        if characteristic.names_greatest:
+            conditions += f", max at {greatest_point(values, characteristic)}"
+        lines += table_line(characteristic.parameter, conditions, least, typical, greatest,
                             limit_text(limits, first), units[first], count, characteristic.source)
     for parameter, conditions, by_corner, unit, source in measured:
         numbers = list(by_corner.values())

@@ -96,3 +96,15 @@ def test_characteristics_table_lists_the_limit_and_the_range(monkeypatch):
     assert "     - at most 130\n" in text
     assert "     - 84.07\n" in text
     assert "   * - Muted output\n     - \n     - 67\n     - 67\n     - 102\n" in text
+
+
+def test_greatest_point_names_corner_supply_and_sample_in_either_order():
+    characteristic = datasheet.Characteristic("power-down", "", ("pd_current_corners", "pd_current"), "",
+                                              names_greatest=True)
+    values = [value("pd_current_corners", "ss_hot", 4.8), value("pd_current_corners", "tt", 3.9),
+              Value("pd_current", "ff_hot", (("vdd", "1.89"),), 3, 6.2, "schematic"),
+              value("eye_opening", "tt", 9.0)]
+    for ordered in (values, values[::-1]):
+        assert datasheet.greatest_point(ordered, characteristic) == "ff_hot, vdd 1.89 V, sample 3"
+    values[2] = Value("pd_current", "ff_hot", (("vdd", "1.89"),), 3, 4.1, "schematic")
+    assert datasheet.greatest_point(values, characteristic) == "ss_hot"
