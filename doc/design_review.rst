@@ -222,3 +222,86 @@ unless a run on the extracted core is named.
        as unmet.
      - ``stress_pdown_blocks`` rows of the pdown bench, met at every corner and sample
        (``signoff run``); the unmet rows are printed by every run.
+
+Review of the landed specification
+----------------------------------
+
+Once the whole specification was built, the netlists, benches, raw waveforms and figures of a
+clean clone's run were read again, with a few operating points and single-cell runs. Figures
+below are from the run named in the README unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Power-down at any corner. ldd_bias sank IREF into its reference diode in every mode, and the
+       bench's reference drew its 100 uA from a supply of its own, so about 100 uA at the macro's
+       pins was in no figure.
+     - high
+     - The bench's reference is a kit pfet fed from VDD18, which cannot lift IREF above VDD18.
+       With EN low ldd_bias opens the diode's path (``Mpath``), IREF rises to VDD18, and only a
+       trickle through a 1.6 Mohm poly resistor flows, into the diode from which the keep-alives
+       are mirrored. The path is back within the wake-up time.
+     - ``pd_current`` and ``pd_current_mismatch``, the own rows ``pd_current_corners`` (every
+       corner), ``iref_power_down`` and ``iref_power_down_high_supply`` (at most 1 uA), and the
+       pdown bench's ``iref_burst_ua`` and ``iref_down_ua``, which show the reference's current
+       fall from 100 uA to the trickle.
+   * - D2
+     - Every tt mismatch sample on the extracted core. The merged netlist gave T1 and T2 as
+       ``w=5 M=40`` and the tail as ``w=6 M=160``, and the kit draws one finger's mismatch for
+       such a device, sqrt(40) and sqrt(160) too large.
+     - medium
+     - ``layout/extract.tcl`` writes the kit's ``mult`` equal to M on every merged device.
+     - The mismatch rows of ``signoff run``, ``make mismatch-worst``, and
+       ``tests/test_merged_extraction.py``, which extracts a small case both as merged and as
+       separate fingers and compares their spread.
+   * - D3
+     - ss_cold. The mirror drains of ldd_bias sat at unequal Vds (0.33 V against 0.79 V), so
+       every tail was 11% low and the core tail gave 14.3 mA.
+     - medium
+     - Every mirror of ldd_bias is cascoded, on lines of its own (``vcn``, ``vcp``), so each copy
+       sits at the Vds of its reference. VBC is raised to VBN + 0.3 V to keep the tail units
+       saturated, and the VBC_CORE diode is made of the same unit as the VBC diode.
+     - The own row ``swing_settled``, the eye bench's settled swing within 5% of 1.6 V at every
+       corner.
+   * - D4
+     - A slip that halves the modulation current. The locked swing comparison uses a current
+       that the model's own characterisation reads from the same netlist, so it cannot fail.
+     - medium
+     - MODEL_FIX
+     - MODEL_ROWS
+   * - D5
+     - ss at 85 C with VDD18 at 1.89 V. pdown read 7.29 uA against 6.18 uA at ff_hot, with about
+       2.4 uA flowing statically in the routed sequencer.
+     - medium
+     - The two hold cells of the count's clear (dlygate4sd3_1) each leaked 1.24 uA. Their inner
+       pfet_01v8_hvt of 0.42 um by 0.5 um leaks 1.28 uA at ss, 85 C in the kit's binned model, and
+       no other device size of the kit's hd cells leaks more than 70 pA. The flow keeps that cell
+       out.
+     - ``pd_current_corners`` at every corner, and ``tests/test_kit_leakage.py``, which holds
+       every device size of the routed cells to 1 nA of off current at tt, ss and ff.
+   * - D6
+     - pdown at every corner. Inner nodes of the routed sequencer's kit cells reach 2.03 to 2.34 V,
+       and single kit cells show that no flip-flop, latch, clock gate or two-input gate of the
+       kit's libraries stays under 1.98 V on VDD18.
+     - high, out of reach
+     - None within the architecture. The locked rows ``stress_pdown`` and
+       ``stress_pdown_mismatch``, and the own row ``stress_pdown_high_supply``, carry three
+       recorded attempts as ``out_of_reach`` and stay printed as unmet.
+     - ``stress_pdown_blocks`` and its mismatch and high-supply rows, which hold every device of
+       the analog blocks to 1.98 V on the same runs.
+   * - D7
+     - A deck of an integrator's own that includes the macro without signoff. The co-simulated
+       sequencer's compiled model was found through ``$ROOT``, and when it was unset ngspice
+       still exited 0 while the outputs never switched.
+     - medium
+     - ``make export`` writes one netlist of the macro that names the compiled model by an
+       absolute path and checks it. The README shows a short wake-up deck in plain ngspice,
+       which exits 1 when the outputs do not switch.
+     - ``tests/test_export.py``, which runs that deck at tt with and without the compiled model.
