@@ -176,11 +176,17 @@ def fit_tau(taus, durations, target):
     return float(np.interp(target, durations, taus))
 
 
-def isi_jitter(time, differential, start, tbit, first, last):
-    """Peak-to-peak spread of the zero crossings between bits first and last against the bit clock."""
+def isi_jitter(time, differential, start, tbit, first, last, expected=None):
+    """Peak-to-peak spread of the zero crossings between bits first and last against the bit clock.
+
+    With expected given, the window must hold exactly that many crossings.
+    """
     found = crossings(time, differential, 0.0, start + first * tbit, start + last * tbit)
     if found.size < 2:
         raise MeasurementError("the window holds fewer than two zero crossings")
+    if expected is not None and found.size != expected:
+        raise MeasurementError(f"the window holds {found.size} zero crossings where its bits change "
+                               f"{expected} times")
     phases = 2 * np.pi * (found - start) / tbit
     centre = np.angle(np.mean(np.exp(1j * phases)))
     offsets = np.angle(np.exp(1j * (phases - centre))) * tbit / (2 * np.pi)

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import characterise
 from .errors import MeasurementError
-from .eye import average_power, measure_edges, measure_eye, slowest
+from .eye import SECOND_PERIOD, average_power, measure_edges, measure_eye, slowest
 from .prbs import PRBS7_PERIOD, PRBS31_WINDOW, prbs7, prbs31
 from .raw import open_transient, read_plots
 from .wake import Burst, measure_wake
@@ -30,6 +30,10 @@ ANALOG_LINE = ".subckt ldd_analog DINP DINN bias_en fast_charge mute IREF OUTP O
 TBIT = 800e-12
 EN_RISE = 8.5e-9
 PATTERN_START = 4e-9
+# The pattern runs clock the sequencer at twice the specified rate, so that mute is released
+# 15.5 ns after EN while the bias lines still settle. At 8 ns the wake-up is the count and the
+# mute release, and tau_mute is fitted to that release.
+PATTERN_CLOCK = 4e-9
 PRBS31_START = 48e-9
 # bits of the PRBS31 window left out of jitter and eye, while the bias lines settle after wake-up
 PRBS31_SKIP = 64
@@ -235,7 +239,7 @@ def pattern_deck(environment, model):
     lines += [".include model_card.spice", f".include {MODEL_TOP}"] if model else [f".include {TOP}"]
     lines += [".include ldd_seq_cosim.spice", f".include {BOARD}", f".include {FIXTURE}",
               f".include {PRBS7_STIMULUS}",
-              f".param tbit={TBIT:g} tclk=8n",
+              f".param tbit={TBIT:g} tclk={PATTERN_CLOCK:g}",
               f"venable enable_source 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 100e-12:g} {{vdd}})",
               f"xdata data_p_source data_n_source prbs7_data start={PATTERN_START:g} tbit={TBIT:g} edge=60p "
               "high={vdd} low={vdd-0.2}",
@@ -417,8 +421,24 @@ class PatternFigures:
     rise: float
     fall: float
     wake: float
+    jitter: float
     power: float
     cpu: float
+
+
+def crossing_jitter(time, differential, eye):
+    """Peak-to-peak spread of the zero crossings of the second PRBS7 period, against the bit clock."""
+    if not np.all(np.isfinite(differential)):
+        raise MeasurementError("the differential output is not finite")
+    # the window runs from bit centre to bit centre, so that no crossing sits on its edge
+    first, last = SECOND_PERIOD.start - 1, SECOND_PERIOD.stop - 1
+    if len(eye.bits) <= last:
+        raise MeasurementError(f"the jitter window ends at bit {last}, {len(eye.bits)} bits were sent")
+    start = eye.start + eye.phase + eye.tbit / 2
+    if start + first * eye.tbit < time[0] or start + last * eye.tbit > time[-1]:
+        raise MeasurementError("the run does not cover the second PRBS7 period")
+    changes = int(np.count_nonzero(np.diff(eye.bits[first:last + 1])))
+    return characterise.isi_jitter(time, differential, start, eye.tbit, first, last, changes)
 
 
 def pattern_figures(raw, cpu):
@@ -432,11 +452,48 @@ def pattern_figures(raw, cpu):
     supplies = [(plot.voltage("vdd18"), plot.current("v18")), (plot.voltage("vdd33"), plot.current("v33"))]
     power = average_power(time, supplies, PATTERN_START + PRBS7_PERIOD * TBIT, end)
     return PatternFigures(swing=eye.high - eye.low, eye=eye.opening, rise=slowest(edges, True),
-                          fall=slowest(edges, False), wake=bursts[0].wake, power=power, cpu=cpu)
+                          fall=slowest(edges, False), wake=bursts[0].wake,
+                          jitter=crossing_jitter(time, values, eye), power=power, cpu=cpu)
 
 
-def percent(model, transistors):
-    return 100.0 * (model - transistors) / transistors
+def positive(value, what):
+    if not (math.isfinite(value) and value > 0):
+        raise MeasurementError(f"the {what} is {value:.4g}, a positive value is needed")
+    return value
+
+
+def percent(model, transistors, what):
+    return 100.0 * (model - transistors) / positive(transistors, f"transistors' {what}")
+
+
+def scaled_eye_error(model, transistors):
+    """Error of the model's eye in percent, the model scaled to the transistors' swing.
+
+    The swing is ratio_modulation times the termination, fitted on the same netlist, so only the
+    closure of the eye below its swing is left to compare.
+    """
+    scale = transistors.swing / positive(model.swing, "model's swing")
+    return percent(model.eye * scale, transistors.eye, "eye")
+
+
+def agreement(model, transistors):
+    """Figures of the model against the transistors on the same pattern."""
+    return [("swing_error_pct", abs(percent(model.swing, transistors.swing, "swing"))),
+            ("swing_model_v", model.swing), ("swing_transistors_v", transistors.swing),
+            ("eye_error_pct", scaled_eye_error(model, transistors)),
+            ("eye_model_v", model.eye), ("eye_transistors_v", transistors.eye),
+            ("wake_error_ns", (model.wake - transistors.wake) * 1e9),
+            ("wake_model_ns", model.wake * 1e9), ("wake_transistors_ns", transistors.wake * 1e9),
+            ("jitter_error_ps", (model.jitter - transistors.jitter) * 1e12),
+            ("jitter_model_ps", model.jitter * 1e12), ("jitter_transistors_ps", transistors.jitter * 1e12),
+            ("rise_error_pct", percent(model.rise, transistors.rise, "rise time")),
+            ("fall_error_pct", percent(model.fall, transistors.fall, "fall time")),
+            ("rise_model_ps", model.rise * 1e12), ("rise_transistors_ps", transistors.rise * 1e12),
+            ("fall_model_ps", model.fall * 1e12), ("fall_transistors_ps", transistors.fall * 1e12),
+            ("power_error_pct", percent(model.power, transistors.power, "supply power")),
+            ("power_model_mw", model.power * 1e3), ("power_transistors_mw", transistors.power * 1e3),
+            ("cpu_ratio", transistors.cpu / model.cpu),
+            ("cpu_model_s", model.cpu), ("cpu_transistors_s", transistors.cpu)]
 
 
 def model_bench(environment):
@@ -444,23 +501,10 @@ def model_bench(environment):
     folder = environment.folder
     model_cpu = run(folder, "model.sp", pattern_deck(environment, True))
     transistor_cpu = run(folder, "transistors.sp", pattern_deck(environment, False))
-    model = pattern_figures(folder / "model.raw", model_cpu)
-    transistors = pattern_figures(folder / "transistors.raw", transistor_cpu)
     if not model_cpu > 0:
         raise MeasurementError("the model run took no measurable CPU time")
-    return [("swing_error_pct", abs(percent(model.swing, transistors.swing))),
-            ("swing_model_v", model.swing), ("swing_transistors_v", transistors.swing),
-            ("eye_model_v", model.eye), ("eye_transistors_v", transistors.eye),
-            ("rise_error_pct", percent(model.rise, transistors.rise)),
-            ("fall_error_pct", percent(model.fall, transistors.fall)),
-            ("rise_model_ps", model.rise * 1e12), ("rise_transistors_ps", transistors.rise * 1e12),
-            ("fall_model_ps", model.fall * 1e12), ("fall_transistors_ps", transistors.fall * 1e12),
-            ("wake_error_ns", (model.wake - transistors.wake) * 1e9),
-            ("wake_model_ns", model.wake * 1e9), ("wake_transistors_ns", transistors.wake * 1e9),
-            ("power_error_pct", percent(model.power, transistors.power)),
-            ("power_model_mw", model.power * 1e3), ("power_transistors_mw", transistors.power * 1e3),
-            ("cpu_ratio", transistor_cpu / model_cpu),
-            ("cpu_model_s", model_cpu), ("cpu_transistors_s", transistor_cpu)]
+    return agreement(pattern_figures(folder / "model.raw", model_cpu),
+                     pattern_figures(folder / "transistors.raw", transistor_cpu))
 
 
 def prbs31_bench(environment):

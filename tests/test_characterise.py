@@ -142,3 +142,12 @@ def test_isi_jitter_of_known_crossings(offsets, spread):
 def test_isi_jitter_needs_crossings():
     with pytest.raises(MeasurementError, match="fewer than two"):
         characterise.isi_jitter(TIME, np.ones_like(TIME), 1e-9, 800e-12, 0, 5)
+
+
+def test_isi_jitter_checks_the_count_of_crossings():
+    time, values = square_wave((0.0, 10e-12))
+    # boundaries 5 (moved 10 ps late) to 189 lie inside the window
+    assert characterise.isi_jitter(time, values, 10e-9, 800e-12, 5, 190, 185) == pytest.approx(10e-12, abs=0.5e-12)
+    for expected in (184, 186):
+        with pytest.raises(MeasurementError, match="185 zero crossings"):
+            characterise.isi_jitter(time, values, 10e-9, 800e-12, 5, 190, expected)

@@ -1,12 +1,16 @@
+import math
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ldd import model_bench
 from ldd.errors import MeasurementError
+from ldd.eye import measure_eye
+from ldd.prbs import PRBS7_PERIOD, prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "ldd_model.osdi"
@@ -108,3 +112,107 @@ def test_stopped_clock_fixture_needs_one_clock():
         model_bench.stopped_clock_fixture("vreset reset_source 0 dc 0\n", 8)
     with pytest.raises(MeasurementError):
         model_bench.stopped_clock_fixture("vclock a 0 dc 0\n", 8)
+
+
+def prbs7_wave(offsets, tbit=800e-12, start=4e-9, edge=60e-12):
+    """Two PRBS7 periods of +-0.8 V with 60 ps ramps, each boundary in offsets moved by its value."""
+    bits = prbs7(2 * PRBS7_PERIOD)
+    levels = np.where(bits > 0, 0.8, -0.8)
+    points, values = [0.0], [levels[0]]
+    for index in np.nonzero(np.diff(bits))[0] + 1:
+        boundary = start + index * tbit + offsets.get(int(index), 0.0)
+        points += [boundary - edge / 2, boundary + edge / 2]
+        values += [levels[index - 1], levels[index]]
+    stop = start + len(bits) * tbit + 2e-9
+    time = np.arange(0.0, stop, 2e-12)
+    return bits, time, np.interp(time, points + [stop], values + [levels[-1]])
+
+
+def second_period_changes():
+    bits = prbs7(2 * PRBS7_PERIOD)
+    return [index for index in range(PRBS7_PERIOD, 2 * PRBS7_PERIOD) if bits[index] != bits[index - 1]]
+
+
+def jitter_of(offsets):
+    bits, time, values = prbs7_wave(offsets)
+    eye = measure_eye(time, values, bits, 4e-9, 800e-12)
+    return model_bench.crossing_jitter(time, values, eye)
+
+
+def test_crossing_jitter_of_clean_crossings_is_zero():
+    assert jitter_of({}) == pytest.approx(0.0, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("early, late", [(0, 1), (1, 0), (-1, 20), (20, -1)])
+def test_crossing_jitter_is_the_spread_of_the_moved_boundaries(early, late):
+    changes = second_period_changes()
+    offsets = {changes[early]: -6e-12, changes[late]: 9e-12}
+    assert jitter_of(offsets) == pytest.approx(15e-12, abs=0.2e-12)
+    doubled = {index: 2 * offset for index, offset in offsets.items()}
+    assert jitter_of(doubled) == pytest.approx(30e-12, abs=0.2e-12)
+
+
+def test_crossing_jitter_leaves_out_the_first_period():
+    bits = prbs7(2 * PRBS7_PERIOD)
+    first_period = [index for index in range(1, PRBS7_PERIOD) if bits[index] != bits[index - 1]]
+    assert jitter_of({first_period[10]: 40e-12, second_period_changes()[3]: 5e-12}) == pytest.approx(
+        5e-12, abs=0.2e-12)
+
+
+def test_crossing_jitter_of_a_garbled_run_fails():
+    bits, time, values = prbs7_wave({})
+    eye = measure_eye(time, values, bits, 4e-9, 800e-12)
+    glitch = values.copy()
+    centre = eye.centres[PRBS7_PERIOD + 10]
+    glitch[np.abs(time - centre) < 20e-12] *= -1
+    with pytest.raises(MeasurementError, match="zero crossings"):
+        model_bench.crossing_jitter(time, glitch, eye)
+    broken = values.copy()
+    broken[len(broken) // 2] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        model_bench.crossing_jitter(time, broken, eye)
+    short = time < eye.centres[2 * PRBS7_PERIOD - 10]
+    with pytest.raises(MeasurementError, match="does not cover"):
+        model_bench.crossing_jitter(time[short], values[short], eye)
+
+
+def figures(**changes):
+    values = dict(swing=1.6, eye=1.5, rise=60e-12, fall=58e-12, wake=24e-9, jitter=1e-12, power=84e-3, cpu=10.0)
+    values.update(changes)
+    return model_bench.PatternFigures(**values)
+
+
+def test_agreement_of_known_figures():
+    found = dict(model_bench.agreement(figures(swing=1.616, eye=1.47, wake=25.2e-9, jitter=2.5e-12, cpu=2.0),
+                                       figures()))
+    assert found["swing_error_pct"] == pytest.approx(1.0)
+    # 1.47 V at a swing of 1.616 V is 1.4554 V at the transistors' 1.6 V, 2.97% under their 1.5 V
+    assert found["eye_error_pct"] == pytest.approx(100 * (1.47 * 1.6 / 1.616 - 1.5) / 1.5)
+    assert found["eye_error_pct"] == pytest.approx(-2.970, abs=1e-3)
+    assert found["wake_error_ns"] == pytest.approx(1.2)
+    assert found["jitter_error_ps"] == pytest.approx(1.5)
+    assert found["cpu_ratio"] == pytest.approx(5.0)
+
+
+def test_agreement_keeps_the_sign_of_each_error():
+    model, transistors = figures(eye=1.45, wake=23e-9, jitter=0.4e-12), figures()
+    forward, backward = dict(model_bench.agreement(model, transistors)), dict(model_bench.agreement(transistors,
+                                                                                                   model))
+    assert forward["wake_error_ns"] == pytest.approx(-1.0) and backward["wake_error_ns"] == pytest.approx(1.0)
+    assert forward["jitter_error_ps"] == pytest.approx(-0.6) and backward["jitter_error_ps"] == pytest.approx(0.6)
+    assert forward["eye_error_pct"] == pytest.approx(-3.333, abs=1e-3)
+    assert backward["eye_error_pct"] == pytest.approx(3.448, abs=1e-3)
+
+
+def test_scaled_eye_error_ignores_a_fitted_swing():
+    assert dict(model_bench.agreement(figures(swing=3.2, eye=3.0), figures()))["eye_error_pct"] == pytest.approx(0.0)
+    assert dict(model_bench.agreement(figures(swing=0.8, eye=0.7), figures()))["eye_error_pct"] == pytest.approx(
+        -6.667, abs=1e-3)
+
+
+@pytest.mark.parametrize("model, transistors", [(figures(), figures(eye=0.0)), (figures(), figures(eye=-0.2)),
+                                                (figures(swing=0.0), figures()),
+                                                (figures(), figures(swing=math.nan))])
+def test_agreement_needs_an_open_eye_and_a_swing(model, transistors):
+    with pytest.raises(MeasurementError, match="positive value"):
+        model_bench.agreement(model, transistors)
