@@ -8,8 +8,10 @@ from .waveform import crossings, sample
 
 # largest change over the last two points of a sweep that counts as limited
 FLAT = 0.02
-WAKE_FIRST = 0.05
-WAKE_LAST = 0.9
+# shares of the settled level at which the charge of a bias line is timed
+LINE_SHARES = (0.1, 0.5, 0.8)
+# largest knee that a fit tries, by then the charge is an exponential to 0.1%
+KNEE_LIMIT = 50.0
 
 # sane bounds of every characterised parameter of the model
 RANGES = {
@@ -19,9 +21,17 @@ RANGES = {
     "c_out": (10e-15, 2e-12),
     "v_limit": (5e-3, 0.3),
     "tau_edge": (1e-12, 200e-12),
-    "t_fast": (1e-9, 100e-9),
+    "t_fast": (0.5e-9, 50e-9),
     "t_normal": (5e-9, 5e-6),
-    "line_threshold": (0.02, 0.9),
+    "tau_fast": (0.1e-9, 20e-9),
+    "tau_normal": (0.5e-9, 500e-9),
+    "fast_kick": (0.0, 0.2),
+    "theta_tail": (0.3, 0.95),
+    "t_mirror": (0.1e-9, 100e-9),
+    "t_core": (0.5e-9, 100e-9),
+    "tau_core": (0.05e-9, 50e-9),
+    "theta_core": (0.1, 0.95),
+    "core_coupling": (0.0, 0.5),
     "tau_mute": (10e-12, 20e-9),
     "i18_active": (1e-3, 200e-3),
     "i18_down": (0.0, 50e-6),
@@ -117,30 +127,122 @@ def settled_level(time, values, stop, span, tolerance=0.01):
     return float(level)
 
 
-def wake_times(time, values, start, final):
-    """Times after start at which a rise from zero passes 5% and 90% of final."""
-    rising = final > 0
-    t05 = reaches(time, values, WAKE_FIRST * final, start, rising)
-    t90 = reaches(time, values, WAKE_LAST * final, t05, rising)
-    return t05 - start, t90 - start
+def knee_time(share, knee):
+    """Time, in full-charge times, that a bias line takes from zero to a share of its level.
+
+    The line slews at one full level per full-charge time until it comes within about knee of its
+    level, and then settles exponentially with a time constant of knee full-charge times.
+    """
+    def remaining(distance):
+        root = math.hypot(distance, knee)
+        return root if knee == 0 else root - knee * math.log((knee + root) / distance)
+    if not 0 <= share < 1 or knee < 0:
+        raise MeasurementError(f"no charge time for a share of {share:.4g} with a knee of {knee:.4g}")
+    return remaining(1.0) - remaining(1.0 - share)
 
 
-def line_shares():
-    """Shares of the tail overdrive at which a square-law current passes 5% and 90%."""
-    return math.sqrt(WAKE_FIRST), math.sqrt(WAKE_LAST)
+def line_times(time, share, start):
+    """Times after start at which a line, as a share of its settled level, first passes LINE_SHARES."""
+    times = [reaches(time, share, level, start) for level in LINE_SHARES]
+    return [moment - start for moment in times]
 
 
-def line_threshold(t05, t90):
-    """Share of the settled line at which the tails start, for a line that charges at a constant rate."""
-    first, last = line_shares()
-    ratio = t05 / t90
-    return (last * ratio - first) / ((1 - first) - (1 - last) * ratio)
+def knee_fit(times):
+    """Knee, full-charge time and start of the knee-limited charge that passes LINE_SHARES at times."""
+    def ratio(knee):
+        early, halfway, late = (knee_time(share, knee) for share in LINE_SHARES)
+        return (late - halfway) / (halfway - early)
+
+    if not times[0] < times[1] < times[2]:
+        raise MeasurementError("the line does not pass its 10%, 50% and 80% points in turn")
+    measured = (times[2] - times[1]) / (times[1] - times[0])
+    if not ratio(0.0) < measured < ratio(KNEE_LIMIT):
+        raise MeasurementError(f"the line's charge from 50% to 80% takes {measured:.3g} times that from "
+                               f"10% to 50%, outside {ratio(0.0):.3g} to {ratio(KNEE_LIMIT):.3g} of a "
+                               "knee-limited charge")
+    low, high = 0.0, KNEE_LIMIT
+    for _ in range(60):
+        knee = (low + high) / 2
+        low, high = (knee, high) if ratio(knee) < measured else (low, knee)
+    knee = (low + high) / 2
+    full = (times[1] - times[0]) / (knee_time(LINE_SHARES[1], knee) - knee_time(LINE_SHARES[0], knee))
+    return knee, full, times[0] - full * knee_time(LINE_SHARES[0], knee)
 
 
-def line_charge_time(t90, threshold):
-    """Time that the line takes to charge fully at a constant rate, from its 90% current point."""
-    last = line_shares()[1]
-    return t90 / (threshold + last * (1 - threshold))
+def charge_time(times, tau):
+    """Full-charge time of a line that settles with time constant tau, from its 10% and 50% points."""
+    interval = times[1] - times[0]
+    if not interval > 0 or not tau > 0:
+        raise MeasurementError("the line does not pass its 10% and 50% points in turn")
+
+    def duration(full):
+        knee = tau / full
+        return full * (knee_time(LINE_SHARES[1], knee) - knee_time(LINE_SHARES[0], knee))
+
+    # across the bounds the duration rises from that of a pure exponential of tau past the interval
+    low, high = 1e-6 * interval, interval / (LINE_SHARES[1] - LINE_SHARES[0])
+    if not duration(low) < interval:
+        raise MeasurementError(f"the line passes from 10% to 50% in {interval * 1e9:.4g} ns, faster than "
+                               f"an exponential of {tau * 1e9:.4g} ns")
+    for _ in range(100):
+        full = math.sqrt(low * high)
+        low, high = (full, high) if duration(full) < interval else (low, full)
+    return math.sqrt(low * high)
+
+
+def decay(time, excess, edge, first, second):
+    """Amplitude at edge and time constant of an exponential decay, sampled first and second after edge."""
+    early, late = sample(time, excess, [edge + first, edge + second], "the decay")
+    if not early > late > 0:
+        raise MeasurementError(f"the excess does not decay after {edge * 1e9:.4g} ns "
+                               f"({early:.4g} to {late:.4g})")
+    tau = (second - first) / math.log(early / late)
+    return float(early * math.exp(first / tau)), float(tau)
+
+
+def tail_threshold(line_excess, output_excess):
+    """Share of its line at which a square-law tail starts, from the relative excess of line and current."""
+    if not output_excess > 2 * line_excess > 0:
+        raise MeasurementError(f"an excess of {line_excess:.4g} on the line and {output_excess:.4g} on the "
+                               "output fits no square-law tail")
+    return 1.0 - 2.0 * line_excess / output_excess
+
+
+def core_threshold(core_share):
+    """Share of the core line at which the output starts, from its share when the output is halfway."""
+    half = 1.0 - math.sqrt(0.5)
+    if not half < core_share < 1:
+        raise MeasurementError(f"the core line is at {core_share:.4g} of its level when the output is "
+                               "halfway, which fits no threshold")
+    return (core_share - half) / (1.0 - half)
+
+
+def mirror_time(knee, full, threshold, start, onset, step=1e-12):
+    """Start time of the core mirror at full tail current, from when the core line starts.
+
+    The mirror's state integrates the tail law of the shared line, charged from zero with the given
+    knee and full-charge time, and the core line starts halfway from onset to the end of that state.
+    """
+    if not (start > 0 and full > 0):
+        raise MeasurementError("the core line starts before its shared line")
+    shares = np.linspace(0.0, 0.9999, 10000)
+    line = np.interp(np.arange(0.0, start, step), [knee_time(share, knee) * full for share in shares], shares)
+    tail = (np.clip(line - threshold, 0, None) / (1 - threshold)) ** 2
+    integral = float(np.sum(tail) * step)
+    if not integral > 0:
+        raise MeasurementError(f"the shared line does not pass its tails' threshold before "
+                               f"{start * 1e9:.4g} ns")
+    return integral / ((1.0 + onset) / 2)
+
+
+def coupling(bump, t_core, tau_fast):
+    """Share of the shared line that a full charge of the core line adds, from the bump it leaves.
+
+    The core line charges at one level per t_core, and the shared line recovers with tau_fast.
+    """
+    if not bump >= 0:
+        raise MeasurementError(f"the shared line falls by {-bump:.4g} while the core line charges")
+    return bump * t_core / tau_fast
 
 
 def step(time, differential, mute, data, vdd, times):

@@ -42,9 +42,14 @@ AC_FREQUENCY = 1e9
 
 # step deck: mute release, data fall, data rise, end
 STEP_TIMES = (1e-9, 6e-9, 8e-9, 10e-9)
-FAST_WAKE_STOP = 40e-9
-NORMAL_WAKE_STOP = 200e-9
 WAKE_EDGE = 2e-9
+# fast charge ends once both lines have settled, and the shared line's decay after it is sampled twice
+FAST_OFF = 32e-9
+FAST_WAKE_STOP = 80e-9
+DECAY_SAMPLES = (4e-9, 12e-9)
+NORMAL_WAKE_STOP = 200e-9
+SHARED_LINE = "xdut.vbn"
+CORE_LINE = "xdut.vbc_core"
 EDGE_TAUS = (2e-12, 4e-12, 8e-12, 12e-12, 16e-12, 24e-12, 32e-12, 48e-12, 64e-12, 96e-12, 128e-12,
              192e-12)
 EDGE_FIT_TIMES = (2e-9, 4e-9, 6e-9)
@@ -55,7 +60,8 @@ EDGE_FIT_TIMES = (2e-9, 4e-9, 6e-9)
 PRBS31_CLOCK_PERIODS = 8
 
 # fixed parameters of the model, not characterised
-FIXED = {"t_off": 1e-9, "line_knee": 0.01, "v_logic": 0.05, "v_compliance": 0.3}
+FIXED = {"t_off": 1e-9, "smooth": 0.01, "mirror_onset": 0.9, "rate_floor": 1e-3, "v_logic": 0.05,
+         "v_compliance": 0.3}
 # the kit inverter's output crosses VDD18/2 about this long after its input ramp starts
 WAKE_DELAY = 150e-12
 
@@ -192,16 +198,21 @@ def scale_points(points, zero, one):
 
 
 def wake_deck(environment, fast):
-    """Bias lines charging from power-down with their real loads, data high and mute released."""
+    """Bias lines charging from power-down with their real loads, data high and mute released.
+
+    At the fast strength, fast charge ends at FAST_OFF, once both lines have settled.
+    """
     edge = f"pwl(0 {{vdd}} {WAKE_EDGE:g} {{vdd}} {WAKE_EDGE + 300e-12:g} 0)"
+    fast_edges = (f"pwl(0 {{vdd}} {WAKE_EDGE:g} {{vdd}} {WAKE_EDGE + 300e-12:g} 0 {FAST_OFF:g} 0 "
+                  f"{FAST_OFF + 300e-12:g} {{vdd}})")
     body = fixture_lines([f"vbias_en_in bias_en_n 0 {edge}",
-                          f"vfast_in fast_charge_n 0 {edge if fast else 'dc {vdd}'}",
+                          f"vfast_in fast_charge_n 0 {fast_edges if fast else 'dc {vdd}'}",
                           "vmute_in mute_n 0 dc {vdd}"])
     stop = FAST_WAKE_STOP if fast else NORMAL_WAKE_STOP
     body += data_high() + [f".tran 50p {stop:g}"]
     name = "fast" if fast else "normal"
     return block_deck(environment, f"characterisation: wake-up at the {name} strength", body, f"wake_{name}.raw",
-                      ["run"], ["v(termp)", "v(termn)"])
+                      ["run"], ["v(termp)", "v(termn)", f"v({SHARED_LINE})", f"v({CORE_LINE})"])
 
 
 def edge_fit_deck(environment, parameters):
@@ -381,21 +392,7 @@ def characterise_blocks(environment):
                                 plot.voltage("dinp") - plot.voltage("dinn"), environment.vdd, STEP_TIMES)
     parameters["tau_mute"] = characterise.checked("tau_mute", characterise.mute_tau(figures))
 
-    timings = {}
-    for fast in (True, False):
-        name = "fast" if fast else "normal"
-        run(folder, f"wake_{name}.sp", wake_deck(environment, fast))
-        plot = open_transient(folder / f"wake_{name}.raw")
-        time, values = plot.time(), differential(plot)
-        stop = FAST_WAKE_STOP if fast else NORMAL_WAKE_STOP
-        final = characterise.settled_level(time, values, stop, 0.1 * stop)
-        timings[name] = characterise.wake_times(time, values, WAKE_EDGE + WAKE_DELAY, final)
-    threshold = characterise.checked("line_threshold", characterise.line_threshold(*timings["fast"]))
-    parameters["line_threshold"] = threshold
-    for name in ("fast", "normal"):
-        parameters[f"t_{name}"] = characterise.checked(
-            f"t_{name}", characterise.line_charge_time(timings[name][1], threshold))
-
+    parameters.update(bias_lines(environment))
     parameters.update(FIXED)
     run(folder, "edge_fit.sp", edge_fit_deck(environment, dict(parameters, tau_edge=EDGE_TAUS[0])))
     plot = open_transient(folder / "edge_fit.raw")
@@ -412,6 +409,53 @@ def characterise_blocks(environment):
         "tau_edge", characterise.fit_tau(EDGE_TAUS, durations, (figures.rise + figures.fall) / 2))
     (folder / "model_card.spice").write_text(card(parameters))
     return parameters
+
+
+def share(time, values, stop):
+    """A waveform as a share of the level that it has settled to at stop."""
+    return values / characterise.settled_level(time, values, stop, 0.1 * stop)
+
+
+def bias_lines(environment):
+    """Parameters of the shared and the core bias line, from the wake decks' lines and output."""
+    folder = environment.folder
+    start = WAKE_EDGE + WAKE_DELAY
+    fast_end = FAST_OFF + WAKE_DELAY
+
+    run(folder, "wake_fast.sp", wake_deck(environment, True))
+    plot = open_transient(folder / "wake_fast.raw")
+    time = plot.time()
+    shared = share(time, plot.voltage(SHARED_LINE), FAST_WAKE_STOP)
+    core = share(time, plot.voltage(CORE_LINE), FAST_WAKE_STOP)
+    output = share(time, differential(plot), FAST_WAKE_STOP)
+    fast_knee, t_fast, _ = characterise.knee_fit(characterise.line_times(time, shared, start))
+    core_times = characterise.line_times(time, core, start)
+    core_knee, t_core, core_start = characterise.knee_fit(core_times)
+    kick, tau_normal = characterise.decay(time, shared - 1, fast_end, *DECAY_SAMPLES)
+    output_kick, _ = characterise.decay(time, output - 1, fast_end, *DECAY_SAMPLES)
+    theta_tail = characterise.tail_threshold(kick, output_kick)
+    half = characterise.reaches(time, output, 0.5, start)
+    theta_core = characterise.core_threshold(float(np.interp(half, time, core)))
+    charging = (time > start + core_times[0]) & (time < fast_end)
+    if not charging.any():
+        raise MeasurementError("the core line charges after fast charge ends")
+    bump = float(np.max(shared[charging])) - 1.0
+
+    run(folder, "wake_normal.sp", wake_deck(environment, False))
+    plot = open_transient(folder / "wake_normal.raw")
+    time = plot.time()
+    normal = share(time, plot.voltage(SHARED_LINE), NORMAL_WAKE_STOP)
+    t_normal = characterise.charge_time(characterise.line_times(time, normal, start), tau_normal)
+
+    lines = {
+        "t_fast": t_fast, "tau_fast": fast_knee * t_fast, "t_normal": t_normal, "tau_normal": tau_normal,
+        "fast_kick": kick, "theta_tail": theta_tail,
+        "t_mirror": characterise.mirror_time(fast_knee, t_fast, theta_tail, core_start, FIXED["mirror_onset"]),
+        "t_core": t_core, "tau_core": core_knee * t_core,
+        "theta_core": theta_core,
+        "core_coupling": characterise.coupling(bump, t_core, fast_knee * t_fast),
+    }
+    return {name: characterise.checked(name, value) for name, value in lines.items()}
 
 
 @dataclass

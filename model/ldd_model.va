@@ -4,8 +4,8 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     inout DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18, VDD33, VSS;
     electrical DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18, VDD33, VSS;
 
-    // state nodes, dimensionless: bias lines, mute release, switching-current filter
-    electrical line, line_slope, unmute, steer_first, steer;
+    // state nodes, dimensionless: bias lines, core mirror start, mute release, switching-current filter
+    electrical line, line_slope, mirror, mirror_slope, core, core_slope, unmute, steer_first, steer;
 
     // reference and swing
     parameter real r_reference = 6e3 from (0:inf);
@@ -18,14 +18,30 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     parameter real v_limit = 0.05 from (0:inf);
     parameter real tau_edge = 20e-12 from (0:inf);
 
-    // wake-up
-    parameter real t_fast = 15e-9 from (0:inf);
-    parameter real t_normal = 150e-9 from (0:inf);
+    // shared bias line (VBN, VBC)
+    parameter real t_fast = 3e-9 from (0:inf);
+    parameter real t_normal = 30e-9 from (0:inf);
+    parameter real tau_fast = 1.5e-9 from (0:inf);
+    parameter real tau_normal = 7.5e-9 from (0:inf);
+    parameter real fast_kick = 0.02 from [0:1);
+    parameter real theta_tail = 0.75 from (0:1);
+
+    // core line (VBC_CORE)
+    parameter real t_mirror = 3e-9 from (0:inf);
+    parameter real t_core = 6e-9 from (0:inf);
+    parameter real tau_core = 1.3e-9 from (0:inf);
+    parameter real theta_core = 0.65 from (0:1);
+    parameter real core_coupling = 0.04 from [0:1);
+
+    // fixed: discharge, smoothing, logic levels
     parameter real t_off = 1e-9 from (0:inf);
-    parameter real line_threshold = 0.4 from (0:1);
-    parameter real line_knee = 0.01 from (0:1);
-    parameter real tau_mute = 1e-9 from (0:inf);
+    parameter real smooth = 0.01 from (0:1);
+    parameter real mirror_onset = 0.9 from (0:1);
+    parameter real rate_floor = 1e-3 from (0:1);
     parameter real v_logic = 0.05 from (0:inf);
+
+    // mute
+    parameter real tau_mute = 1e-9 from (0:inf);
 
     // supply currents, active and powered down
     parameter real i18_active = 10e-3 from [0:inf);
@@ -37,14 +53,21 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     // its currents within the range of the circuit's own and the tolerances meaningful.
     parameter real c_state = 1e-12 from (0:inf);
 
-    // The line's slope is a node of its own, in share per t_unit, so that the line's operating
-    // point is linear. A tanh of the distance to the settled line has no slope far from it, and the
-    // first iteration of an operating point then found a singular matrix.
+    // The slope of each bias state is a node of its own, in share per t_unit, so that the state's
+    // operating point is linear. A tanh of the distance to the settled level has no slope far from
+    // it, and the first iteration of an operating point then found a singular matrix.
     parameter real g_state = 1e-3 from (0:inf);
     parameter real t_unit = 1e-9 from (0:inf);
 
-    real threshold, enabled, fast, muted, rate, knee_distance, overdrive, bias;
+    real threshold, enabled, fast, muted;
+    real rate, knee, tail, mirror_rate, onset, core_rate, core_knee, opening, bias;
     real i_reference, i_standing, i_modulation, direction;
+
+    analog function real overdrive;
+        input x, knee;
+        real x, knee;
+        overdrive = 0.5 * (x + sqrt(x * x + knee * knee));
+    endfunction
 
     analog begin
         // sequencer lines
@@ -57,17 +80,37 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
         I(IREF, VSS) <+ V(IREF, VSS) / r_reference;
         i_reference = V(IREF, VSS) / r_reference;
 
-        // bias lines, as a share of their settled level, charge at a constant rate and settle
-        // within line_knee of bias_en: knee_distance * dline/dt = rate * (enabled - line)
+        // shared line, as a share of its settled level: slews at rate and settles with the time
+        // constant of its strength, pushed up by the core line's charge and by the end of fast charge
         rate = enabled * (fast / t_fast + (1 - fast) / t_normal) + (1 - enabled) / t_off;
-        knee_distance = sqrt(pow(enabled - V(line), 2) + line_knee * line_knee);
+        knee = rate * (enabled * (fast * tau_fast + (1 - fast) * tau_normal) + (1 - enabled) * smooth * t_off);
         I(line_slope) <+ g_state * (V(line_slope) - t_unit * ddt(V(line)));
-        I(line) <+ g_state * (knee_distance * V(line_slope) - t_unit * rate * (enabled - V(line)));
+        I(line) <+ g_state * (sqrt(pow(enabled - V(line), 2) + knee * knee)
+                              * (V(line_slope) - core_coupling * V(core_slope)
+                                 + fast_kick * enabled * t_unit * ddt(fast))
+                              - t_unit * rate * (enabled - V(line)));
 
-        // tails conduct above line_threshold, in square law
-        overdrive = 0.5 * (V(line) - line_threshold
-                           + sqrt(pow(V(line) - line_threshold, 2) + line_knee * line_knee));
-        bias = pow(overdrive / (1 - line_threshold), 2);
+        // tails and the core mirror's replica conduct in square law above theta_tail
+        tail = pow(overdrive(V(line) - theta_tail, smooth) / (1 - theta_tail), 2);
+
+        // the core mirror starts once the replica has pulled its gate down
+        mirror_rate = enabled * (tail + rate_floor) / t_mirror + (1 - enabled) / t_off;
+        I(mirror_slope) <+ g_state * (V(mirror_slope) - t_unit * ddt(V(mirror)));
+        I(mirror) <+ g_state * (sqrt(pow(enabled - V(mirror), 2) + smooth * smooth) * V(mirror_slope)
+                              - t_unit * mirror_rate * (enabled - V(mirror)));
+        onset = pow(overdrive(V(mirror) - mirror_onset, smooth) / (1 - mirror_onset), 2);
+
+        // core line, charged by the mirror of the replica's current
+        core_rate = enabled * (tail * onset + rate_floor) / t_core + (1 - enabled) / t_off;
+        core_knee = core_rate * (enabled * tau_core + (1 - enabled) * smooth * t_off);
+        I(core_slope) <+ g_state * (V(core_slope) - t_unit * ddt(V(core)));
+        I(core) <+ g_state * (sqrt(pow(enabled - V(core), 2) + core_knee * core_knee) * V(core_slope)
+                              - t_unit * core_rate * (enabled - V(core)));
+
+        // the core cascode passes the tail current above theta_core
+        opening = overdrive(V(core) - theta_core, smooth) / (1 - theta_core);
+        opening = opening - overdrive(opening - 1, smooth);
+        bias = opening * (2 - opening) * tail;
 
         // mute release
         I(unmute) <+ c_state * ddt(V(unmute));

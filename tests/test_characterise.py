@@ -91,21 +91,109 @@ def test_mute_tau_in_both_orders():
     assert characterise.mute_tau(slower_data) < 0
 
 
-@pytest.mark.parametrize("threshold, charge_time", [(0.4, 15e-9), (0.7, 60e-9)])
-def test_line_fit_recovers_a_square_law_wake(threshold, charge_time):
-    time = np.arange(0, 3 * charge_time, charge_time / 20000)
-    line = np.clip(time / charge_time, 0, 1)
-    current = np.clip((line - threshold) / (1 - threshold), 0, None) ** 2
-    start = 0.0
-    t05, t90 = characterise.wake_times(time, current, start, 1.0)
-    found = characterise.line_threshold(t05, t90)
-    assert found == pytest.approx(threshold, abs=0.005)
-    assert characterise.line_charge_time(t90, found) == pytest.approx(charge_time, rel=0.005)
+def charged_line(full, tau, start, stop, step=1e-12):
+    """A bias line charged from zero at start by direct integration, slewing at 1/full and settling with tau."""
+    time = np.arange(0.0, stop, step)
+    line = np.zeros_like(time)
+    knee = tau / full
+    for index in range(1, time.size):
+        distance = 1.0 - line[index - 1]
+        slope = distance / math.hypot(distance, knee) / full if time[index] > start else 0.0
+        line[index] = line[index - 1] + step * slope
+    return time, line
 
 
-def test_wake_times_need_a_rise():
+@pytest.mark.parametrize("full, tau", [(3e-9, 0.3e-9), (30e-9, 7e-9), (30e-9, 60e-9)])
+def test_knee_fit_recovers_a_charged_line(full, tau):
+    time, line = charged_line(full, tau, 2e-9, 6 * (full + tau))
+    times = characterise.line_times(time, line, 1e-9)
+    knee, found, start = characterise.knee_fit(times)
+    assert knee == pytest.approx(tau / full, rel=0.01)
+    assert found == pytest.approx(full, rel=0.01)
+    assert start == pytest.approx(1e-9, abs=0.01 * full)
+    assert characterise.charge_time(times, tau) == pytest.approx(full, rel=0.01)
+
+
+def test_knee_time_of_a_slew_and_of_an_exponential():
+    assert characterise.knee_time(0.5, 0.0) == pytest.approx(0.5)
+    assert characterise.knee_time(0.8, 0.0) == pytest.approx(0.8)
+    # far beyond the slew, the line settles as an exponential with knee full-charge times
+    late, early = characterise.knee_time(0.9, 40.0), characterise.knee_time(0.5, 40.0)
+    assert late - early == pytest.approx(40.0 * math.log(5), rel=0.01)
+    with pytest.raises(MeasurementError):
+        characterise.knee_time(1.0, 0.5)
+
+
+def test_charge_time_needs_a_slower_line_than_its_decay():
+    with pytest.raises(MeasurementError, match="faster than an exponential"):
+        characterise.charge_time([0.0, 1e-9], 7e-9)
+    with pytest.raises(MeasurementError, match="in turn"):
+        characterise.charge_time([1e-9, 1e-9], 1e-9)
+
+
+def test_knee_fit_rejects_what_no_line_does():
+    with pytest.raises(MeasurementError, match="in turn"):
+        characterise.knee_fit([2e-9, 1e-9, 3e-9])
+    # faster from 50% to 80% than a pure slew, or slower than an exponential
+    with pytest.raises(MeasurementError, match="outside"):
+        characterise.knee_fit([0.0, 4e-9, 6e-9])
+    with pytest.raises(MeasurementError, match="outside"):
+        characterise.knee_fit([0.0, 1e-9, 3e-9])
+
+
+def test_line_times_need_a_rise():
     with pytest.raises(MeasurementError, match="never crosses"):
-        characterise.wake_times(TIME, np.zeros_like(TIME), 0.0, 1.0)
+        characterise.line_times(TIME, np.clip(TIME / 5e-9, 0, 0.7), 0.0)
+
+
+def test_decay_of_an_exponential():
+    time = np.arange(0, 60e-9, 10e-12)
+    excess = np.where(time > 20e-9, 0.03 * np.exp(-(time - 20e-9) / 7e-9), 0.0)
+    amplitude, tau = characterise.decay(time, excess, 20e-9, 2e-9, 10e-9)
+    assert amplitude == pytest.approx(0.03, rel=1e-3) and tau == pytest.approx(7e-9, rel=1e-3)
+    doubled = np.where(time > 20e-9, 0.03 * np.exp(-(time - 20e-9) / 14e-9), 0.0)
+    assert characterise.decay(time, doubled, 20e-9, 2e-9, 10e-9)[1] == pytest.approx(14e-9, rel=1e-3)
+    with pytest.raises(MeasurementError, match="does not decay"):
+        characterise.decay(time, excess, 20e-9, 10e-9, 2e-9)
+    with pytest.raises(MeasurementError, match="does not decay"):
+        characterise.decay(time, -excess, 20e-9, 2e-9, 10e-9)
+    with pytest.raises(MeasurementError, match="outside"):
+        characterise.decay(time, excess, 50e-9, 2e-9, 12e-9)
+
+
+def test_tail_threshold_of_a_square_law():
+    threshold, line = 0.75, 0.004
+    output = ((1 + line - threshold) / (1 - threshold)) ** 2 - 1
+    assert characterise.tail_threshold(line, output) == pytest.approx(threshold, abs=0.002)
+    assert characterise.tail_threshold(2 * line, output) < 0.6
+    with pytest.raises(MeasurementError, match="square-law"):
+        characterise.tail_threshold(output, line)
+
+
+def test_core_threshold():
+    # with the output's law 1 - ((1 - core) / (1 - threshold))^2, half the output comes at 0.7 + 0.3 * 0.293
+    assert characterise.core_threshold(0.7 + 0.3 * (1 - math.sqrt(0.5))) == pytest.approx(0.7)
+    for share in (0.2, 1.0):
+        with pytest.raises(MeasurementError, match="halfway"):
+            characterise.core_threshold(share)
+
+
+def test_mirror_time_integrates_the_tail_law():
+    # a pure slew of 4 ns passes the threshold 0.5 at 2 ns, and the tail law integrates to
+    # 4 ns / 0.25 * (0.75 - 0.5)^3 / 3 = 83.3 ps by 3 ns
+    assert characterise.mirror_time(0.0, 4e-9, 0.5, 3e-9, 0.9) == pytest.approx(83.33e-12 / 0.95, rel=0.01)
+    assert characterise.mirror_time(0.0, 8e-9, 0.5, 6e-9, 0.9) == pytest.approx(2 * 83.33e-12 / 0.95, rel=0.01)
+    with pytest.raises(MeasurementError, match="threshold"):
+        characterise.mirror_time(0.0, 4e-9, 0.5, 1.5e-9, 0.9)
+    with pytest.raises(MeasurementError, match="before"):
+        characterise.mirror_time(0.0, 4e-9, 0.5, -1e-9, 0.9)
+
+
+def test_coupling():
+    assert characterise.coupling(0.01, 6e-9, 1.5e-9) == pytest.approx(0.04)
+    assert characterise.coupling(0.02, 6e-9, 1.5e-9) == pytest.approx(0.08)
+    with pytest.raises(MeasurementError, match="falls"):
+        characterise.coupling(-0.01, 6e-9, 1.5e-9)
 
 
 def test_fit_tau_interpolates_and_rejects():
