@@ -8,8 +8,10 @@ from .waveform import crossings, sample
 
 # largest change over the last two points of a sweep that counts as limited
 FLAT = 0.02
-# shares of the settled level at which the charge of a bias line is timed
+# shares of the settled level at which the charge of a bias line is timed, over its whole rise and
+# over its top, where fast charge ends and the core mirror starts
 LINE_SHARES = (0.1, 0.5, 0.8)
+TOP_SHARES = (0.5, 0.8, 0.95)
 # largest knee that a fit tries, by then the charge is an exponential to 0.1%
 KNEE_LIMIT = 50.0
 
@@ -141,32 +143,31 @@ def knee_time(share, knee):
     return remaining(1.0) - remaining(1.0 - share)
 
 
-def line_times(time, share, start):
-    """Times after start at which a line, as a share of its settled level, first passes LINE_SHARES."""
-    times = [reaches(time, share, level, start) for level in LINE_SHARES]
-    return [moment - start for moment in times]
+def line_times(time, share, start, shares=LINE_SHARES):
+    """Times after start at which a line, as a share of its settled level, first passes shares."""
+    return [reaches(time, share, level, start) - start for level in shares]
 
 
-def knee_fit(times):
-    """Knee, full-charge time and start of the knee-limited charge that passes LINE_SHARES at times."""
+def knee_fit(times, shares=LINE_SHARES):
+    """Knee, full-charge time and start of the knee-limited charge that passes shares at times."""
     def ratio(knee):
-        early, halfway, late = (knee_time(share, knee) for share in LINE_SHARES)
-        return (late - halfway) / (halfway - early)
+        early, middle, late = (knee_time(share, knee) for share in shares)
+        return (late - middle) / (middle - early)
 
     if not times[0] < times[1] < times[2]:
-        raise MeasurementError("the line does not pass its 10%, 50% and 80% points in turn")
+        raise MeasurementError("the line does not pass its three points in turn")
     measured = (times[2] - times[1]) / (times[1] - times[0])
     if not ratio(0.0) < measured < ratio(KNEE_LIMIT):
-        raise MeasurementError(f"the line's charge from 50% to 80% takes {measured:.3g} times that from "
-                               f"10% to 50%, outside {ratio(0.0):.3g} to {ratio(KNEE_LIMIT):.3g} of a "
-                               "knee-limited charge")
+        raise MeasurementError(f"the line's charge between its last two points takes {measured:.3g} times "
+                               f"that between its first two, outside {ratio(0.0):.3g} to "
+                               f"{ratio(KNEE_LIMIT):.3g} of a knee-limited charge")
     low, high = 0.0, KNEE_LIMIT
     for _ in range(60):
         knee = (low + high) / 2
         low, high = (knee, high) if ratio(knee) < measured else (low, knee)
     knee = (low + high) / 2
-    full = (times[1] - times[0]) / (knee_time(LINE_SHARES[1], knee) - knee_time(LINE_SHARES[0], knee))
-    return knee, full, times[0] - full * knee_time(LINE_SHARES[0], knee)
+    full = (times[1] - times[0]) / (knee_time(shares[1], knee) - knee_time(shares[0], knee))
+    return knee, full, times[0] - full * knee_time(shares[0], knee)
 
 
 def charge_time(times, tau):
@@ -235,14 +236,27 @@ def mirror_time(knee, full, threshold, start, onset, step=1e-12):
     return integral / ((1.0 + onset) / 2)
 
 
-def coupling(bump, t_core, tau_fast):
-    """Share of the shared line that a full charge of the core line adds, from the bump it leaves.
+def coupling(bump, core, threshold, tau, step=1e-12):
+    """Share of the shared line added per share of the core line above threshold, from the bump it leaves.
 
-    The core line charges at one level per t_core, and the shared line recovers with tau_fast.
+    core holds the knee, full-charge time and start of the core line's charge, and the shared line
+    recovers with time constant tau.
     """
     if not bump >= 0:
         raise MeasurementError(f"the shared line falls by {-bump:.4g} while the core line charges")
-    return bump * t_core / tau_fast
+    knee, full, start = core
+    shares = np.linspace(0.0, 0.9999, 10000)
+    times = start + full * np.array([knee_time(share, knee) for share in shares])
+    rise = np.diff(np.clip(np.interp(np.arange(0.0, times[-1] + 5 * tau, step), times, shares, left=0.0)
+                           - threshold, 0, None))
+    if not rise.sum() > 0:
+        raise MeasurementError(f"the core line does not pass {threshold:.4g} of its level")
+    retained = math.exp(-step / tau)
+    response, peak = 0.0, 0.0
+    for change in rise:
+        response = response * retained + change
+        peak = max(peak, response)
+    return bump / peak
 
 
 def step(time, differential, mute, data, vdd, times):

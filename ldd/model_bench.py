@@ -428,9 +428,11 @@ def bias_lines(environment):
     shared = share(time, plot.voltage(SHARED_LINE), FAST_WAKE_STOP)
     core = share(time, plot.voltage(CORE_LINE), FAST_WAKE_STOP)
     output = share(time, differential(plot), FAST_WAKE_STOP)
-    fast_knee, t_fast, _ = characterise.knee_fit(characterise.line_times(time, shared, start))
+    top = characterise.TOP_SHARES
+    fast_knee, t_fast, _ = characterise.knee_fit(characterise.line_times(time, shared, start, top), top)
     core_times = characterise.line_times(time, core, start)
-    core_knee, t_core, core_start = characterise.knee_fit(core_times)
+    core_fit = characterise.knee_fit(core_times)
+    core_knee, t_core, core_start = core_fit
     kick, tau_normal = characterise.decay(time, shared - 1, fast_end, *DECAY_SAMPLES)
     output_kick, _ = characterise.decay(time, output - 1, fast_end, *DECAY_SAMPLES)
     theta_tail = characterise.tail_threshold(kick, output_kick)
@@ -439,7 +441,7 @@ def bias_lines(environment):
     charging = (time > start + core_times[0]) & (time < fast_end)
     if not charging.any():
         raise MeasurementError("the core line charges after fast charge ends")
-    bump = float(np.max(shared[charging])) - 1.0
+    bump = float(np.max(shared[charging]) - np.interp(start + core_times[0], time, shared))
 
     run(folder, "wake_normal.sp", wake_deck(environment, False))
     plot = open_transient(folder / "wake_normal.raw")
@@ -453,7 +455,7 @@ def bias_lines(environment):
         "t_mirror": characterise.mirror_time(fast_knee, t_fast, theta_tail, core_start, FIXED["mirror_onset"]),
         "t_core": t_core, "tau_core": core_knee * t_core,
         "theta_core": theta_core,
-        "core_coupling": characterise.coupling(bump, t_core, fast_knee * t_fast),
+        "core_coupling": characterise.coupling(bump, core_fit, theta_core, fast_knee * t_fast),
     }
     return {name: characterise.checked(name, value) for name, value in lines.items()}
 

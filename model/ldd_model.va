@@ -60,7 +60,7 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     parameter real t_unit = 1e-9 from (0:inf);
 
     real threshold, enabled, fast, muted;
-    real rate, knee, tail, mirror_rate, onset, core_rate, core_knee, opening, bias;
+    real rate, knee, tail, mirror_rate, onset, core_rate, core_knee, cascode, cascode_gain, opening, bias;
     real i_reference, i_standing, i_modulation, direction;
 
     analog function real overdrive;
@@ -80,13 +80,18 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
         I(IREF, VSS) <+ V(IREF, VSS) / r_reference;
         i_reference = V(IREF, VSS) / r_reference;
 
+        // the core cascode conducts above theta_core of the core line, and moves with the core line's
+        // slope times cascode_gain
+        cascode = overdrive(V(core) - theta_core, smooth);
+        cascode_gain = 0.5 * (1 + (V(core) - theta_core) / sqrt(pow(V(core) - theta_core, 2) + smooth * smooth));
+
         // shared line, as a share of its settled level: slews at rate and settles with the time
-        // constant of its strength, pushed up by the core line's charge and by the end of fast charge
+        // constant of its strength, pushed up as the core cascode turns on and as fast charge ends
         rate = enabled * (fast / t_fast + (1 - fast) / t_normal) + (1 - enabled) / t_off;
         knee = rate * (enabled * (fast * tau_fast + (1 - fast) * tau_normal) + (1 - enabled) * smooth * t_off);
         I(line_slope) <+ g_state * (V(line_slope) - t_unit * ddt(V(line)));
         I(line) <+ g_state * (sqrt(pow(enabled - V(line), 2) + knee * knee)
-                              * (V(line_slope) - core_coupling * V(core_slope)
+                              * (V(line_slope) - core_coupling * cascode_gain * V(core_slope)
                                  + fast_kick * enabled * t_unit * ddt(fast))
                               - t_unit * rate * (enabled - V(line)));
 
@@ -107,8 +112,8 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
         I(core) <+ g_state * (sqrt(pow(enabled - V(core), 2) + core_knee * core_knee) * V(core_slope)
                               - t_unit * core_rate * (enabled - V(core)));
 
-        // the core cascode passes the tail current above theta_core
-        opening = overdrive(V(core) - theta_core, smooth) / (1 - theta_core);
+        // the core cascode passes the tail current
+        opening = cascode / (1 - theta_core);
         opening = opening - overdrive(opening - 1, smooth);
         bias = opening * (2 - opening) * tail;
 

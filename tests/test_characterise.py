@@ -131,6 +131,13 @@ def test_charge_time_needs_a_slower_line_than_its_decay():
         characterise.charge_time([1e-9, 1e-9], 1e-9)
 
 
+def test_knee_fit_on_the_top_of_a_line():
+    time, line = charged_line(3e-9, 1e-9, 2e-9, 20e-9)
+    top = characterise.TOP_SHARES
+    knee, full, start = characterise.knee_fit(characterise.line_times(time, line, 0.0, top), top)
+    assert (knee, full, start) == pytest.approx((1 / 3, 3e-9, 2e-9), rel=0.01)
+
+
 def test_knee_fit_rejects_what_no_line_does():
     with pytest.raises(MeasurementError, match="in turn"):
         characterise.knee_fit([2e-9, 1e-9, 3e-9])
@@ -189,11 +196,20 @@ def test_mirror_time_integrates_the_tail_law():
         characterise.mirror_time(0.0, 4e-9, 0.5, -1e-9, 0.9)
 
 
-def test_coupling():
-    assert characterise.coupling(0.01, 6e-9, 1.5e-9) == pytest.approx(0.04)
-    assert characterise.coupling(0.02, 6e-9, 1.5e-9) == pytest.approx(0.08)
+@pytest.mark.parametrize("full, tau", [(6e-9, 1e-9), (6e-9, 7e-9), (2e-9, 1e-9)])
+def test_coupling_of_a_slewing_core_line(full, tau):
+    # a core line that slews from 0.6 to 1 over 0.4 full leaves a bump of coupling * tau / full * (1 - e^-(0.4 full / tau))
+    peak = tau / full * (1 - math.exp(-0.4 * full / tau))
+    found = characterise.coupling(0.01, (0.0, full, 3e-9), 0.6, tau)
+    assert found == pytest.approx(0.01 / peak, rel=0.01)
+    assert characterise.coupling(0.02, (0.0, full, 3e-9), 0.6, tau) == pytest.approx(2 * found, rel=1e-6)
+
+
+def test_coupling_needs_a_bump_and_a_core_line_past_its_threshold():
     with pytest.raises(MeasurementError, match="falls"):
-        characterise.coupling(-0.01, 6e-9, 1.5e-9)
+        characterise.coupling(-0.01, (0.0, 6e-9, 3e-9), 0.6, 1e-9)
+    with pytest.raises(MeasurementError, match="does not pass"):
+        characterise.coupling(0.01, (0.0, 6e-9, 3e-9), 1.2, 1e-9)
 
 
 def test_fit_tau_interpolates_and_rejects():
