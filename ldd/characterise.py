@@ -12,6 +12,8 @@ FLAT = 0.02
 # over its top, where fast charge ends and the core mirror starts
 LINE_SHARES = (0.1, 0.5, 0.8)
 TOP_SHARES = (0.5, 0.8, 0.95)
+# largest fall of the shared line while the core line charges that still reads as no coupling
+COUPLING_TOLERANCE = 0.005
 # largest knee that a fit tries, by then the charge is an exponential to 0.1%
 KNEE_LIMIT = 50.0
 
@@ -27,6 +29,8 @@ RANGES = {
     "t_normal": (5e-9, 5e-6),
     "tau_fast": (0.1e-9, 20e-9),
     "tau_normal": (0.5e-9, 500e-9),
+    "reference_kick": (0.0, 0.5),
+    "tau_reference": (0.5e-9, 200e-9),
     "fast_kick": (0.0, 0.2),
     "theta_tail": (0.3, 0.95),
     "t_mirror": (0.1e-9, 100e-9),
@@ -201,6 +205,11 @@ def decay(time, excess, edge, first, second):
     return float(early * math.exp(first / tau)), float(tau)
 
 
+def exponential(time, edge, amplitude, tau):
+    """An exponential decay of the given amplitude and time constant from edge, zero before it."""
+    return np.where(time > edge, amplitude * np.exp(-(time - edge) / tau), 0.0)
+
+
 def tail_threshold(line_excess, output_excess):
     """Share of its line at which a square-law tail starts, from the relative excess of line and current."""
     if not output_excess > 2 * line_excess > 0:
@@ -242,8 +251,10 @@ def coupling(bump, core, threshold, tau, step=1e-12):
     core holds the knee, full-charge time and start of the core line's charge, and the shared line
     recovers with time constant tau.
     """
-    if not bump >= 0:
+    # A fall within that of the line's own settling means no coupling; a larger one is no coupling law.
+    if not bump >= -COUPLING_TOLERANCE:
         raise MeasurementError(f"the shared line falls by {-bump:.4g} while the core line charges")
+    bump = max(bump, 0.0)
     knee, full, start = core
     shares = np.linspace(0.0, 0.9999, 10000)
     times = start + full * np.array([knee_time(share, knee) for share in shares])

@@ -47,6 +47,8 @@ WAKE_EDGE = 2e-9
 FAST_OFF = 32e-9
 FAST_WAKE_STOP = 80e-9
 DECAY_SAMPLES = (4e-9, 12e-9)
+# the reference's overshoot after bias_en is sampled once both lines and the output have risen
+ENABLE_SAMPLES = (18e-9, 28e-9)
 NORMAL_WAKE_STOP = 200e-9
 SHARED_LINE = "xdut.vbn"
 CORE_LINE = "xdut.vbc_core"
@@ -433,15 +435,20 @@ def bias_lines(environment):
     core_times = characterise.line_times(time, core, start)
     core_fit = characterise.knee_fit(core_times)
     core_knee, t_core, core_start = core_fit
-    kick, tau_normal = characterise.decay(time, shared - 1, fast_end, *DECAY_SAMPLES)
-    output_kick, _ = characterise.decay(time, output - 1, fast_end, *DECAY_SAMPLES)
-    theta_tail = characterise.tail_threshold(kick, output_kick)
+    # the reference's overshoot, then the kick at the end of fast charge over what is left of it
+    reference = characterise.decay(time, shared - 1, start, *ENABLE_SAMPLES)
+    shared_kick = shared - 1 - characterise.exponential(time, start, *reference)
+    output_kick = output - 1 - characterise.exponential(
+        time, start, *characterise.decay(time, output - 1, start, *ENABLE_SAMPLES))
+    kick, tau_normal = characterise.decay(time, shared_kick, fast_end, *DECAY_SAMPLES)
+    theta_tail = characterise.tail_threshold(
+        kick, characterise.decay(time, output_kick, fast_end, *DECAY_SAMPLES)[0])
     half = characterise.reaches(time, output, 0.5, start)
     theta_core = characterise.core_threshold(float(np.interp(half, time, core)))
     charging = (time > start + core_times[0]) & (time < fast_end)
     if not charging.any():
         raise MeasurementError("the core line charges after fast charge ends")
-    bump = float(np.max(shared[charging]) - np.interp(start + core_times[0], time, shared))
+    bump = float(np.max(shared_kick[charging]) - np.interp(start + core_times[0], time, shared_kick))
 
     run(folder, "wake_normal.sp", wake_deck(environment, False))
     plot = open_transient(folder / "wake_normal.raw")
@@ -451,7 +458,8 @@ def bias_lines(environment):
 
     lines = {
         "t_fast": t_fast, "tau_fast": fast_knee * t_fast, "t_normal": t_normal, "tau_normal": tau_normal,
-        "fast_kick": kick, "theta_tail": theta_tail,
+        "reference_kick": reference[0], "tau_reference": reference[1], "fast_kick": kick,
+        "theta_tail": theta_tail,
         "t_mirror": characterise.mirror_time(fast_knee, t_fast, theta_tail, core_start, FIXED["mirror_onset"]),
         "t_core": t_core, "tau_core": core_knee * t_core,
         "theta_core": theta_core,

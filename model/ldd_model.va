@@ -4,8 +4,9 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     inout DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18, VDD33, VSS;
     electrical DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18, VDD33, VSS;
 
-    // state nodes, dimensionless: bias lines, core mirror start, mute release, switching-current filter
-    electrical line, line_slope, mirror, mirror_slope, core, core_slope, unmute, steer_first, steer;
+    // state nodes, dimensionless: reference excess, bias lines, core mirror start, mute release,
+    // switching-current filter
+    electrical excess, line, line_slope, mirror, mirror_slope, core, core_slope, unmute, steer_first, steer;
 
     // reference and swing
     parameter real r_reference = 6e3 from (0:inf);
@@ -17,6 +18,10 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     // edges
     parameter real v_limit = 0.05 from (0:inf);
     parameter real tau_edge = 20e-12 from (0:inf);
+
+    // reference, which overshoots when bias_en rises
+    parameter real reference_kick = 0.1 from [0:1);
+    parameter real tau_reference = 8e-9 from (0:inf);
 
     // shared bias line (VBN, VBC)
     parameter real t_fast = 3e-9 from (0:inf);
@@ -60,7 +65,7 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     parameter real t_unit = 1e-9 from (0:inf);
 
     real threshold, enabled, fast, muted;
-    real rate, knee, tail, mirror_rate, onset, core_rate, core_knee, cascode, cascode_gain, opening, bias;
+    real target, rate, knee, tail, mirror_rate, onset, core_rate, core_knee, cascode, cascode_gain, opening, bias;
     real i_reference, i_standing, i_modulation, direction;
 
     analog function real overdrive;
@@ -85,15 +90,20 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
         cascode = overdrive(V(core) - theta_core, smooth);
         cascode_gain = 0.5 * (1 + (V(core) - theta_core) / sqrt(pow(V(core) - theta_core, 2) + smooth * smooth));
 
+        // excess of the reference over its settled current, raised as bias_en rises
+        I(excess) <+ c_state * ddt(V(excess)) - c_state * reference_kick * ddt(enabled);
+        I(excess) <+ c_state / tau_reference * V(excess);
+        target = enabled * (1 + V(excess));
+
         // shared line, as a share of its settled level: slews at rate and settles with the time
         // constant of its strength, pushed up as the core cascode turns on and as fast charge ends
         rate = enabled * (fast / t_fast + (1 - fast) / t_normal) + (1 - enabled) / t_off;
         knee = rate * (enabled * (fast * tau_fast + (1 - fast) * tau_normal) + (1 - enabled) * smooth * t_off);
         I(line_slope) <+ g_state * (V(line_slope) - t_unit * ddt(V(line)));
-        I(line) <+ g_state * (sqrt(pow(enabled - V(line), 2) + knee * knee)
+        I(line) <+ g_state * (sqrt(pow(target - V(line), 2) + knee * knee)
                               * (V(line_slope) - core_coupling * cascode_gain * V(core_slope)
                                  + fast_kick * enabled * t_unit * ddt(fast))
-                              - t_unit * rate * (enabled - V(line)));
+                              - t_unit * rate * (target - V(line)));
 
         // tails and the core mirror's replica conduct in square law above theta_tail
         tail = pow(overdrive(V(line) - theta_tail, smooth) / (1 - theta_tail), 2);

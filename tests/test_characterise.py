@@ -168,6 +168,12 @@ def test_decay_of_an_exponential():
         characterise.decay(time, excess, 50e-9, 2e-9, 12e-9)
 
 
+def test_exponential_starts_at_its_edge():
+    time = np.array([0.0, 1e-9, 2e-9, 4e-9])
+    assert characterise.exponential(time, 1e-9, 0.2, 2e-9) == pytest.approx(
+        [0.0, 0.0, 0.2 * math.exp(-0.5), 0.2 * math.exp(-1.5)])
+
+
 def test_tail_threshold_of_a_square_law():
     threshold, line = 0.75, 0.004
     output = ((1 + line - threshold) / (1 - threshold)) ** 2 - 1
@@ -206,6 +212,7 @@ def test_coupling_of_a_slewing_core_line(full, tau):
 
 
 def test_coupling_needs_a_bump_and_a_core_line_past_its_threshold():
+    assert characterise.coupling(-0.001, (0.0, 6e-9, 3e-9), 0.6, 1e-9) == 0.0
     with pytest.raises(MeasurementError, match="falls"):
         characterise.coupling(-0.01, (0.0, 6e-9, 3e-9), 0.6, 1e-9)
     with pytest.raises(MeasurementError, match="does not pass"):
