@@ -12,8 +12,6 @@ FLAT = 0.02
 # over its top, where fast charge ends and the core mirror starts
 LINE_SHARES = (0.1, 0.5, 0.8)
 TOP_SHARES = (0.5, 0.8, 0.95)
-# largest fall of the shared line while the core line charges that still reads as no coupling
-COUPLING_TOLERANCE = 0.005
 # largest knee that a fit tries, by then the charge is an exponential to 0.1%
 KNEE_LIMIT = 50.0
 
@@ -29,7 +27,7 @@ RANGES = {
     "t_normal": (5e-9, 5e-6),
     "tau_fast": (0.1e-9, 20e-9),
     "tau_normal": (0.5e-9, 500e-9),
-    "reference_kick": (0.0, 0.5),
+    "reference_kick": (0.0, 2.0),
     "tau_reference": (0.5e-9, 200e-9),
     "fast_kick": (0.0, 0.2),
     "theta_tail": (0.3, 0.95),
@@ -37,7 +35,6 @@ RANGES = {
     "t_core": (0.5e-9, 100e-9),
     "tau_core": (0.05e-9, 50e-9),
     "theta_core": (0.1, 0.95),
-    "core_coupling": (0.0, 0.5),
     "tau_mute": (10e-12, 20e-9),
     "i18_active": (1e-3, 200e-3),
     "i18_down": (0.0, 50e-6),
@@ -243,31 +240,6 @@ def mirror_time(knee, full, threshold, start, onset, step=1e-12):
         raise MeasurementError(f"the shared line does not pass its tails' threshold before "
                                f"{start * 1e9:.4g} ns")
     return integral / ((1.0 + onset) / 2)
-
-
-def coupling(bump, core, threshold, tau, step=1e-12):
-    """Share of the shared line added per share of the core line above threshold, from the bump it leaves.
-
-    core holds the knee, full-charge time and start of the core line's charge, and the shared line
-    recovers with time constant tau.
-    """
-    # A fall within that of the line's own settling means no coupling; a larger one is no coupling law.
-    if not bump >= -COUPLING_TOLERANCE:
-        raise MeasurementError(f"the shared line falls by {-bump:.4g} while the core line charges")
-    bump = max(bump, 0.0)
-    knee, full, start = core
-    shares = np.linspace(0.0, 0.9999, 10000)
-    times = start + full * np.array([knee_time(share, knee) for share in shares])
-    rise = np.diff(np.clip(np.interp(np.arange(0.0, times[-1] + 5 * tau, step), times, shares, left=0.0)
-                           - threshold, 0, None))
-    if not rise.sum() > 0:
-        raise MeasurementError(f"the core line does not pass {threshold:.4g} of its level")
-    retained = math.exp(-step / tau)
-    response, peak = 0.0, 0.0
-    for change in rise:
-        response = response * retained + change
-        peak = max(peak, response)
-    return bump / peak
 
 
 def step(time, differential, mute, data, vdd, times):

@@ -15,6 +15,7 @@ from .eye import SECOND_PERIOD, average_power, measure_edges, measure_eye, slowe
 from .prbs import PRBS7_PERIOD, PRBS31_WINDOW, prbs7, prbs31
 from .raw import open_transient, read_plots
 from .wake import Burst, measure_wake
+from .waveform import sample
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "ldd_top.spice"
@@ -48,7 +49,7 @@ FAST_OFF = 32e-9
 FAST_WAKE_STOP = 80e-9
 DECAY_SAMPLES = (4e-9, 12e-9)
 # the reference's overshoot after bias_en is sampled once both lines and the output have risen
-ENABLE_SAMPLES = (18e-9, 28e-9)
+ENABLE_SAMPLES = (15e-9, 25e-9)
 NORMAL_WAKE_STOP = 200e-9
 SHARED_LINE = "xdut.vbn"
 CORE_LINE = "xdut.vbc_core"
@@ -430,25 +431,21 @@ def bias_lines(environment):
     shared = share(time, plot.voltage(SHARED_LINE), FAST_WAKE_STOP)
     core = share(time, plot.voltage(CORE_LINE), FAST_WAKE_STOP)
     output = share(time, differential(plot), FAST_WAKE_STOP)
+
+    # charge of both lines, and the core cascode's threshold
     top = characterise.TOP_SHARES
     fast_knee, t_fast, _ = characterise.knee_fit(characterise.line_times(time, shared, start, top), top)
-    core_times = characterise.line_times(time, core, start)
-    core_fit = characterise.knee_fit(core_times)
-    core_knee, t_core, core_start = core_fit
-    # the reference's overshoot, then the kick at the end of fast charge over what is left of it
-    reference = characterise.decay(time, shared - 1, start, *ENABLE_SAMPLES)
-    shared_kick = shared - 1 - characterise.exponential(time, start, *reference)
-    output_kick = output - 1 - characterise.exponential(
-        time, start, *characterise.decay(time, output - 1, start, *ENABLE_SAMPLES))
-    kick, tau_normal = characterise.decay(time, shared_kick, fast_end, *DECAY_SAMPLES)
-    theta_tail = characterise.tail_threshold(
-        kick, characterise.decay(time, output_kick, fast_end, *DECAY_SAMPLES)[0])
+    core_knee, t_core, core_start = characterise.knee_fit(characterise.line_times(time, core, start))
     half = characterise.reaches(time, output, 0.5, start)
     theta_core = characterise.core_threshold(float(np.interp(half, time, core)))
-    charging = (time > start + core_times[0]) & (time < fast_end)
-    if not charging.any():
-        raise MeasurementError("the core line charges after fast charge ends")
-    bump = float(np.max(shared_kick[charging]) - np.interp(start + core_times[0], time, shared_kick))
+
+    # the reference's overshoot, then the kick at the end of fast charge over what is left of it
+    reference = characterise.decay(time, shared - 1, start, *ENABLE_SAMPLES)
+    overshoot = [sample(time, values - 1, [start + moment for moment in ENABLE_SAMPLES]).sum()
+                 for values in (shared, output)]
+    theta_tail = characterise.tail_threshold(*overshoot)
+    remaining = characterise.exponential(time, start, *reference)
+    kick, tau_normal = characterise.decay(time, shared - 1 - remaining, fast_end, *DECAY_SAMPLES)
 
     run(folder, "wake_normal.sp", wake_deck(environment, False))
     plot = open_transient(folder / "wake_normal.raw")
@@ -461,9 +458,7 @@ def bias_lines(environment):
         "reference_kick": reference[0], "tau_reference": reference[1], "fast_kick": kick,
         "theta_tail": theta_tail,
         "t_mirror": characterise.mirror_time(fast_knee, t_fast, theta_tail, core_start, FIXED["mirror_onset"]),
-        "t_core": t_core, "tau_core": core_knee * t_core,
-        "theta_core": theta_core,
-        "core_coupling": characterise.coupling(bump, core_fit, theta_core, fast_knee * t_fast),
+        "t_core": t_core, "tau_core": core_knee * t_core, "theta_core": theta_core,
     }
     return {name: characterise.checked(name, value) for name, value in lines.items()}
 

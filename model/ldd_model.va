@@ -20,7 +20,7 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     parameter real tau_edge = 20e-12 from (0:inf);
 
     // reference, which overshoots when bias_en rises
-    parameter real reference_kick = 0.1 from [0:1);
+    parameter real reference_kick = 0.1 from [0:inf);
     parameter real tau_reference = 8e-9 from (0:inf);
 
     // shared bias line (VBN, VBC)
@@ -36,7 +36,6 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     parameter real t_core = 6e-9 from (0:inf);
     parameter real tau_core = 1.3e-9 from (0:inf);
     parameter real theta_core = 0.65 from (0:1);
-    parameter real core_coupling = 0.04 from [0:1);
 
     // fixed: discharge, smoothing, logic levels
     parameter real t_off = 1e-9 from (0:inf);
@@ -65,7 +64,7 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
     parameter real t_unit = 1e-9 from (0:inf);
 
     real threshold, enabled, fast, muted;
-    real target, rate, knee, tail, mirror_rate, onset, core_rate, core_knee, cascode, cascode_gain, opening, bias;
+    real target, rate, knee, tail, mirror_rate, onset, core_rate, core_knee, opening, bias;
     real i_reference, i_standing, i_modulation, direction;
 
     analog function real overdrive;
@@ -85,24 +84,18 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
         I(IREF, VSS) <+ V(IREF, VSS) / r_reference;
         i_reference = V(IREF, VSS) / r_reference;
 
-        // the core cascode conducts above theta_core of the core line, and moves with the core line's
-        // slope times cascode_gain
-        cascode = overdrive(V(core) - theta_core, smooth);
-        cascode_gain = 0.5 * (1 + (V(core) - theta_core) / sqrt(pow(V(core) - theta_core, 2) + smooth * smooth));
-
         // excess of the reference over its settled current, raised as bias_en rises
         I(excess) <+ c_state * ddt(V(excess)) - c_state * reference_kick * ddt(enabled);
         I(excess) <+ c_state / tau_reference * V(excess);
         target = enabled * (1 + V(excess));
 
         // shared line, as a share of its settled level: slews at rate and settles with the time
-        // constant of its strength, pushed up as the core cascode turns on and as fast charge ends
+        // constant of its strength, pushed up as fast charge ends
         rate = enabled * (fast / t_fast + (1 - fast) / t_normal) + (1 - enabled) / t_off;
         knee = rate * (enabled * (fast * tau_fast + (1 - fast) * tau_normal) + (1 - enabled) * smooth * t_off);
         I(line_slope) <+ g_state * (V(line_slope) - t_unit * ddt(V(line)));
         I(line) <+ g_state * (sqrt(pow(target - V(line), 2) + knee * knee)
-                              * (V(line_slope) - core_coupling * cascode_gain * V(core_slope)
-                                 + fast_kick * enabled * t_unit * ddt(fast))
+                              * (V(line_slope) + fast_kick * enabled * t_unit * ddt(fast))
                               - t_unit * rate * (target - V(line)));
 
         // tails and the core mirror's replica conduct in square law above theta_tail
@@ -122,8 +115,8 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
         I(core) <+ g_state * (sqrt(pow(enabled - V(core), 2) + core_knee * core_knee) * V(core_slope)
                               - t_unit * core_rate * (enabled - V(core)));
 
-        // the core cascode passes the tail current
-        opening = cascode / (1 - theta_core);
+        // the core cascode conducts above theta_core of the core line and passes the tail current
+        opening = overdrive(V(core) - theta_core, smooth) / (1 - theta_core);
         opening = opening - overdrive(opening - 1, smooth);
         bias = opening * (2 - opening) * tail;
 

@@ -202,23 +202,6 @@ def test_mirror_time_integrates_the_tail_law():
         characterise.mirror_time(0.0, 4e-9, 0.5, -1e-9, 0.9)
 
 
-@pytest.mark.parametrize("full, tau", [(6e-9, 1e-9), (6e-9, 7e-9), (2e-9, 1e-9)])
-def test_coupling_of_a_slewing_core_line(full, tau):
-    # a core line that slews from 0.6 to 1 over 0.4 full leaves a bump of coupling * tau / full * (1 - e^-(0.4 full / tau))
-    peak = tau / full * (1 - math.exp(-0.4 * full / tau))
-    found = characterise.coupling(0.01, (0.0, full, 3e-9), 0.6, tau)
-    assert found == pytest.approx(0.01 / peak, rel=0.01)
-    assert characterise.coupling(0.02, (0.0, full, 3e-9), 0.6, tau) == pytest.approx(2 * found, rel=1e-6)
-
-
-def test_coupling_needs_a_bump_and_a_core_line_past_its_threshold():
-    assert characterise.coupling(-0.001, (0.0, 6e-9, 3e-9), 0.6, 1e-9) == 0.0
-    with pytest.raises(MeasurementError, match="falls"):
-        characterise.coupling(-0.01, (0.0, 6e-9, 3e-9), 0.6, 1e-9)
-    with pytest.raises(MeasurementError, match="does not pass"):
-        characterise.coupling(0.01, (0.0, 6e-9, 3e-9), 1.2, 1e-9)
-
-
 def test_fit_tau_interpolates_and_rejects():
     taus = [10e-12, 20e-12, 40e-12]
     durations = [40e-12, 60e-12, 100e-12]
