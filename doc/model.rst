@@ -50,21 +50,59 @@ The reference input is a resistor, and the current that it takes sets every tail
 
    i_{ref} = V_{IREF} / r_{reference}
 
-The bias lines are one state :math:`\ell`, the share of their settled voltage. They charge at a
-constant rate, as a current source into the line capacitance does, and settle within
-:math:`k` (``line_knee``) of their level:
+The bias has two lines. The shared line :math:`\ell` stands for VBN and VBC, the core line
+:math:`c` for VBC_CORE, each as a share of its settled voltage. The reference overshoots when
+BIAS_EN rises, which the excess :math:`r` carries, and the shared line follows
+:math:`\ell^* = e\,(1 + r)`:
 
 .. math::
 
-   \sqrt{(e - \ell)^2 + k^2}\;\frac{d\ell}{dt} = r\,(e - \ell), \qquad
-   r = e\left(\frac{f}{t_{fast}} + \frac{1 - f}{t_{normal}}\right) + \frac{1 - e}{t_{off}}
+   \frac{dr}{dt} = \kappa_{ref}\frac{de}{dt} - \frac{r}{\tau_{reference}}
 
-The tails conduct in square law above the share :math:`\theta` (``line_threshold``) of the line:
+The shared line slews at the rate :math:`\rho` of its strength and settles with the time
+constant of that strength. It is pushed up by :math:`\kappa_{fast}` (``fast_kick``) when fast
+charge ends:
 
 .. math::
 
-   b = \left(\frac{s}{1 - \theta}\right)^2, \qquad
-   s = \tfrac{1}{2}\left(\ell - \theta + \sqrt{(\ell - \theta)^2 + k^2}\right)
+   \sqrt{(\ell^* - \ell)^2 + k^2}\left(\frac{d\ell}{dt} + \kappa_{fast}\,e\,\frac{df}{dt}\right)
+   = \rho\,(\ell^* - \ell)
+
+.. math::
+
+   \rho = e\left(\frac{f}{t_{fast}} + \frac{1 - f}{t_{normal}}\right) + \frac{1 - e}{t_{off}},
+   \qquad k = \rho\left(e\,(f\,\tau_{fast} + (1 - f)\,\tau_{normal}) + (1 - e)\,\sigma\,t_{off}\right)
+
+Far from its target the line moves at :math:`\rho`, and within about :math:`k` of it the line
+settles exponentially with :math:`\tau_{fast}` or :math:`\tau_{normal}`. Every threshold below
+uses the smooth overdrive :math:`s(x) = \tfrac{1}{2}(x + \sqrt{x^2 + \sigma^2})`, with
+:math:`\sigma` (``smooth``) 0.01. The tails, and the replica that feeds the core mirror, conduct
+in square law above the share :math:`\theta_t` (``theta_tail``) of the shared line:
+
+.. math::
+
+   b_t = \left(\frac{s(\ell - \theta_t)}{1 - \theta_t}\right)^2
+
+The core mirror starts once the replica has pulled its gate down. The state :math:`p` slews
+towards :math:`e` at :math:`\rho_p = e\,(b_t + \phi)/t_{mirror} + (1 - e)/t_{off}`, and the core
+line, charged by the mirror, slews at :math:`\rho_c = e\,(b_t w + \phi)/t_{core} + (1 - e)/t_{off}`,
+where :math:`w = (s(p - p_{on})/(1 - p_{on}))^2` turns on over the last tenth of :math:`p`
+(``mirror_onset`` 0.9) and :math:`\phi` (``rate_floor``, 0.001) keeps both rates from zero in an
+operating point:
+
+.. math::
+
+   \sqrt{(e - p)^2 + \sigma^2}\,\frac{dp}{dt} = \rho_p\,(e - p), \qquad
+   \sqrt{(e - c)^2 + k_c^2}\,\frac{dc}{dt} = \rho_c\,(e - c), \qquad
+   k_c = \rho_c\left(e\,\tau_{core} + (1 - e)\,\sigma\,t_{off}\right)
+
+The core cascode conducts above the share :math:`\theta_c` (``theta_core``) of the core line, and
+the tail current reaches the outputs as
+
+.. math::
+
+   y = \frac{s(c - \theta_c)}{1 - \theta_c}, \qquad y' = y - s(y - 1), \qquad
+   b = y'\,(2 - y')\;b_t
 
 Mute is released through a first-order lag, and the limiting input steers the modulation current:
 
@@ -93,10 +131,10 @@ and :math:`I_{OUTN}` likewise with :math:`1 - x_2`. The supplies draw
 
    I_{VDD18} = i_{18,down} + (i_{18,active} - i_{18,down})\,b
 
-and VDD33 likewise. The states :math:`\ell, u, x_1, x_2` are internal nodes. The slope of
-:math:`\ell` is a node of its own, so that the operating point of the line is linear. With the
-``tanh`` of the slew written directly, the first iteration of an operating point found no slope
-and the matrix was singular.
+and VDD33 likewise. The states :math:`r, \ell, p, c, u, x_1, x_2` are internal nodes. The slopes
+of :math:`\ell`, :math:`p` and :math:`c` are nodes of their own, so that the operating point of
+each line is linear. With the ``tanh`` of a slew written directly, the first iteration of an
+operating point found no slope and the matrix was singular.
 
 Parameters
 ----------
@@ -133,15 +171,36 @@ bench with an error.
    * - ``tau_mute``
      - lag of the mute release
      - step deck, extra delay to 90% of the swing after mute over that after a data edge, over ln 10
-   * - ``line_threshold``
-     - share of the settled line at which the tails conduct
-     - wake deck with fast_charge high, from the 5% and 90% points of the swing after BIAS_EN
-   * - ``t_fast``
-     - time to charge the lines fully at the fast strength
-     - same deck, 90% point
+   * - ``t_fast``, ``tau_fast``
+     - slew time and settling time constant of the shared line at the fast strength
+     - fast wake deck, VBN, the knee-limited charge through its 50%, 80% and 95% points
    * - ``t_normal``
-     - time to charge the lines fully at the normal strength
-     - wake deck with fast_charge low, 90% point
+     - slew time of the shared line at the normal strength
+     - normal wake deck, VBN, its 10% and 50% points, with ``tau_normal``
+   * - ``reference_kick``, ``tau_reference``
+     - overshoot of the reference after BIAS_EN and its time constant
+     - fast wake deck, VBN's excess over its settled level 15 ns and 25 ns after BIAS_EN,
+       extrapolated to the edge
+   * - ``fast_kick``, ``tau_normal``
+     - rise of the shared line when fast charge ends, and its settling time constant at the
+       normal strength
+     - fast wake deck, VBN's excess over what is left of the overshoot, 4 ns and 12 ns after fast
+       charge ends, extrapolated to its edge
+   * - ``theta_tail``
+     - share of the shared line at which the tails conduct
+     - fast wake deck, :math:`1 - 2\,\delta_\ell/\delta_{out}` from the relative excess of VBN and of
+       the output swing 15 ns and 25 ns after BIAS_EN
+   * - ``t_mirror``
+     - time for the core mirror to start at full tail current
+     - integral of :math:`b_t` along the model's own fast charge until the core line starts, over
+       0.95
+   * - ``t_core``, ``tau_core``
+     - slew time and settling time constant of the core line
+     - fast wake deck, VBC_CORE, the knee-limited charge through its 10%, 50% and 80% points, and
+       its start
+   * - ``theta_core``
+     - share of the core line at which the core cascode conducts
+     - fast wake deck, VBC_CORE's share when the output swing is halfway
    * - ``i18_active``, ``i33_active``
      - supply currents of the macro, active
      - operating point, EN high, data high
@@ -151,9 +210,13 @@ bench with an error.
    * - ``t_off``
      - time to discharge the lines when BIAS_EN falls
      - fixed, 1 ns; no figure depends on it
-   * - ``line_knee``, ``v_logic``, ``v_compliance``
-     - smoothing of the line, of the logic levels and of the output compliance
-     - fixed, 0.01, 50 mV and 0.3 V
+   * - ``smooth``, ``mirror_onset``, ``rate_floor``
+     - smoothing of every threshold, start of the core line's onset, least rate of the core mirror
+       and line
+     - fixed, 0.01, 0.9 and 0.001
+   * - ``v_logic``, ``v_compliance``
+     - smoothing of the logic levels and of the output compliance
+     - fixed, 50 mV and 0.3 V
 
 Characterisation
 ----------------
@@ -178,13 +241,23 @@ a time with one thread:
      - AC at 1 GHz at the outputs
    * - ``step.sp``
      - 10 ns transient: mute release, then a falling and a rising data edge
-   * - ``wake_fast.sp``, ``wake_normal.sp``
-     - 40 ns and 200 ns transients from power-down, fast_charge high or low, data high, mute low
+   * - ``wake_fast.sp``
+     - 80 ns transient from power-down, data high, mute low, fast_charge high from BIAS_EN until
+       32 ns, once both lines have settled; VBN and VBC_CORE are saved with the output
+   * - ``wake_normal.sp``
+     - 200 ns transient from power-down, fast_charge low, otherwise as ``wake_fast.sp``
    * - ``edge_fit.sp``
      - 6 ns transient of twelve model copies with ``tau_edge`` from 2 ps to 192 ps
 
 Nothing is kept between benches or runs. The card that results, ``model_card.spice`` in the run
 folder, is what the model runs include.
+
+The inputs of the characterisation are therefore the reference's operating point, the supply
+currents active and powered down, the DC transfer of the input to the output currents, the
+output capacitance at 1 GHz, one falling and one rising 20-80% edge after a long run of equal
+bits, the delays to 90% of the swing after a data edge and after mute is released with the bias
+settled, and the bias lines and the output swing in the two wake decks. No deck sends a
+pattern, clocks the sequencer, or cuts fast charge short.
 
 Use in a deck
 -------------
@@ -210,13 +283,62 @@ Benches
 -------
 
 The model bench runs the model and the transistors on the same pattern: EN rises at 8.5 ns, and
-two PRBS7 periods at 1.25 Gb/s start at 4 ns. The eye (second period) and the edges are measured
-by ``ldd/eye.py`` and the wake-up by ``ldd/wake.py``, as in the macro's own benches. It prints
-``swing_error_pct``, the magnitude of the difference in swing (median of the ones minus median of
-the zeros) over the transistors' swing, the signed errors of the slowest rising and falling edge,
-of the wake-up and of the supply power, and ``cpu_ratio``, the CPU time of the transistor run
-over that of the model run (ngspice's own process time, sequencer and kit inverters included in
-both).
+two PRBS7 periods at 1.25 Gb/s start at 4 ns. CLK runs at 4 ns, twice the specified rate, so
+fast charge ends 7.5 ns after EN and mute is released 15.5 ns after it. The eye (second period)
+and the edges are measured by ``ldd/eye.py`` and the wake-up by ``ldd/wake.py``, as in the
+macro's own benches. The bench prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Row
+   * - ``swing_error_pct``
+     - magnitude of the difference in swing (median of the ones minus median of the zeros), over
+       the transistors' swing
+     - ``model_agreement``, at most 10%
+   * - ``eye_error_pct``
+     - the model's eye opening, scaled by the transistors' swing over the model's, less the
+       transistors' eye, over the transistors' eye
+     - ``model_eye_agreement``, within 5%
+   * - ``wake_error_ns``
+     - the model's wake-up less the transistors', each from EN to the first bit after which
+       every bit is within 10% of the final swing
+     - ``model_wake_agreement``, within 1 ns
+   * - ``jitter_error_ps``
+     - the model's crossing jitter less the transistors'
+     - ``model_jitter_agreement``, within 2 ps
+   * - ``rise_error_pct``, ``fall_error_pct``, ``power_error_pct``
+     - signed errors of the slowest rising and falling 20-80% edge and of the supply power
+     - none
+   * - ``cpu_ratio``
+     - CPU time of the transistor run over that of the model run (ngspice's own process time,
+       sequencer and kit inverters included in both)
+     - none
+
+The crossing jitter is the peak-to-peak spread of the zero crossings of the differential
+voltage at the termination against the bit clock, in a window from the centre of the first
+period's last bit to the centre of the second period's last bit. The window must hold exactly as
+many crossings as the bits change, so a glitch or a missing edge stops the bench. Both runs print their own
+figures (``eye_model_v``, ``wake_transistors_ns``, ``jitter_model_ps`` and so on).
+
+Each of the three own rows holds a figure that the characterisation does not set:
+
+* The swing is ``ratio_modulation`` times the termination, from the DC transfer of the same
+  netlist, so the model's eye is scaled to the transistors' swing before it is compared. What
+  remains is the closure of the eye below its swing, which comes from the bits before each
+  sample. ``tau_edge`` is fitted to the 20-80% time of an edge after a long run and sets no
+  level that a bit reaches after a short one.
+* No deck measures a crossing time against a bit clock, and the crossing jitter is the spread of
+  those times over the pattern.
+* At the specified 8 ns CLK, the wake-up is the sequencer's count, which both runs share, and
+  the mute release, whose delay to 90% of the swing ``tau_mute`` is fitted to. At 4 ns, mute is
+  released before the bias has settled, and the wake-up is the time the reference's overshoot
+  and the kick of a fast charge cut short take to decay under a released mute. The overshoot
+  and the kick are characterised on VBN with fast charge held for 30 ns, but no deck cuts fast
+  charge short, none releases mute while the bias settles, and none times the swing to within
+  10% of its final level.
 
 The prbs31 bench runs the model alone on a 2^15-bit window of PRBS31 (x^31 + x^28 + 1, from the
 all-ones state) at 1.25 Gb/s, starting 48 ns after the start of the run, after the same wake-up.
@@ -240,73 +362,118 @@ in the model runs.
 Results
 -------
 
-Each figure below comes from the run of ``signoff run signoff/ldd.toml`` in ``.ci/run`` on a
-clean clone at 8a5d057, read from the command logs of the model and prbs31 benches. The model is
-characterised at the same corner on the extracted ldd_core with the other four cells as
-schematics, and the transistor runs use the same netlists.
+Each figure below comes from ``signoff sim signoff/ldd.toml model --corner CORNER`` and
+``signoff sim signoff/ldd.toml prbs31 --corner CORNER``, run one corner at a time at 865f49d and
+read from the command logs. The model is characterised at the same corner on the extracted
+ldd_core with the other four cells as schematics, on the cascoded ldd_bias, and the transistor
+runs use the same netlists. ``signoff run`` was not run on these sources.
 
-Model bench, model against transistors on the same wake-up and PRBS7 pattern:
+Model bench, the three own rows, model against transistors on the same wake-up and PRBS7 pattern
+with CLK at 4 ns:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Swing, model
-     - Swing, transistors
+     - Eye, model / transistors
+     - eye_error_pct
+     - Wake-up, model / transistors
+     - wake_error_ns
+     - Jitter, model / transistors
+     - jitter_error_ps
+   * - tt
+     - 1.6189 / 1.6183 V
+     - 0.088
+     - 28.85 / 30.53 ns
+     - -1.68
+     - 0.64 / 0.25 ps
+     - 0.39
+   * - ss_cold
+     - 1.5935 / 1.5933 V
+     - 0.102
+     - 41.65 / 40.94 ns
+     - 0.71
+     - 0.46 / 0.15 ps
+     - 0.31
+   * - ss_hot
+     - 1.6277 / 1.6277 V
+     - 0.075
+     - 31.26 / 33.77 ns
+     - -2.51
+     - 0.62 / 0.18 ps
+     - 0.43
+   * - ff_cold
+     - 1.6016 / 1.6003 V
+     - 0.097
+     - 27.24 / 26.51 ns
+     - 0.74
+     - 0.75 / 0.19 ps
+     - 0.56
+   * - ff_hot
+     - 1.6065 / 1.6098 V
+     - 0.063
+     - 30.46 / 31.34 ns
+     - -0.88
+     - 0.54 / 0.25 ps
+     - 0.29
+
+``model_eye_agreement`` and ``model_jitter_agreement`` are met at every corner.
+``model_wake_agreement`` is met at ss_cold, ff_cold and ff_hot and missed at tt and ss_hot, where
+the model's swing comes within 10% of its final level two and three bits before the
+transistors'. After mute is released, both swings start 45% to 60% above their final level and
+decay, so a small difference in the rate of that decay moves the 10% point by whole bits. The
+attempts to close the row are recorded in *Design notes*.
+
+Model bench, the other figures of the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Swing, model / transistors
      - swing_error_pct
      - Rise, model / transistors
      - Fall, model / transistors
-     - Wake-up, model / transistors
      - Supply power, model / transistors
      - cpu_ratio
    * - tt
-     - 1.5542 V
-     - 1.5548 V
-     - 0.040
-     - 58.1 / 58.8 ps
-     - 57.7 / 58.7 ps
-     - 32.85 / 32.93 ns
-     - 84.22 / 84.08 mW
+     - 1.6189 / 1.6197 V
+     - 0.050
+     - 57.2 / 57.8 ps
+     - 56.8 / 57.5 ps
+     - 87.68 / 87.38 mW
      - 5.0
    * - ss_cold
-     - 1.4537 V
-     - 1.4551 V
-     - 0.100
-     - 55.7 / 56.2 ps
-     - 55.4 / 56.0 ps
-     - 32.85 / 32.94 ns
-     - 75.08 / 74.93 mW
-     - 5.1
+     - 1.5941 / 1.5955 V
+     - 0.089
+     - 55.2 / 55.4 ps
+     - 54.7 / 55.2 ps
+     - 81.96 / 81.55 mW
+     - 6.1
    * - ss_hot
-     - 1.6052 V
-     - 1.6060 V
-     - 0.054
-     - 60.0 / 60.5 ps
-     - 59.8 / 60.2 ps
-     - 32.86 / 32.96 ns
-     - 83.79 / 83.67 mW
-     - 8.0
-   * - ff_cold
-     - 1.4773 V
-     - 1.4771 V
-     - 0.018
-     - 48.9 / 49.3 ps
-     - 48.4 / 49.1 ps
-     - 32.85 / 32.91 ns
-     - 82.58 / 82.40 mW
-     - 5.2
-   * - ff_hot
-     - 1.5511 V
-     - 1.5550 V
-     - 0.250
-     - 65.8 / 66.5 ps
-     - 65.4 / 66.5 ps
-     - 32.86 / 32.94 ns
-     - 86.79 / 86.59 mW
+     - 1.6277 / 1.6289 V
+     - 0.075
+     - 60.4 / 61.0 ps
+     - 60.3 / 60.8 ps
+     - 85.05 / 84.75 mW
      - 4.9
+   * - ff_cold
+     - 1.6017 / 1.6019 V
+     - 0.015
+     - 47.8 / 48.3 ps
+     - 47.4 / 48.2 ps
+     - 89.46 / 89.14 mW
+     - 3.9
+   * - ff_hot
+     - 1.6065 / 1.6109 V
+     - 0.272
+     - 64.5 / 65.3 ps
+     - 64.2 / 65.3 ps
+     - 89.85 / 89.51 mW
+     - 5.5
 
 Most of the model run is the kit inverters and the co-simulation of the sequencer, which both runs
-contain, so ``cpu_ratio`` stays between 5 and 8.
+contain, so ``cpu_ratio`` stays between 4 and 7.
 
 Prbs31 bench, model alone:
 
@@ -316,36 +483,39 @@ Prbs31 bench, model alone:
    * - Corner
      - isi_jitter_ps
      - eye_v
+     - Bit errors
      - CPU of the model run
    * - tt
-     - 4.75
-     - 1.554 V
-     - 194 s
+     - 4.02
+     - 1.612 V
+     - 0
+     - 173 s
    * - ss_cold
-     - 7.65
-     - 1.454 V
-     - 197 s
+     - 7.28
+     - 1.587 V
+     - 0
+     - 166 s
    * - ss_hot
-     - 1.57
-     - 1.605 V
-     - 195 s
+     - 5.40
+     - 1.623 V
+     - 0
+     - 162 s
    * - ff_cold
-     - 5.79
-     - 1.477 V
-     - 197 s
+     - 5.74
+     - 1.597 V
+     - 0
+     - 153 s
    * - ff_hot
-     - 0.23
-     - 1.551 V
-     - 198 s
+     - 2.11
+     - 1.603 V
+     - 0
+     - 165 s
 
 No bit error occurs in the window at any corner. The planted fault
 ``tests/faults/bias_reference_doubled.patch`` (the IREF diode of ldd_bias with two copies) was
-applied to a copy of the project at 990d2c2, whose netlists were rebuilt, and the same bench was
-run there (``signoff sim``). The model, characterised from the faulted blocks
-(``ratio_modulation`` 79.9 against 154.9 at tt), gives an eye of 0.801 V at tt and 0.753 V at
-ss_cold, under the 1.0 V of ``prbs31_eye`` and of ``prbs31_eye_slow``, the row of one run at
-ss_cold that the fault is aimed at. The model bench on the same faulted copy at tt gives a swing
-of 0.8011 V on the model and 0.7999 V on the transistors (``swing_error_pct`` 0.15), so
-``model_agreement`` cannot see the fault. The wake-up of that run is 45.7 ns on the model and
-40.2 ns on the transistors, so the model's wake-up is not to be trusted on a bias this far from
-the design.
+made in a copy of the project at 865f49d, whose netlists were rebuilt, and the prbs31 bench was
+run there at ss_cold (``signoff sim``). The patch's context predates the cascoded ldd_bias, so
+the same change (``mult=2`` on ``Mreference``) was made by hand. The model, characterised from
+the faulted blocks (``ratio_modulation`` 81.9 against 159.8), gives an eye of 0.815 V, under the
+1.0 V of ``prbs31_eye_slow``, the row of one run at ss_cold that the fault is aimed at. The model
+bench was not run on the faulted copy.

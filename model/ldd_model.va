@@ -105,7 +105,7 @@ module ldd_model(DINP, DINN, IREF, BIAS_EN, FAST_CHARGE, MUTE, OUTP, OUTN, VDD18
         mirror_rate = enabled * (tail + rate_floor) / t_mirror + (1 - enabled) / t_off;
         I(mirror_slope) <+ g_state * (V(mirror_slope) - t_unit * ddt(V(mirror)));
         I(mirror) <+ g_state * (sqrt(pow(enabled - V(mirror), 2) + smooth * smooth) * V(mirror_slope)
-                              - t_unit * mirror_rate * (enabled - V(mirror)));
+                                - t_unit * mirror_rate * (enabled - V(mirror)));
         onset = pow(overdrive(V(mirror) - mirror_onset, smooth) / (1 - mirror_onset), 2);
 
         // core line, charged by the mirror of the replica's current
