@@ -179,8 +179,8 @@ bench with an error.
      - normal wake deck, VBN, its 10% and 50% points, with ``tau_normal``
    * - ``reference_kick``, ``tau_reference``
      - overshoot of the reference after BIAS_EN and its time constant
-     - fast wake deck, VBN's excess over its settled level 15 ns and 25 ns after BIAS_EN,
-       extrapolated to the edge
+     - fast wake deck, VBN's excess over its settled level 3 ns and 13 ns after the output swing
+       first reaches 90%, extrapolated to the edge of BIAS_EN
    * - ``fast_kick``, ``tau_normal``
      - rise of the shared line when fast charge ends, and its settling time constant at the
        normal strength
@@ -188,8 +188,8 @@ bench with an error.
        charge ends, extrapolated to its edge
    * - ``theta_tail``
      - share of the shared line at which the tails conduct
-     - fast wake deck, :math:`1 - 2\,\delta_\ell/\delta_{out}` from the relative excess of VBN and of
-       the output swing 15 ns and 25 ns after BIAS_EN
+     - same samples, :math:`1 - 2\,\delta_\ell/\delta_{out}` from the relative excess of VBN and of
+       the output swing
    * - ``t_mirror``
      - time for the core mirror to start at full tail current
      - integral of :math:`b_t` along the model's own fast charge until the core line starts, over

@@ -48,8 +48,8 @@ WAKE_EDGE = 2e-9
 FAST_OFF = 32e-9
 FAST_WAKE_STOP = 80e-9
 DECAY_SAMPLES = (4e-9, 12e-9)
-# the reference's overshoot after bias_en is sampled once both lines and the output have risen
-ENABLE_SAMPLES = (15e-9, 25e-9)
+# the reference's overshoot after bias_en is sampled this long after the output first reaches 90%
+ENABLE_SAMPLES = (3e-9, 13e-9)
 NORMAL_WAKE_STOP = 200e-9
 SHARED_LINE = "xdut.vbn"
 CORE_LINE = "xdut.vbc_core"
@@ -440,8 +440,13 @@ def bias_lines(environment):
     theta_core = characterise.core_threshold(float(np.interp(half, time, core)))
 
     # the reference's overshoot, then the kick at the end of fast charge over what is left of it
-    reference = characterise.decay(time, shared - 1, start, *ENABLE_SAMPLES)
-    overshoot = [sample(time, values - 1, [start + moment for moment in ENABLE_SAMPLES]).sum()
+    risen = characterise.reaches(time, output, 0.9, start)
+    moments = [risen + delay - start for delay in ENABLE_SAMPLES]
+    if start + moments[-1] > fast_end:
+        raise MeasurementError(f"the output reaches 90% {(risen - start) * 1e9:.4g} ns after BIAS_EN, too late "
+                               "to sample the overshoot before fast charge ends")
+    reference = characterise.decay(time, shared - 1, start, *moments)
+    overshoot = [sample(time, values - 1, [start + moment for moment in moments]).sum()
                  for values in (shared, output)]
     theta_tail = characterise.tail_threshold(*overshoot)
     remaining = characterise.exponential(time, start, *reference)
