@@ -363,10 +363,10 @@ Results
 -------
 
 Each figure below comes from ``signoff sim signoff/ldd.toml model --corner CORNER`` and
-``signoff sim signoff/ldd.toml prbs31 --corner CORNER``, run one corner at a time at 865f49d and
+``signoff sim signoff/ldd.toml prbs31 --corner CORNER``, run one corner at a time at c232bb5 and
 read from the command logs. The model is characterised at the same corner on the extracted
-ldd_core with the other four cells as schematics, on the cascoded ldd_bias, and the transistor
-runs use the same netlists. ``signoff run`` was not run on these sources.
+ldd_core with the other four cells as schematics, and the transistor runs use the same netlists.
+``signoff run`` was not run on these sources.
 
 Model bench, the three own rows, model against transistors on the same wake-up and PRBS7 pattern
 with CLK at 4 ns:
@@ -382,47 +382,47 @@ with CLK at 4 ns:
      - Jitter, model / transistors
      - jitter_error_ps
    * - tt
-     - 1.6189 / 1.6183 V
+     - 1.6187 / 1.6183 V
      - 0.088
-     - 28.85 / 30.53 ns
-     - -1.68
-     - 0.64 / 0.25 ps
-     - 0.39
+     - 28.05 / 28.13 ns
+     - -0.08
+     - 0.65 / 0.25 ps
+     - 0.40
    * - ss_cold
-     - 1.5935 / 1.5933 V
-     - 0.102
-     - 41.65 / 40.94 ns
-     - 0.71
+     - 1.5958 / 1.5953 V
+     - 0.148
+     - 26.45 / 28.94 ns
+     - -2.49
      - 0.46 / 0.15 ps
      - 0.31
    * - ss_hot
-     - 1.6277 / 1.6277 V
-     - 0.075
-     - 31.26 / 33.77 ns
-     - -2.51
+     - 1.6275 / 1.6277 V
+     - 0.074
+     - 30.46 / 31.37 ns
+     - -0.91
      - 0.62 / 0.18 ps
      - 0.43
    * - ff_cold
-     - 1.6016 / 1.6003 V
+     - 1.6016 / 1.6004 V
      - 0.097
-     - 27.24 / 26.51 ns
-     - 0.74
+     - 24.84 / 24.91 ns
+     - -0.06
      - 0.75 / 0.19 ps
      - 0.56
    * - ff_hot
-     - 1.6065 / 1.6098 V
-     - 0.063
-     - 30.46 / 31.34 ns
+     - 1.6064 / 1.6099 V
+     - 0.064
+     - 28.86 / 29.74 ns
      - -0.88
      - 0.54 / 0.25 ps
      - 0.29
 
 ``model_eye_agreement`` and ``model_jitter_agreement`` are met at every corner.
-``model_wake_agreement`` is met at ss_cold, ff_cold and ff_hot and missed at tt and ss_hot, where
-the model's swing comes within 10% of its final level two and three bits before the
-transistors'. After mute is released, both swings start 45% to 60% above their final level and
-decay, so a small difference in the rate of that decay moves the 10% point by whole bits. The
-attempts to close the row are recorded in *Design notes*.
+``model_wake_agreement`` is met at tt, ss_hot, ff_cold and ff_hot and missed at ss_cold, where
+the model's swing comes within 10% of its final level three bits before the transistors'. After
+mute is released, the transistors' swing starts 33% to 56% above its final level and decays; at
+ss_cold the model's starts 29% above it, against 56%, so it passes the 10% point early. The attempts to close
+the row are recorded in *Design notes*.
 
 Model bench, the other figures of the same runs:
 
@@ -437,43 +437,43 @@ Model bench, the other figures of the same runs:
      - Supply power, model / transistors
      - cpu_ratio
    * - tt
-     - 1.6189 / 1.6197 V
-     - 0.050
+     - 1.6187 / 1.6197 V
+     - 0.061
      - 57.2 / 57.8 ps
-     - 56.8 / 57.5 ps
-     - 87.68 / 87.38 mW
+     - 57.0 / 57.5 ps
+     - 87.67 / 87.38 mW
      - 5.0
    * - ss_cold
-     - 1.5941 / 1.5955 V
-     - 0.089
-     - 55.2 / 55.4 ps
+     - 1.5958 / 1.5977 V
+     - 0.117
+     - 55.1 / 55.4 ps
      - 54.7 / 55.2 ps
-     - 81.96 / 81.55 mW
-     - 6.1
+     - 81.98 / 81.65 mW
+     - 5.3
    * - ss_hot
-     - 1.6277 / 1.6289 V
-     - 0.075
+     - 1.6275 / 1.6289 V
+     - 0.088
      - 60.4 / 61.0 ps
      - 60.3 / 60.8 ps
-     - 85.05 / 84.75 mW
-     - 4.9
+     - 85.04 / 84.76 mW
+     - 5.5
    * - ff_cold
-     - 1.6017 / 1.6019 V
-     - 0.015
+     - 1.6016 / 1.6020 V
+     - 0.025
      - 47.8 / 48.3 ps
      - 47.4 / 48.2 ps
-     - 89.46 / 89.14 mW
-     - 3.9
+     - 89.45 / 89.14 mW
+     - 6.0
    * - ff_hot
-     - 1.6065 / 1.6109 V
-     - 0.272
+     - 1.6064 / 1.6109 V
+     - 0.280
      - 64.5 / 65.3 ps
      - 64.2 / 65.3 ps
-     - 89.85 / 89.51 mW
-     - 5.5
+     - 89.84 / 89.51 mW
+     - 7.3
 
 Most of the model run is the kit inverters and the co-simulation of the sequencer, which both runs
-contain, so ``cpu_ratio`` stays between 4 and 7.
+contain, so ``cpu_ratio`` stays between 5 and 8.
 
 Prbs31 bench, model alone:
 
@@ -486,36 +486,35 @@ Prbs31 bench, model alone:
      - Bit errors
      - CPU of the model run
    * - tt
-     - 4.02
-     - 1.612 V
+     - 4.80
+     - 1.610 V
      - 0
-     - 173 s
+     - 156 s
    * - ss_cold
-     - 7.28
-     - 1.587 V
+     - 7.94
+     - 1.590 V
      - 0
-     - 166 s
+     - 182 s
    * - ss_hot
      - 5.40
      - 1.623 V
      - 0
-     - 162 s
+     - 169 s
    * - ff_cold
-     - 5.74
-     - 1.597 V
+     - 5.72
+     - 1.596 V
      - 0
-     - 153 s
+     - 168 s
    * - ff_hot
-     - 2.11
+     - 2.08
      - 1.603 V
      - 0
-     - 165 s
+     - 203 s
 
-No bit error occurs in the window at any corner. The planted fault
-``tests/faults/bias_reference_doubled.patch`` (the IREF diode of ldd_bias with two copies) was
-made in a copy of the project at 865f49d, whose netlists were rebuilt, and the prbs31 bench was
-run there at ss_cold (``signoff sim``). The patch's context predates the cascoded ldd_bias, so
-the same change (``mult=2`` on ``Mreference``) was made by hand. The model, characterised from
-the faulted blocks (``ratio_modulation`` 81.9 against 159.8), gives an eye of 0.815 V, under the
+No bit error occurs in the window at any corner, and ss_cold still gives the least eye. The
+planted fault ``tests/faults/bias_reference_doubled.patch`` (the IREF diode of ldd_bias with two
+copies) was applied to a copy of the project at c232bb5, whose netlists were rebuilt, and the
+prbs31 bench was run there at ss_cold (``signoff sim``). The model, characterised from the
+faulted blocks (``ratio_modulation`` 81.9 against 159.8), gives an eye of 0.816 V, under the
 1.0 V of ``prbs31_eye_slow``, the row of one run at ss_cold that the fault is aimed at. The model
 bench was not run on the faulted copy.
