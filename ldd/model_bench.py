@@ -11,10 +11,11 @@ import numpy as np
 
 from . import characterise
 from .errors import MeasurementError
-from .eye import average_power, measure_edges, measure_eye, slowest
+from .eye import SECOND_PERIOD, average_power, measure_edges, measure_eye, slowest
 from .prbs import PRBS7_PERIOD, PRBS31_WINDOW, prbs7, prbs31
 from .raw import open_transient, read_plots
 from .wake import Burst, measure_wake
+from .waveform import sample
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "ldd_top.spice"
@@ -30,6 +31,10 @@ ANALOG_LINE = ".subckt ldd_analog DINP DINN bias_en fast_charge mute IREF OUTP O
 TBIT = 800e-12
 EN_RISE = 8.5e-9
 PATTERN_START = 4e-9
+# The pattern runs clock the sequencer at twice the specified rate, so that mute is released
+# 15.5 ns after EN while the bias lines still settle. At 8 ns the wake-up is the count and the
+# mute release, and tau_mute is fitted to that release.
+PATTERN_CLOCK = 4e-9
 PRBS31_START = 48e-9
 # bits of the PRBS31 window left out of jitter and eye, while the bias lines settle after wake-up
 PRBS31_SKIP = 64
@@ -38,9 +43,16 @@ AC_FREQUENCY = 1e9
 
 # step deck: mute release, data fall, data rise, end
 STEP_TIMES = (1e-9, 6e-9, 8e-9, 10e-9)
-FAST_WAKE_STOP = 40e-9
-NORMAL_WAKE_STOP = 200e-9
 WAKE_EDGE = 2e-9
+# fast charge ends once both lines have settled, and the shared line's decay after it is sampled twice
+FAST_OFF = 32e-9
+FAST_WAKE_STOP = 80e-9
+DECAY_SAMPLES = (4e-9, 12e-9)
+# the reference's overshoot after bias_en is sampled this long after the output first reaches 90%
+ENABLE_SAMPLES = (3e-9, 13e-9)
+NORMAL_WAKE_STOP = 200e-9
+SHARED_LINE = "xdut.vbn"
+CORE_LINE = "xdut.vbc_core"
 EDGE_TAUS = (2e-12, 4e-12, 8e-12, 12e-12, 16e-12, 24e-12, 32e-12, 48e-12, 64e-12, 96e-12, 128e-12,
              192e-12)
 EDGE_FIT_TIMES = (2e-9, 4e-9, 6e-9)
@@ -51,7 +63,8 @@ EDGE_FIT_TIMES = (2e-9, 4e-9, 6e-9)
 PRBS31_CLOCK_PERIODS = 8
 
 # fixed parameters of the model, not characterised
-FIXED = {"t_off": 1e-9, "line_knee": 0.01, "v_logic": 0.05, "v_compliance": 0.3}
+FIXED = {"t_off": 1e-9, "smooth": 0.01, "mirror_onset": 0.9, "rate_floor": 1e-3, "v_logic": 0.05,
+         "v_compliance": 0.3}
 # the kit inverter's output crosses VDD18/2 about this long after its input ramp starts
 WAKE_DELAY = 150e-12
 
@@ -188,16 +201,21 @@ def scale_points(points, zero, one):
 
 
 def wake_deck(environment, fast):
-    """Bias lines charging from power-down with their real loads, data high and mute released."""
+    """Bias lines charging from power-down with their real loads, data high and mute released.
+
+    At the fast strength, fast charge ends at FAST_OFF, once both lines have settled.
+    """
     edge = f"pwl(0 {{vdd}} {WAKE_EDGE:g} {{vdd}} {WAKE_EDGE + 300e-12:g} 0)"
+    fast_edges = (f"pwl(0 {{vdd}} {WAKE_EDGE:g} {{vdd}} {WAKE_EDGE + 300e-12:g} 0 {FAST_OFF:g} 0 "
+                  f"{FAST_OFF + 300e-12:g} {{vdd}})")
     body = fixture_lines([f"vbias_en_in bias_en_n 0 {edge}",
-                          f"vfast_in fast_charge_n 0 {edge if fast else 'dc {vdd}'}",
+                          f"vfast_in fast_charge_n 0 {fast_edges if fast else 'dc {vdd}'}",
                           "vmute_in mute_n 0 dc {vdd}"])
     stop = FAST_WAKE_STOP if fast else NORMAL_WAKE_STOP
     body += data_high() + [f".tran 50p {stop:g}"]
     name = "fast" if fast else "normal"
     return block_deck(environment, f"characterisation: wake-up at the {name} strength", body, f"wake_{name}.raw",
-                      ["run"], ["v(termp)", "v(termn)"])
+                      ["run"], ["v(termp)", "v(termn)", f"v({SHARED_LINE})", f"v({CORE_LINE})"])
 
 
 def edge_fit_deck(environment, parameters):
@@ -235,7 +253,7 @@ def pattern_deck(environment, model):
     lines += [".include model_card.spice", f".include {MODEL_TOP}"] if model else [f".include {TOP}"]
     lines += [".include ldd_seq_cosim.spice", f".include {BOARD}", f".include {FIXTURE}",
               f".include {PRBS7_STIMULUS}",
-              f".param tbit={TBIT:g} tclk=8n",
+              f".param tbit={TBIT:g} tclk={PATTERN_CLOCK:g}",
               f"venable enable_source 0 pwl(0 0 {EN_RISE:g} 0 {EN_RISE + 100e-12:g} {{vdd}})",
               f"xdata data_p_source data_n_source prbs7_data start={PATTERN_START:g} tbit={TBIT:g} edge=60p "
               "high={vdd} low={vdd-0.2}",
@@ -377,21 +395,7 @@ def characterise_blocks(environment):
                                 plot.voltage("dinp") - plot.voltage("dinn"), environment.vdd, STEP_TIMES)
     parameters["tau_mute"] = characterise.checked("tau_mute", characterise.mute_tau(figures))
 
-    timings = {}
-    for fast in (True, False):
-        name = "fast" if fast else "normal"
-        run(folder, f"wake_{name}.sp", wake_deck(environment, fast))
-        plot = open_transient(folder / f"wake_{name}.raw")
-        time, values = plot.time(), differential(plot)
-        stop = FAST_WAKE_STOP if fast else NORMAL_WAKE_STOP
-        final = characterise.settled_level(time, values, stop, 0.1 * stop)
-        timings[name] = characterise.wake_times(time, values, WAKE_EDGE + WAKE_DELAY, final)
-    threshold = characterise.checked("line_threshold", characterise.line_threshold(*timings["fast"]))
-    parameters["line_threshold"] = threshold
-    for name in ("fast", "normal"):
-        parameters[f"t_{name}"] = characterise.checked(
-            f"t_{name}", characterise.line_charge_time(timings[name][1], threshold))
-
+    parameters.update(bias_lines(environment))
     parameters.update(FIXED)
     run(folder, "edge_fit.sp", edge_fit_deck(environment, dict(parameters, tau_edge=EDGE_TAUS[0])))
     plot = open_transient(folder / "edge_fit.raw")
@@ -410,6 +414,60 @@ def characterise_blocks(environment):
     return parameters
 
 
+def share(time, values, stop):
+    """A waveform as a share of the level that it has settled to at stop."""
+    return values / characterise.settled_level(time, values, stop, 0.1 * stop)
+
+
+def bias_lines(environment):
+    """Parameters of the shared and the core bias line, from the wake decks' lines and output."""
+    folder = environment.folder
+    start = WAKE_EDGE + WAKE_DELAY
+    fast_end = FAST_OFF + WAKE_DELAY
+
+    run(folder, "wake_fast.sp", wake_deck(environment, True))
+    plot = open_transient(folder / "wake_fast.raw")
+    time = plot.time()
+    shared = share(time, plot.voltage(SHARED_LINE), FAST_WAKE_STOP)
+    core = share(time, plot.voltage(CORE_LINE), FAST_WAKE_STOP)
+    output = share(time, differential(plot), FAST_WAKE_STOP)
+
+    # charge of both lines, and the core cascode's threshold
+    top = characterise.TOP_SHARES
+    fast_knee, t_fast, _ = characterise.knee_fit(characterise.line_times(time, shared, start, top), top)
+    core_knee, t_core, core_start = characterise.knee_fit(characterise.line_times(time, core, start))
+    half = characterise.reaches(time, output, 0.5, start)
+    theta_core = characterise.core_threshold(float(np.interp(half, time, core)))
+
+    # the reference's overshoot, then the kick at the end of fast charge over what is left of it
+    risen = characterise.reaches(time, output, 0.9, start)
+    moments = [risen + delay - start for delay in ENABLE_SAMPLES]
+    if start + moments[-1] > fast_end:
+        raise MeasurementError(f"the output reaches 90% {(risen - start) * 1e9:.4g} ns after BIAS_EN, too late "
+                               "to sample the overshoot before fast charge ends")
+    reference = characterise.decay(time, shared - 1, start, *moments)
+    overshoot = [sample(time, values - 1, [start + moment for moment in moments]).sum()
+                 for values in (shared, output)]
+    theta_tail = characterise.tail_threshold(*overshoot)
+    remaining = characterise.exponential(time, start, *reference)
+    kick, tau_normal = characterise.decay(time, shared - 1 - remaining, fast_end, *DECAY_SAMPLES)
+
+    run(folder, "wake_normal.sp", wake_deck(environment, False))
+    plot = open_transient(folder / "wake_normal.raw")
+    time = plot.time()
+    normal = share(time, plot.voltage(SHARED_LINE), NORMAL_WAKE_STOP)
+    t_normal = characterise.charge_time(characterise.line_times(time, normal, start), tau_normal)
+
+    lines = {
+        "t_fast": t_fast, "tau_fast": fast_knee * t_fast, "t_normal": t_normal, "tau_normal": tau_normal,
+        "reference_kick": reference[0], "tau_reference": reference[1], "fast_kick": kick,
+        "theta_tail": theta_tail,
+        "t_mirror": characterise.mirror_time(fast_knee, t_fast, theta_tail, core_start, FIXED["mirror_onset"]),
+        "t_core": t_core, "tau_core": core_knee * t_core, "theta_core": theta_core,
+    }
+    return {name: characterise.checked(name, value) for name, value in lines.items()}
+
+
 @dataclass
 class PatternFigures:
     swing: float
@@ -417,8 +475,24 @@ class PatternFigures:
     rise: float
     fall: float
     wake: float
+    jitter: float
     power: float
     cpu: float
+
+
+def crossing_jitter(time, differential, eye):
+    """Peak-to-peak spread of the zero crossings of the second PRBS7 period, against the bit clock."""
+    if not np.all(np.isfinite(differential)):
+        raise MeasurementError("the differential output is not finite")
+    # the window runs from bit centre to bit centre, so that no crossing sits on its edge
+    first, last = SECOND_PERIOD.start - 1, SECOND_PERIOD.stop - 1
+    if len(eye.bits) <= last:
+        raise MeasurementError(f"the jitter window ends at bit {last}, {len(eye.bits)} bits were sent")
+    start = eye.start + eye.phase + eye.tbit / 2
+    if start + first * eye.tbit < time[0] or start + last * eye.tbit > time[-1]:
+        raise MeasurementError("the run does not cover the second PRBS7 period")
+    changes = int(np.count_nonzero(np.diff(eye.bits[first:last + 1])))
+    return characterise.isi_jitter(time, differential, start, eye.tbit, first, last, changes)
 
 
 def pattern_figures(raw, cpu):
@@ -432,11 +506,48 @@ def pattern_figures(raw, cpu):
     supplies = [(plot.voltage("vdd18"), plot.current("v18")), (plot.voltage("vdd33"), plot.current("v33"))]
     power = average_power(time, supplies, PATTERN_START + PRBS7_PERIOD * TBIT, end)
     return PatternFigures(swing=eye.high - eye.low, eye=eye.opening, rise=slowest(edges, True),
-                          fall=slowest(edges, False), wake=bursts[0].wake, power=power, cpu=cpu)
+                          fall=slowest(edges, False), wake=bursts[0].wake,
+                          jitter=crossing_jitter(time, values, eye), power=power, cpu=cpu)
 
 
-def percent(model, transistors):
-    return 100.0 * (model - transistors) / transistors
+def positive(value, what):
+    if not (math.isfinite(value) and value > 0):
+        raise MeasurementError(f"the {what} is {value:.4g}, a positive value is needed")
+    return value
+
+
+def percent(model, transistors, what):
+    return 100.0 * (model - transistors) / positive(transistors, f"transistors' {what}")
+
+
+def scaled_eye_error(model, transistors):
+    """Error of the model's eye in percent, the model scaled to the transistors' swing.
+
+    The swing is ratio_modulation times the termination, fitted on the same netlist, so only the
+    closure of the eye below its swing is left to compare.
+    """
+    scale = transistors.swing / positive(model.swing, "model's swing")
+    return percent(model.eye * scale, transistors.eye, "eye")
+
+
+def agreement(model, transistors):
+    """Figures of the model against the transistors on the same pattern."""
+    return [("swing_error_pct", abs(percent(model.swing, transistors.swing, "swing"))),
+            ("swing_model_v", model.swing), ("swing_transistors_v", transistors.swing),
+            ("eye_error_pct", scaled_eye_error(model, transistors)),
+            ("eye_model_v", model.eye), ("eye_transistors_v", transistors.eye),
+            ("wake_error_ns", (model.wake - transistors.wake) * 1e9),
+            ("wake_model_ns", model.wake * 1e9), ("wake_transistors_ns", transistors.wake * 1e9),
+            ("jitter_error_ps", (model.jitter - transistors.jitter) * 1e12),
+            ("jitter_model_ps", model.jitter * 1e12), ("jitter_transistors_ps", transistors.jitter * 1e12),
+            ("rise_error_pct", percent(model.rise, transistors.rise, "rise time")),
+            ("fall_error_pct", percent(model.fall, transistors.fall, "fall time")),
+            ("rise_model_ps", model.rise * 1e12), ("rise_transistors_ps", transistors.rise * 1e12),
+            ("fall_model_ps", model.fall * 1e12), ("fall_transistors_ps", transistors.fall * 1e12),
+            ("power_error_pct", percent(model.power, transistors.power, "supply power")),
+            ("power_model_mw", model.power * 1e3), ("power_transistors_mw", transistors.power * 1e3),
+            ("cpu_ratio", transistors.cpu / model.cpu),
+            ("cpu_model_s", model.cpu), ("cpu_transistors_s", transistors.cpu)]
 
 
 def model_bench(environment):
@@ -444,23 +555,10 @@ def model_bench(environment):
     folder = environment.folder
     model_cpu = run(folder, "model.sp", pattern_deck(environment, True))
     transistor_cpu = run(folder, "transistors.sp", pattern_deck(environment, False))
-    model = pattern_figures(folder / "model.raw", model_cpu)
-    transistors = pattern_figures(folder / "transistors.raw", transistor_cpu)
     if not model_cpu > 0:
         raise MeasurementError("the model run took no measurable CPU time")
-    return [("swing_error_pct", abs(percent(model.swing, transistors.swing))),
-            ("swing_model_v", model.swing), ("swing_transistors_v", transistors.swing),
-            ("eye_model_v", model.eye), ("eye_transistors_v", transistors.eye),
-            ("rise_error_pct", percent(model.rise, transistors.rise)),
-            ("fall_error_pct", percent(model.fall, transistors.fall)),
-            ("rise_model_ps", model.rise * 1e12), ("rise_transistors_ps", transistors.rise * 1e12),
-            ("fall_model_ps", model.fall * 1e12), ("fall_transistors_ps", transistors.fall * 1e12),
-            ("wake_error_ns", (model.wake - transistors.wake) * 1e9),
-            ("wake_model_ns", model.wake * 1e9), ("wake_transistors_ns", transistors.wake * 1e9),
-            ("power_error_pct", percent(model.power, transistors.power)),
-            ("power_model_mw", model.power * 1e3), ("power_transistors_mw", transistors.power * 1e3),
-            ("cpu_ratio", transistor_cpu / model_cpu),
-            ("cpu_model_s", model_cpu), ("cpu_transistors_s", transistor_cpu)]
+    return agreement(pattern_figures(folder / "model.raw", model_cpu),
+                     pattern_figures(folder / "transistors.raw", transistor_cpu))
 
 
 def prbs31_bench(environment):
