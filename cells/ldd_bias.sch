@@ -84,12 +84,12 @@ C {lab_pin.sym} 280 -450 0 0 {name=l41 lab=pgate}
 C {lab_pin.sym} 320 -480 0 1 {name=l42 lab=VDD18}
 C {lab_pin.sym} 320 -450 0 1 {name=l43 lab=VDD18}
 T {pmos diode, wide for the copy's headroom at ss_cold} 340 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mload_cascode W=32 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mload_cascode W=32 L=0.18 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=l44 lab=pgate}
 C {lab_pin.sym} 280 -300 0 0 {name=l45 lab=vcp}
 C {lab_pin.sym} 320 -330 0 1 {name=l46 lab=load_mid}
 C {lab_pin.sym} 320 -300 0 1 {name=l47 lab=VDD18}
-T {cascode} 340 -290 0 0 0.2 0.2 {}
+T {cascode, L = 0.18 um, because at 0.15 um it leaks 21 nA per um at ff, 85 C with no Vgs in power-down} 340 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=Mpullup W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -570 0 1 {name=l48 lab=pgate}
 C {lab_pin.sym} 280 -600 0 0 {name=l49 lab=EN}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 580 -450 0 0 {name=l53 lab=pgate}
 C {lab_pin.sym} 620 -480 0 1 {name=l54 lab=VDD18}
 C {lab_pin.sym} 620 -450 0 1 {name=l55 lab=VDD18}
 T {matches Mload} 640 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=Mvbn_cascode W=32 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=Mvbn_cascode W=32 L=0.18 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 1 {name=l56 lab=VBN}
 C {lab_pin.sym} 580 -300 0 0 {name=l57 lab=vcp}
 C {lab_pin.sym} 620 -330 0 1 {name=l58 lab=vbn_source_mid}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 880 -450 0 0 {name=l69 lab=pgate}
 C {lab_pin.sym} 920 -480 0 1 {name=l70 lab=VDD18}
 C {lab_pin.sym} 920 -450 0 1 {name=l71 lab=VDD18}
 T {matches Mload} 940 -440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=Mvbc_cascode W=32 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=Mvbc_cascode W=32 L=0.18 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -270 0 1 {name=l72 lab=VBC}
 C {lab_pin.sym} 880 -300 0 0 {name=l73 lab=vcp}
 C {lab_pin.sym} 920 -330 0 1 {name=l74 lab=vbc_source_mid}
@@ -318,7 +318,7 @@ C {lab_pin.sym} 1780 -600 0 0 {name=l197 lab=pgate_core}
 C {lab_pin.sym} 1820 -630 0 1 {name=l198 lab=VDD18}
 C {lab_pin.sym} 1820 -600 0 1 {name=l199 lab=VDD18}
 T {pmos diode} 1840 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -450 0 0 {name=Mcore_load_cascode W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -450 0 0 {name=Mcore_load_cascode W=16 L=0.18 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -420 0 1 {name=l200 lab=pgate_core}
 C {lab_pin.sym} 1780 -450 0 0 {name=l201 lab=vcp}
 C {lab_pin.sym} 1820 -480 0 1 {name=l202 lab=core_load_mid}
@@ -336,7 +336,7 @@ C {lab_pin.sym} 2080 -600 0 0 {name=l209 lab=pgate_core}
 C {lab_pin.sym} 2120 -630 0 1 {name=l210 lab=VDD18}
 C {lab_pin.sym} 2120 -600 0 1 {name=l211 lab=VDD18}
 T {8x Mcore_load, VBC_CORE charges its load in about 8 ns} 2140 -590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -450 0 0 {name=Mvbc_core_cascode W=128 L=0.15 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -450 0 0 {name=Mvbc_core_cascode W=128 L=0.18 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -420 0 1 {name=l212 lab=VBC_CORE}
 C {lab_pin.sym} 2080 -450 0 0 {name=l213 lab=vcp}
 C {lab_pin.sym} 2120 -480 0 1 {name=l214 lab=vbc_core_mid}

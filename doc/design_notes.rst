@@ -373,3 +373,75 @@ In the pdown bench at ss, -40 C with VDD18 at 1.89 V the node under the core cas
 1.967 V for the rest of the run, and the cascode held 1.967 V of Vds. A small pfet on each of the
 five mid nodes, gated by EN, now holds it at VDD18 in power-down, and the same run peaks at
 1.930 V, for a few nanoseconds at the end of the burst.
+
+Hold pfets opened a leak through the cascodes
+---------------------------------------------
+
+The five hold pfets put each pfet cascode of ldd_bias at no Vgs with VDD18 across it, where
+before its floating source had settled 0.46 V below its gate. At 0.15 um a pfet_01v8 leaks
+21 nA per um there at ff, 85 C, against 0.1 nA per um at 0.18 um, so the three cascodes that
+feed the clamped bias lines drew 3.1 uA, and the pdown bench read 7.5 uA at ff_hot against
+4.4 uA (operating points and runs of the pdown deck at ff_hot, schematic). Every pfet cascode of
+ldd_bias is now 0.18 um long. The bias levels in a burst move by less than 2 mV.
+
+Merged devices drew one finger's mismatch
+-----------------------------------------
+
+``ext2spice merge`` writes a merged device's count only as M, and ngspice applies one mismatch
+draw to all copies. The kit scales that draw by the area of one instance (1/sqrt(l w mult)), so
+T1 and T2 had sqrt(40) and the tail sqrt(160) too much mismatch. Magic has no setting that
+writes the kit's ``mult``, so ``layout/extract.tcl`` adds ``mult`` equal to M to every merged
+device before it writes the netlist. On a case of 8 merged fingers the drain-current spread went
+from 3.2 times that of 8 separately drawn fingers to 1.1 times (40 samples, tt,
+``tests/test_merged_extraction.py``).
+
+The macro never woke in a plain ngspice deck
+--------------------------------------------
+
+The sequencer wrapper found its compiled model through ``$ROOT``, which only signoff sets.
+Without it Icarus prints "Unable to open input file", ngspice carries on and exits 0, and the
+outputs stay at rest. ngspice also lowers the case of the arguments of d_cosim, so an absolute
+path with capital letters fails the same way. ``make export`` names the model by its absolute
+path and refuses a missing file or a path with capitals, and the example deck exits 1 when the
+swing after wake-up stays under 1.0 V.
+
+The kit's binned ngspice library needs ngbehavior=hsa
+-----------------------------------------------------
+
+Without ``ngbehavior=hsa``, ngspice picks the model bin of a multi-finger device by its total
+width and stops with "could not find a valid modelname" on ldd_bias's fast-charge copy
+(W = 180 um, nf = 36). The export's example deck loads the kit's combined library, as signoff
+does, and the README gives the setting for the other one.
+
+Hold cells of the routed sequencer leaked at ss
+-----------------------------------------------
+
+The pdown bench read 7.29 uA at ss_hot against 6.18 uA at ff_hot (VDD18 1.89 V), and between
+clock edges VDD18 drew 3.06 uA at ss_hot, where the analog blocks draw 0.57 uA. A zero-volt
+source in the supply of each kit cell, in a copy of the ss_hot run, put 1.24 uA in each of the
+two hold cells of the count's clear and less than 1 nA in every other cell. Both were
+dlygate4sd3_1, one on RST_N with its input high and one on the clear with its input low. The
+inner inverters of that cell are pfet_01v8_hvt devices 0.42 um wide and 0.5 um long, and one of
+them is off with the whole supply across it in either input state. At ss the kit's binned model
+of that size has a negative Dsub and Pclm, which ngspice's parameter check rejects but the kit's
+settings skip. The device then leaks 1.28 uA at 85 C and 0.27 uA at -40 C, against 5 fA at tt
+and 9 fA at ff (85 C, 1.89 V), and no other device size of the kit's hd cells leaks more than
+70 pA. The flow keeps dlygate4sd3_1 out, the hold repair takes clkdlybuf4s50_1, and the port
+buffers become clkdlybuf4s25_1. ``tests/test_kit_leakage.py`` holds every device size of the
+routed cells to 1 nA of off current at tt, ss and ff.
+
+Model wake-up against the transistors
+-------------------------------------
+
+At the specified 8 ns CLK the model bench's wake-up agreed within 0.1 ns at every corner,
+because the sequencer's count is common to both runs and ``tau_mute`` is fitted to the mute
+release, so the figure could not fail. With CLK at 4 ns, fast charge ends 7.5 ns after EN and
+mute is released at 15.5 ns. The model, whose single bias line charged at a constant rate, was
+then 8.7 ns late at tt and 15.1 ns late at ss_cold. In the transistors the shared line VBN/VBC
+settles within 7 ns at the fast strength, and the core line VBC_CORE then charges from its own
+mirror. The model was given two lines, a kick at the end of fast charge, and a coupling from the
+core cascode, all fitted from VBN and VBC_CORE in the wake decks, which left ss_hot 1.5 ns out.
+On the cascoded ldd_bias the reference overshoots after BIAS_EN (VBN 8% high at tt, the swing up
+to 56% high at ss_cold when mute is released), and the core line no longer pushes VBN. The model
+gained the reference's overshoot and lost the coupling, and ss_cold stays 2.49 ns out after
+three attempts (``signoff/pending``).
