@@ -298,7 +298,10 @@ in power-down was in no figure. With the reference fed from VDD18 the pdown benc
 about 106 uA at the pins. IREF now enters the diode through a switch (``Mpath``, gate EN), and
 with EN low the only path from IREF is a 1.6 Mohm poly resistor into the keep-alive diode.
 IREF then rises to VDD18 and the reference's current falls to the trickle, 0.66 uA at tt
-(pdown bench, schematic).
+(pdown bench, schematic). The keep-alive diode is 1.2 times the core's keep device, so the
+keep-alives stay near their former currents (0.79 uA for the core and 0.56 uA for ldd_gdrv at tt,
+operating point of ldd_bias with its keep-alive loads). They were not halved. The power-down
+current meets its limit with them as they are, and a run with halved keep-alives was not made.
 
 Switch on the reference starved at ss_cold
 ------------------------------------------

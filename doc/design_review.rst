@@ -274,8 +274,13 @@ below are from the run named in the README unless another run is named.
      - A slip that halves the modulation current. The locked swing comparison uses a current
        that the model's own characterisation reads from the same netlist, so it cannot fail.
      - medium
-     - MODEL_FIX
-     - MODEL_ROWS
+     - Own rows on the model bench compare the model's eye (scaled to the transistors' swing, so
+       that only the closure counts), its wake-up with CLK at 4 ns, so that mute is released while
+       the bias lines still settle, and its crossing jitter with the transistors on the same
+       PRBS7 bits. The model gained a core bias line and the reference's overshoot after BIAS_EN.
+     - ``model_eye_agreement`` (5%), ``model_wake_agreement`` (1 ns) and
+       ``model_jitter_agreement`` (2 ps) at every corner. The wake row is missed at ss_cold and
+       stands in ``signoff/pending`` with three attempts.
    * - D5
      - ss at 85 C with VDD18 at 1.89 V. pdown read 7.29 uA against 6.18 uA at ff_hot, with about
        2.4 uA flowing statically in the routed sequencer.

@@ -50,6 +50,10 @@ The reference input is a resistor, and the current that it takes sets every tail
 
    i_{ref} = V_{IREF} / r_{reference}
 
+The resistor stays in place in power-down, where ldd_bias opens the reference's path and takes
+only its trickle, so the model sinks the whole reference current in both modes. No power-down
+figure is taken from the model.
+
 The bias has two lines. The shared line :math:`\ell` stands for VBN and VBC, the core line
 :math:`c` for VBC_CORE, each as a share of its settled voltage. The reference overshoots when
 BIAS_EN rises, which the excess :math:`r` carries, and the shared line follows
