@@ -167,10 +167,11 @@ Operating conditions
 VDD18 must be applied before VDD33 and must stay up for as long as VDD33 is present. The two
 supplies may otherwise vary independently within their ranges. The reference source must be able
 to drive IREF up to VDD18 and must never drive it above VDD18. While EN is high the macro sinks its
-100 uA at about 0.8 to 0.95 V. With EN low the macro opens the reference diode's path, IREF rises to
-the source's compliance, and only a trickle of 0.5 to 0.8 uA flows, through a 1.6 Mohm poly
-resistor into the diode of the keep-alive currents that hold the stacks' inner nodes. The path
-closes again at the next rising edge of EN and the reference is back within the wake-up time.
+100 uA at 0.72 to 0.82 V. With EN low the macro opens the reference diode's path, IREF rises to
+the source's compliance, and only a trickle flows (the IREF row of the table below), through a
+1.6 Mohm poly resistor into the diode of the keep-alive currents that hold the stacks' inner nodes.
+The path closes again when EN rises, and the reference is back within the wake-up time. The IREF
+levels come from the wake runs of the run that the table comes from.
 The figures below assume the load of the characterisation benches on each output: a 0.4 pF pad,
 a 1 nH bond wire with a Q of 20 at 1 GHz, and 50 ohm to VDD33. The data inputs are driven through
 100 ohm per side with 60 ps edges, and CLK, EN and RST_N through 50 ohm with 100 ps edges.

@@ -120,6 +120,8 @@ def greatest_point(values, characteristic):
 
 def limit_text(limits, row):
     minimum, maximum = limits[row]
+    if minimum is not None and maximum is not None:
+        return f"{minimum:g} to {maximum:g}"
     if minimum is not None:
         return f"at least {minimum:g}"
     return f"at most {maximum:g}"
@@ -204,6 +206,9 @@ def block_peaks(stress):
     """Largest |Vds|, |Vgs| or |Vgd| of each block's devices."""
     peaks = {}
     for device, device_peaks in zip(stress.devices, stress.peaks):
+        # the bench's own devices, such as the reference's pfets, are not the macro's
+        if device.name.lower().split(".")[0] != names.DUT:
+            continue
         block = block_of(device.name)
         peaks[block] = max(peaks.get(block, 0.0), float(np.max(device_peaks)))
     return peaks

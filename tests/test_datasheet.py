@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -108,3 +110,21 @@ def test_greatest_point_names_corner_supply_and_sample_in_either_order():
         assert datasheet.greatest_point(ordered, characteristic) == "ff_hot, vdd 1.89 V, sample 3"
     values[2] = Value("pd_current", "ff_hot", (("vdd", "1.89"),), 3, 4.1, "schematic")
     assert datasheet.greatest_point(values, characteristic) == "ss_hot"
+
+
+def test_block_peaks_leave_out_the_bench_and_keep_the_largest():
+    devices = [SimpleNamespace(name=name) for name in
+               ("xdut.xcore.x3", "xreference.xdiode", "xdut.xcore.x5", "xdut.xbias.xmpath")]
+    peaks = np.array([[1.2, 0.3, 0.1], [1.95, 1.0, 0.2], [0.4, 1.7, 0.9], [0.1, 1.1, 0.5]])
+    stress = SimpleNamespace(devices=devices, peaks=peaks)
+    assert datasheet.block_peaks(stress) == {"ldd_core": pytest.approx(1.7), "ldd_bias": pytest.approx(1.1)}
+    stress.devices = devices[:3] + [SimpleNamespace(name="xdut.xother.m1")]
+    with pytest.raises(MeasurementError, match="no block"):
+        datasheet.block_peaks(stress)
+
+
+def test_limit_text_of_one_and_of_two_bounds():
+    limits = {"eye": (1.0, None), "rise": (None, 200.0), "swing": (1.52, 1.68)}
+    assert datasheet.limit_text(limits, "eye") == "at least 1"
+    assert datasheet.limit_text(limits, "rise") == "at most 200"
+    assert datasheet.limit_text(limits, "swing") == "1.52 to 1.68"
