@@ -14,10 +14,11 @@ C {ipin.sym} -400 -410 0 0 {name=p4 lab=G2N}
 C {iopin.sym} -300 -500 0 0 {name=p5 lab=OUTP}
 C {iopin.sym} -300 -470 0 0 {name=p6 lab=OUTN}
 C {ipin.sym} -400 -380 0 0 {name=p7 lab=VBN}
-C {ipin.sym} -400 -350 0 0 {name=p8 lab=VBC}
-C {ipin.sym} -400 -320 0 0 {name=p9 lab=KEEP}
-C {iopin.sym} -300 -440 0 0 {name=p10 lab=VDD18}
-C {iopin.sym} -300 -410 0 0 {name=p11 lab=VSS}
+C {ipin.sym} -400 -350 0 0 {name=p8 lab=VBN_CORE}
+C {ipin.sym} -400 -320 0 0 {name=p9 lab=VBC}
+C {ipin.sym} -400 -290 0 0 {name=p10 lab=KEEP}
+C {iopin.sym} -300 -440 0 0 {name=p11 lab=VDD18}
+C {iopin.sym} -300 -410 0 0 {name=p12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MT2P W=200 L=0.15 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=G2P}
@@ -47,13 +48,14 @@ C {lab_pin.sym} 270 -30 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 230 0 0 0 {name=l18 lab=VBC}
 C {lab_pin.sym} 270 30 0 1 {name=l19 lab=tail_mid}
 C {lab_pin.sym} 270 0 0 1 {name=l20 lab=VSS}
-T {160 cascode units, 16 mA} 290 10 0 0 0.2 0.2 {}
+T {160 cascode units, 16 mA at code 10, 20 mA at code 15} 290 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 150 0 0 {name=Mtail W=960 L=0.3 nf=160 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 120 0 1 {name=l21 lab=tail_mid}
-C {lab_pin.sym} 230 150 0 0 {name=l22 lab=VBN}
+C {lab_pin.sym} 230 150 0 0 {name=l22 lab=VBN_CORE}
 C {lab_pin.sym} 270 180 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 270 150 0 1 {name=l24 lab=VSS}
-T {160 tail units, 16 mA modulation current} 290 160 0 0 0.2 0.2 {}
+T {160 tail units, 16 mA modulation current at IMOD code 10 (8 mA + 0.8 mA x code, 20 mA at code 15),
+gate on VBN_CORE from the IMOD DAC of ldd_bias} 290 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 300 0 0 {name=Mkeep W=0.42 L=1.05 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 270 0 1 {name=l25 lab=TAIL}
 C {lab_pin.sym} 230 300 0 0 {name=l26 lab=KEEP}
@@ -71,7 +73,7 @@ C {lab_pin.sym} 920 -180 0 1 {name=l33 lab=bleed_p}
 C {lab_pin.sym} 880 -150 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 920 -120 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 920 -150 0 1 {name=l36 lab=VSS}
-T {one tail unit, 0.1 mA bleed} 940 -140 0 0 0.2 0.2 {}
+T {one tail unit on VBN, not VBN_CORE, 0.1 mA bleed at every code} 940 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -300 0 0 {name=Mbleed_cascode_n W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 1 {name=l37 lab=MIDN}
 C {lab_pin.sym} 1280 -300 0 0 {name=l38 lab=VDD18}

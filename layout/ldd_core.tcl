@@ -107,6 +107,21 @@ proc unit_row {prefix device w l nf pitch yc units dummy} {
 
 unit_row xt2_ nfet_01v8 5 0.15 20 0.48 $y_t2 $t_units $t_dummy
 unit_row xt1_ nfet_01v8 5 0.15 20 0.48 $y_t1 $t_units $t_dummy
+
+# A T1 or T2 column carries 2/20 of its unit's current, and more than half of it flows along the
+# column to the strip, so each column's metal 1 is widened from the kit's 0.23 um to 0.32 um
+# over the kit's length (w - 0.12), which leaves 0.16 um between columns and 0.22 um to the bars.
+proc columns {xc yc w nf pitch} {
+    set h [expr {$w / 2.0 - 0.06}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [column $xc $nf $pitch $j]
+        rect m1 [expr {$x - 0.16}] [expr {$yc - $h}] [expr {$x + 0.16}] [expr {$yc + $h}]
+    }
+}
+foreach xc $t_units {
+    columns $xc $y_t2 5 20 0.48
+    columns $xc $y_t1 5 20 0.48
+}
 unit_row xc_ nfet_01v8 6 0.15 40 0.48 $y_c $c_units $c_dummy
 unit_row xb_ nfet_01v8 6 0.30 40 0.59 $y_b $b_units $b_dummy
 
@@ -145,6 +160,8 @@ set line(VBC) {-14.4 -14.0}
 tap -$edge -22.95 $edge -22.45
 rect m2 -$edge -23.9 $edge -23.5
 set line(VBN) {-23.9 -23.5}
+rect m2 -$edge -24.6 $edge -24.2
+set line(VBN_CORE) {-24.6 -24.2}
 tap -$edge -32.4 $edge -31.9
 
 # gate tabs from each unit's bar to its line
@@ -169,7 +186,7 @@ foreach xc $c_units {
 }
 foreach xc $b_units {
     foreach dx {-9.0 -4.5 0 4.5 9.0} {
-        tab [expr {$xc + $dx}] -24.9 VBN
+        tab [expr {$xc + $dx}] -24.9 VBN_CORE
     }
 }
 
@@ -203,23 +220,31 @@ foreach {x0 y0 x1 y1} [list -$edge $bottom $edge [expr {$bottom + 0.8}] -$edge [
 }
 
 # outputs: T2 drains, N halves on a metal 3 bus, P halves up to a metal 4 bus
+# Every strap of the T rows is 2.0 um wide and every bus and exit 5.0 um, for 23 mA at 90 C
+# (see the layout document).
 
 foreach xc $t_units side $t_sides {
     foreach dx {-2.4 2.4} {
         set x [expr {$xc + $dx}]
         if {$side eq "n"} {
-            strap [expr {$x - 0.6}] [expr {$x + 0.6}] 0.25 6.6 {0.25 2.25}
+            strap [expr {$x - 1.0}] [expr {$x + 1.0}] 0.25 8.4 {0.25 2.25}
         } else {
-            strap [expr {$x - 0.6}] [expr {$x + 0.6}] 0.25 10.6 {0.25 2.25}
-            rect via3 [expr {$x - 0.55}] 7.7 [expr {$x + 0.55}] 10.5
+            strap [expr {$x - 1.0}] [expr {$x + 1.0}] 0.25 13.4 {0.25 2.25}
+            rect via3 [expr {$x - 0.95}] 8.5 [expr {$x + 0.95}] 13.3
         }
-        strap [expr {$x - 0.6}] [expr {$x + 0.6}] -9.65 -0.25 {-2.25 -0.25 -9.65 -7.65}
-        strap [expr {$x - 0.6}] [expr {$x + 0.6}] -18.55 -10.15 {-12.15 -10.15 -18.55 -16.05}
+        strap [expr {$x - 1.0}] [expr {$x + 1.0}] -9.65 -0.25 {-2.25 -0.25 -9.65 -7.65}
+        strap [expr {$x - 1.0}] [expr {$x + 1.0}] -18.55 -10.15 {-12.15 -10.15 -18.55 -16.05}
     }
 }
-rect m3 -10.3 3.6 10.3 6.6
-rect m3 -1.5 6.6 1.5 13.0
-rect m4 -19.5 7.6 19.5 10.6
+rect m3 -10.3 3.4 10.3 8.4
+rect m3 -2.5 8.4 2.5 13.4
+rect m4 -19.9 8.4 19.9 13.4
+
+# the outer cascode units have no TAIL strap above them, so their drain strip is widened to
+# 3.85 um from the nearest strap outwards
+foreach side {-1 1} {
+    rect m2 [expr {17.9 * $side}] -18.55 [expr {40.8 * $side}] -14.7
+}
 
 # tail_mid and VSS straps
 
@@ -229,7 +254,7 @@ for {set x -37.5} {$x <= 37.5} {set x [expr {$x + 5.0}]} {
 for {set x -47.5} {$x <= 47.5} {set x [expr {$x + 5.0}]} {
     strap [expr {$x - 0.6}] [expr {$x + 0.6}] -35.0 -28.45 {-30.95 -28.45}
 }
-rect m3 -$edge -35.0 $edge -32.0
+rect m3 -$edge -35.0 $edge -31.2
 rect m3 -$edge $bottom $edge -35.0
 rect m2 -$edge $bottom $edge [expr {$bottom + 0.8}]
 for {set x -52.0} {$x <= 50.0} {set x [expr {$x + 4.0}]} {
@@ -309,6 +334,7 @@ foreach {name layer x0 y0 x1 y1} [list \
     OUTP m4 -1.0 9.6 1.0 10.6 \
     OUTN m3 -1.0 12.0 1.0 13.0 \
     VBN m2 -53.5 -23.9 -52.5 -23.5 \
+    VBN_CORE m2 -53.5 -24.6 -52.5 -24.2 \
     VBC m2 -52.0 -14.4 -51.0 -14.0 \
     KEEP m1 -33.3 -10.0 -32.7 -9.6 \
     VDD18 m4 -1.0 -1.75 1.0 -1.25 \
