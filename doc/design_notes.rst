@@ -448,3 +448,28 @@ On the cascoded ldd_bias the reference overshoots after BIAS_EN (VBN 8% high at 
 to 56% high at ss_cold when mute is released), and the core line no longer pushes VBN. The model
 gained the reference's overshoot and lost the coupling, and ss_cold stays 2.49 ns out after
 three attempts (``signoff/pending``).
+
+Output wiring short of the programmable modulation current
+----------------------------------------------------------
+
+With IMOD the modulation current reaches 20 mA at code 15, and 23 mA with IREF 10 percent high
+and the gain's tolerance. The core had been drawn for 16 mA: the OUTP, OUTN and VSS buses, 3.0 um
+of metal 3 or metal 4, allow 20.4 mA at 90 C (``DCCURRENTDENSITY`` of the kit's LEF), and each
+0.23 um metal 1 column of the kit's T1 and T2 devices carries 0.64 mA past the edge of its strip,
+which is all that the rule allows it. The buses and the OUTN exit are now 5.0 um (34 mA), the
+straps of the T rows 2.0 um, every T1 and T2 column 0.32 um, and the cascode's drain strip
+3.85 um over its outer units, which have no strap above them. The smallest margin is now 1.40,
+on the columns (layout document). The extracted balance holds: MIDP to TAIL 44.00 fF against
+MIDN to TAIL 44.12 fF.
+
+Core bench without VBN_CORE
+---------------------------
+
+Once the modulation tail had its own port, VBN_CORE, the core bench's two instances still gave
+eleven nodes, and ngspice stopped at every corner with ``Too few parameters for subcircuit type
+"ldd_core"`` (``signoff run signoff/ldd_core.toml``). The bench now feeds VBN_CORE from a
+reference of its own, the same cascode and tail units with 100 uA, and the swing is the same to
+the millivolt as before, 1.592 V, 1.582 V and 1.604 V at tt, ss_cold and ff_hot (extracted
+layout). The macro's line ``xcore`` in ``spice/ldd_top.spice`` still gives eleven nodes as well,
+so ``make saves`` stops with "ldd_core has 12 ports, 11 nodes are given", and the macro's benches
+cannot run until the top level passes VBN_CORE from ldd_bias, which is outside ldd_core.

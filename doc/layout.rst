@@ -4,7 +4,7 @@ Layout of ldd_core
 The output stage is drawn by one Magic Tcl script, ``layout/ldd_core.tcl``, from the kit's own
 device generators. ``make layout`` writes ``build/layout/ldd_core.gds`` and the merged extraction
 ``build/layout/ldd_core.spice``, and ``make layout-plot`` redraws the figure below from the GDS.
-The cell measures 108.9 um by 49.3 um (5369 um\ :sup:`2`, ``signoff run signoff/ldd_core.toml``).
+The cell measures 108.9 um by 49.7 um (5413 um\ :sup:`2`, ``signoff run signoff/ldd_core.toml``).
 
 .. figure:: figures/ldd_core_layout.png
 
@@ -46,20 +46,28 @@ the whole cell.
      - 4 x 40 fingers of 6/0.3 um
      - tail_mid
      - VSS
-     - VBN above the row
+     - VBN_CORE above the row, VBN beyond it
 
-Above the T2 row, the N halves of T2 drain into a metal 3 bus that leaves the cell at the top as
-OUTN, and the P halves rise past it to a metal 4 bus, OUTP. Each T2 half sits directly above its
-T1 half, so its MID strap is a straight metal 3 run. Metal 4 lines join the two halves of MIDP and
-of MIDN and take each mid node out to its bleed branch, which is placed at the side of the T rows:
-the nfet_g5v0d10v5 cascode in its own guard ring (Magic writes the thick-oxide marker around
-its medium-voltage layers), then the bleed device, whose gate is taken down
-to the VBN line on a metal 3 riser. The keep-alive device sits left of the T1 row on an extension
-of the TAIL strip. VDD18 reaches both cascode gates on one metal 4 line.
+The modulation tail takes its gates from VBN_CORE, a port of its own that the IMOD DAC of
+ldd_bias drives (8 mA + 0.8 mA x code, 16 mA at code 10, 20 mA at code 15). Its line runs on
+metal 2 directly above the tail row, and the VBN line runs 0.3 um beyond it and carries only the
+bleeds' gates, so the tail's tabs reach VBN_CORE without crossing VBN. Both lines span the cell
+and are labelled as ports at its left edge.
 
-Every port and every net that a bench or the stress measurement reads (MIDP, MIDN, TAIL,
-tail_mid, bleed_p, bleed_n) is labelled on metal in the top cell. The guard rings of the two
-bleed cascodes have no metal tie of their own and reach VSS through the substrate.
+Above the T2 row, the N halves of T2 drain into a 5.0 um metal 3 bus that leaves the cell at the
+top through a 5.0 um exit as OUTN, and the P halves rise past it to a 5.0 um metal 4 bus, OUTP.
+Each T2 half sits directly above its T1 half, so its MID strap is a straight metal 3 run. Metal 4
+lines join the two halves of MIDP and of MIDN and take each mid node out to its bleed branch, which
+is placed at the side of the T rows: the nfet_g5v0d10v5 cascode in its own guard ring (Magic writes
+the thick-oxide marker around its medium-voltage layers), then the bleed device, whose gate is
+taken down to the VBN line on a metal 3 riser. The keep-alive device sits left of the T1 row on an
+extension of the TAIL strip. VDD18 reaches both cascode gates on one metal 4 line.
+
+Every port, VBN_CORE among them, and every net that a bench or the stress measurement reads (MIDP,
+MIDN, TAIL, tail_mid, bleed_p, bleed_n) is labelled on metal in the top cell. The ports are
+numbered in the schematic's order, ``INP INN G2P G2N OUTP OUTN VBN VBN_CORE VBC KEEP VDD18 VSS``,
+and the merged extraction keeps it. The guard rings of the two bleed cascodes have no metal tie of
+their own and reach VSS through the substrate.
 
 Matching
 --------
@@ -68,8 +76,8 @@ T1 and T2 are each split into four units of 20 fingers in the order P N N P, so 
 one centroid on the cell's centre line, and the T2 and T1 rows use the same unit grid. The tail
 and its cascode are each split into four units placed symmetric about the same centre line, and
 the TAIL strip runs the whole length of the T1 row, so both halves of T1 see the same tail path.
-The extracted couplings show the balance: MIDP to TAIL 39.85 fF against MIDN to TAIL 39.98 fF,
-and OUTP to MIDP 39.80 fF against OUTN to MIDN 39.86 fF (``build/layout/ldd_core.spice``,
+The extracted couplings show the balance: MIDP to TAIL 44.00 fF against MIDN to TAIL 44.12 fF,
+and OUTP to MIDP 43.94 fF against OUTN to MIDN 44.00 fF (``build/layout/ldd_core.spice``,
 extracted layout).
 
 Each dummy has two fingers on a diffusion of its own, 1.4 um from the last unit of its row, and
@@ -131,11 +139,18 @@ the design notes).
 Current density
 ---------------
 
-The output and tail wires carry up to 16 mA. The kit's technology LEF for sky130_fd_sc_hd
-(nominal corner, layers met1 to met4, ``DCCURRENTDENSITY AVERAGE``, Iavg_max at Tj = 90 C)
-allows 2.8 mA per um of metal 1 and metal 2, 6.8 mA per um of metal 3 and metal 4, and
-0.29 mA, 0.48 mA and 0.48 mA per cut of via, via2 and via3. Every wire below is sized for the
-16 mA peak as if it were a steady current.
+The modulation current is programmable, 8 mA + 0.8 mA x IMOD, so the wires of the output stack are
+sized for code 15: 20 mA, 22 mA with IREF 10 percent high, and 23 mA with the gain's tolerance on
+top (the core tail stays within 2.3 percent of its target at every corner, see the design notes).
+Every wire in series with the modulation current is sized for 23 mA at 90 C as if it were a steady
+current, though the outputs switch and each side carries it only while it is on. The kit's
+technology LEF for sky130_fd_sc_hd (nominal corner, ``DCCURRENTDENSITY AVERAGE``, Iavg_max at Tj =
+90 C) allows 2.8 mA per um of metal 1 and metal 2, 6.8 mA per um of metal 3 and metal 4, and 0.36
+mA, 0.29 mA, 0.48 mA and 0.48 mA per cut of mcon, via, via2 and via3. It gives no figure for li1 or
+licon.
+
+Each side of T1 and T2 is two units, so one unit carries 11.5 mA, and each of the four units of
+the tail and its cascode carries 5.75 mA. The margin is the allowed current over the current.
 
 .. list-table::
    :header-rows: 1
@@ -144,55 +159,117 @@ allows 2.8 mA per um of metal 1 and metal 2, 6.8 mA per um of metal 3 and metal 
      - Current
      - Drawn
      - Allowed
+     - Margin
    * - OUTP bus, metal 4
-     - 16 mA
-     - 3.0 um
-     - 20.4 mA
+     - 23 mA
+     - 5.0 um
+     - 34.0 mA
+     - 1.48
    * - OUTN bus and exit, metal 3
-     - 16 mA
-     - 3.0 um
-     - 20.4 mA
-   * - T2 drain straps of one half, metal 3
-     - 8 mA
-     - 2 x 1.2 um
-     - 16.3 mA
-   * - via3 from one P half to the OUTP bus
-     - 8 mA
-     - 28 cuts
-     - 13.4 mA
-   * - via2 on the drain strip of one half
-     - 8 mA
-     - 30 cuts
-     - 14.4 mA
-   * - via on the drain columns of one half
-     - 8 mA
+     - 23 mA
+     - 5.0 um
+     - 34.0 mA
+     - 1.48
+   * - T2 drain straps of one unit, metal 3
+     - 11.5 mA
+     - 2 x 2.0 um
+     - 27.2 mA
+     - 2.37
+   * - via3 from one P unit to the OUTP bus
+     - 11.5 mA
+     - 96 cuts
+     - 46.1 mA
+     - 4.0
+   * - via2 on the drain strip of one T2 unit
+     - 11.5 mA
+     - 50 cuts
+     - 24.0 mA
+     - 2.09
+   * - via on the drain columns of one T2 unit
+     - 11.5 mA
      - 60 cuts
      - 17.4 mA
-   * - MID straps of one half, metal 3
-     - 8 mA
-     - 2 x 1.2 um
-     - 16.3 mA
-   * - TAIL straps, metal 3
-     - 16 mA
-     - 8 x 1.2 um
-     - 65 mA
-   * - via2 of the TAIL straps on the T1 source strip
-     - 16 mA
-     - 120 cuts
-     - 57.6 mA
-   * - VSS bus, metal 3
-     - 16 mA
-     - 3.0 um
-     - 20.4 mA
+     - 1.51
+   * - metal 1 of one T1 or T2 column, at the edge of its strip
+     - 0.64 mA
+     - 0.32 um
+     - 0.90 mA
+     - 1.40
+   * - mcon of one T1 or T2 column
+     - 1.15 mA
+     - 14 cuts
+     - 5.0 mA
+     - 4.4
+   * - metal 2 drain or source strip of a T1 or T2 unit
+     - 2.3 mA
+     - 2.0 um
+     - 5.6 mA
+     - 2.43
+   * - MID straps of one unit, metal 3
+     - 11.5 mA
+     - 2 x 2.0 um
+     - 27.2 mA
+     - 2.37
+   * - via2 of the MID straps on the T2 source or T1 drain strip of one unit
+     - 11.5 mA
+     - 50 cuts
+     - 24.0 mA
+     - 2.09
+   * - TAIL straps of one T1 unit, metal 3
+     - 11.5 mA
+     - 2 x 2.0 um
+     - 27.2 mA
+     - 2.37
+   * - via2 of the TAIL straps on the T1 source strip of one unit
+     - 11.5 mA
+     - 50 cuts
+     - 24.0 mA
+     - 2.09
+   * - via2 of the TAIL straps on the cascode drain strip
+     - 23 mA
+     - 240 cuts
+     - 115 mA
+     - 5.0
+   * - cascode drain strip of an outer unit, metal 2, out to the nearest TAIL strap
+     - 5.75 mA
+     - 3.85 um
+     - 10.8 mA
+     - 1.87
+   * - tail_mid straps of an outer tail unit, metal 3
+     - 5.75 mA
+     - 3 x 1.2 um
+     - 24.5 mA
+     - 4.3
+   * - tail drain strip of an outer tail unit beyond its last strap, metal 2
+     - 2.7 mA
+     - 2.5 um
+     - 7.0 mA
+     - 2.6
    * - via2 of the VSS straps on the tail source strip
-     - 16 mA
+     - 23 mA
      - 360 cuts
      - 173 mA
+     - 7.5
+   * - VSS bus, metal 3
+     - 23 mA
+     - 5.0 um
+     - 34.0 mA
+     - 1.48
 
-The metal 2 strips are 2.0 um (T rows) and 2.5 um (tail rows) wide and carry only the current of
-the columns between two straps. The largest is the cascode's drain strip, which carries the 4 mA
-of each outer cascode unit to the nearest TAIL strap, within its 7.0 mA. Cut counts are taken
-from the GDS.
+Every wire allows at least 1.40 times its current at 23 mA, and the buses that carry the whole
+current allow 34 mA, 1.48 times. The buses are sized for the whole current along their length,
+although each side of a bus carries half of it into a centre exit, because the top level may
+join them elsewhere. The VSS bus is the metal 3 from the bottom of the guard ring at -36.2 um to
+-31.2 um, under the tail's source straps.
+
+Within a T1 or T2 unit, a source or drain column carries 2/20 of the unit's current, 1.15 mA.
+The strips cover 2.0 um of the 4.88 um column from 0.25 um past the unit's centre line, so
+2.69/4.88 of the column's current, 0.64 mA, flows along the column's metal 1 to the edge of its
+strip. The kit's 0.23 um column allows 0.64 mA, with no margin at 23 mA, so the script widens
+every column of T1 and T2 to 0.32 um over the kit's length, which leaves 0.16 um between
+columns. The outer units of the cascode row have no TAIL strap above them, so their drain strip
+is widened to 3.85 um from the nearest strap outwards, 0.3 um from the VBC line. Cut counts are
+taken from the GDS.
 
 Extraction
 ----------
@@ -200,7 +277,7 @@ Extraction
 signoff's own extraction of this layout is flat and unmerged, with 501 transistors, one a finger.
 ``layout/extract.tcl`` runs the same Magic extraction with ``ext2spice merge conservative``, which
 joins parallel fingers of equal size into one device with M, and gives 14 devices: the 11 of the
-schematic and three groups of dummies. It keeps all 84 coupling and ground capacitors, 953.5 fF
+schematic and three groups of dummies. It keeps all 90 coupling and ground capacitors, 1004.9 fF
 in all, the same total as signoff's own extraction. The layout is flattened before it is
 extracted (see the design notes). signoff/ldd.toml runs every bench of the macro on this netlist,
 and signoff/ldd_core.toml signs it off. ngspice gives all copies of a merged device one mismatch
@@ -231,11 +308,13 @@ its whole area.
      - 92
 
 The figures come from ``signoff sim signoff/ldd.toml wake --corner tt -j 2``, with and without
-``--schematic``. The three devices more in the extracted run are the merged dummies, which carry
+``--schematic``, on the layout before VBN_CORE and the widened wires (d919512). The macro's
+benches cannot run on the new core until ldd_top gives it VBN_CORE, so they are not repeated
+here. The three devices more in the extracted run are the merged dummies, which carry
 no voltage.
 
-One eye run at tt on the extracted core (``signoff sim signoff/ldd.toml eye --corner tt
---samples 0 -j 2``, 152 s of CPU time) gives no bit errors, an eye opening of 1.535 V, rise and
+One eye run at tt on the extracted core before that change (``signoff sim signoff/ldd.toml eye
+--corner tt --samples 0 -j 2``, 152 s of CPU time) gives no bit errors, an eye opening of 1.535 V, rise and
 fall times of 62.2 ps and 61.9 ps, 81.8 mW and a peak device voltage of 1.857 V. The README's
 schematic figures at tt are 1.514 V, 56.8 ps and 56.7 ps, so the extracted wiring slows each edge
 by about 5 ps.
@@ -248,8 +327,9 @@ full rules, matches it against the schematic, and runs the core's own bench, ``b
 at tt, ss at -40 C with both supplies 5 percent low, and ff at 85 C with both supplies 5 percent
 high. The bench holds one copy of the core in each data state, with INP and INN at VDD18 and
 VDD18 - 0.75 V through 150 ohm, G2P and G2N at VDD33 - 0.9 V and VDD33 - 0.5 V through 250 ohm,
-VBN and VBC from the tail and cascode units of ldd_bias fed with 100 uA, and each output into
-the package load and its 50 ohm termination.
+VBN and VBC from the tail and cascode units of ldd_bias fed with 100 uA, VBN_CORE from a
+reference of its own with the same units and the same 100 uA, so that the tail carries the 16 mA
+of IMOD code 10, and each output into the package load and its 50 ohm termination.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +355,7 @@ spread over the corners, which stays within 2.5 percent of the target, and still
 quarter of the tail is lost. Figures come from ``signoff sim signoff/ldd_core.toml core`` at
 each corner, with and without ``--schematic``.
 
-A whole ``signoff run signoff/ldd_core.toml`` ends in SIGNOFF PASS and takes 32 s, 50 s of CPU
+A whole ``signoff run signoff/ldd_core.toml`` ends in SIGNOFF PASS and takes 36 s, 52 s of CPU
 time. It includes the planted layout fault, ``tests/faults/mid_join_sign.patch``, in which the
 second via of the MIDP join lands on the first half again. The lvs check catches it, with 11
 nfet_01v8 in the layout against 9 in the schematic.
