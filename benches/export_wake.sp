@@ -22,13 +22,23 @@ rreset reset_source rst_n 50
 venable enable_source 0 pwl(0 0 {en_rise} 0 {en_rise+100p} {vdd})
 renable enable_source en 50
 
+* modulation code 10, 50 ohm sources
+vimod3 imod3_source 0 {vdd}
+vimod2 imod2_source 0 0
+vimod1 imod1_source 0 {vdd}
+vimod0 imod0_source 0 0
+rimod3 imod3_source imod3 50
+rimod2 imod2_source imod2 50
+rimod1 imod1_source imod1 50
+rimod0 imod0_source imod0 50
+
 * data, 100 ohm per side
 vdata_p data_p_source 0 pulse({vdd-0.2} {vdd} {data_start} 60p 60p {2*tbit-60p} {4*tbit})
 vdata_n data_n_source 0 pulse({vdd} {vdd-0.2} {data_start} 60p 60p {2*tbit-60p} {4*tbit})
 rdata_p data_p_source dinp 100
 rdata_n data_n_source dinn 100
 
-xdut dinp dinn clk en rst_n iref outp outn vdd18 vdd33 0 ldd_top
+xdut dinp dinn clk en rst_n imod3 imod2 imod1 imod0 iref outp outn vdd18 vdd33 0 ldd_top
 
 xload_p outp termp vdd33 0 package_load
 xload_n outn termn vdd33 0 package_load

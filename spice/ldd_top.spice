@@ -1,4 +1,4 @@
-.subckt ldd_top DINP DINN CLK EN RST_N IREF OUTP OUTN VDD18 VDD33 VSS
+.subckt ldd_top DINP DINN CLK EN RST_N IMOD3 IMOD2 IMOD1 IMOD0 IREF OUTP OUTN VDD18 VDD33 VSS
 
 * sequencer
 xseq CLK EN RST_N bias_en fast_charge mute VDD18 VSS ldd_seq
