@@ -19,6 +19,9 @@ TERMINATION_N = "termn"
 OUTPUT_P = "outp"
 OUTPUT_N = "outn"
 
+# most significant first
+IMOD_PINS = ("imod3", "imod2", "imod1", "imod0")
+
 G2_P = f"{DUT}.g2p"
 G2_N = f"{DUT}.g2n"
 MID_P = f"{DUT}.{CORE}.midp"

@@ -3,13 +3,13 @@ import os
 import sys
 from pathlib import Path
 
-from . import eye, stress, supply, wake
+from . import eye, imod, stress, supply, wake
 from .errors import MeasurementError
 from .netlist import read_deck
 from .raw import open_transient
 
-BENCH_MEASUREMENTS = {"eye": eye.measure, "wake": wake.measure, "pdown": supply.measure}
-USAGE = "usage: python3 -m ldd.post eye|wake|pdown [FOLDER]"
+BENCH_MEASUREMENTS = {"eye": eye.measure, "wake": wake.measure, "pdown": supply.measure, "imod": imod.measure}
+USAGE = "usage: python3 -m ldd.post eye|wake|pdown|imod [FOLDER]"
 
 
 def run_folder(bench, folder):

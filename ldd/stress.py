@@ -32,8 +32,8 @@ def in_analog_block(device):
     return len(parts) > 2 and parts[0] == names.DUT and parts[1] in names.ANALOG_BLOCKS
 
 
-def measure_stress(plot, devices):
-    """Peak |Vds|, |Vgs| and |Vgd| of every device over the whole run."""
+def measure_stress(plot, devices, start=None):
+    """Peak |Vds|, |Vgs| and |Vgd| of every device over the whole run, or from start to its end."""
     if not devices:
         raise MeasurementError("the netlist holds no 1.8 V MOS device")
     columns = []
@@ -58,7 +58,13 @@ def measure_stress(plot, devices):
     time_column = plot.time_index()
     peaks = np.full((len(devices), len(QUANTITIES)), -1.0)
     times = np.zeros((len(devices), len(QUANTITIES)))
+    points = 0
     for _, block in plot.blocks():
+        if start is not None:
+            block = block[block[:, time_column] >= start]
+            if not len(block):
+                continue
+        points += len(block)
         if not np.all(np.isfinite(block)):
             raise MeasurementError(f"{plot.path} holds a value that is not finite")
         nodes = np.concatenate([block[:, columns], np.zeros((len(block), 1))], axis=1)
@@ -69,6 +75,8 @@ def measure_stress(plot, devices):
             larger = value > peaks[:, quantity]
             peaks[larger, quantity] = value[larger]
             times[larger, quantity] = block[row[larger], time_column]
+    if not points:
+        raise MeasurementError(f"{plot.path} holds no point after {start * 1e9:.4g} ns")
     return Stress(devices, peaks, times)
 
 

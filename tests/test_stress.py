@@ -50,6 +50,18 @@ def test_worst_found_in_a_later_block(tmp_path, monkeypatch):
     assert result.worst()[3] == pytest.approx(3e-9)
 
 
+@pytest.mark.parametrize("start, peak, time", [(2e-9, 1.7, 3e-9), (3.5e-9, 0.5, 4e-9)])
+def test_peak_from_a_start(tmp_path, monkeypatch, start, peak, time):
+    monkeypatch.setattr(raw, "BLOCK_ROWS", 2)
+    result = stress.measure_stress(plot_of(tmp_path), [DEVICE_A, DEVICE_B], start)
+    assert result.worst()[2:] == pytest.approx((peak, time))
+
+
+def test_start_after_the_run_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no point after 5 ns"):
+        stress.measure_stress(plot_of(tmp_path), [DEVICE_A, DEVICE_B], 5e-9)
+
+
 def test_node_absent_from_raw_fails(tmp_path):
     nodes = {name: values for name, values in NODES.items() if name != "b_s"}
     with pytest.raises(MeasurementError, match="node b_s .*xdut.xb"):
