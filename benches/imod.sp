@@ -79,7 +79,11 @@ xdata data_p_source data_n_source prbs7_data start={prbs_start} tbit={tbit} edge
 rdata_p data_p_source dinp 100
 rdata_n data_n_source dinn 100
 
-.tran 20p {tstop}
+* Steps of up to 100 ps in the sweep alone, whose inputs other than CLK stay still for 16 ns at a
+* time; at tt they gave the currents of 20 ps steps within 1 nA in a third of the CPU time. The
+* burst keeps the eye bench's 20 ps.
+.param tstep={burst_code < 0 ? 100p : 20p}
+.tran {tstep} {tstop}
 
 .control
 set num_threads=1
