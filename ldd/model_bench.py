@@ -25,8 +25,9 @@ BOARD = ROOT / "benches" / "board.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 PRBS7_STIMULUS = ROOT / "build" / "stimulus" / "prbs7_data.spice"
 
-TOP_LINE = ".subckt ldd_top DINP DINN CLK EN RST_N IREF OUTP OUTN VDD18 VDD33 VSS"
-ANALOG_LINE = ".subckt ldd_analog DINP DINN bias_en fast_charge mute IREF OUTP OUTN VDD18 VDD33 VSS"
+TOP_LINE = ".subckt ldd_top DINP DINN CLK EN RST_N IMOD3 IMOD2 IMOD1 IMOD0 IREF OUTP OUTN VDD18 VDD33 VSS"
+ANALOG_LINE = (".subckt ldd_analog DINP DINN bias_en fast_charge mute IMOD3 IMOD2 IMOD1 IMOD0 IREF OUTP OUTN VDD18 VDD33 "
+               "VSS")
 
 TBIT = 800e-12
 EN_RISE = 8.5e-9
@@ -123,7 +124,7 @@ def kit_includes(environment):
 
 
 def fixture_lines(sequencer_lines):
-    """Supplies, reference, package loads and the kit inverters that drive the sequencer lines."""
+    """Supplies, reference, package loads, IMOD at code 10 and the kit inverters that drive the sequencer lines."""
     return [
         "v18 vdd18 0 {vdd}",
         "v33 vdd33 0 {vdd33}",
@@ -139,7 +140,11 @@ def fixture_lines(sequencer_lines):
         "xmute mute_n 0 0 vdd18 vdd18 mute sky130_fd_sc_hd__inv_2",
         "rdata_p data_p_source dinp 100",
         "rdata_n data_n_source dinn 100",
-        "xdut dinp dinn bias_en fast_charge mute iref outp outn vdd18 vdd33 0 ldd_analog",
+        "rimod3 vdd18 imod3 50",
+        "rimod2 0 imod2 50",
+        "rimod1 vdd18 imod1 50",
+        "rimod0 0 imod0 50",
+        "xdut dinp dinn bias_en fast_charge mute imod3 imod2 imod1 imod0 iref outp outn vdd18 vdd33 0 ldd_analog",
     ]
 
 

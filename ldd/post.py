@@ -3,23 +3,28 @@ import os
 import sys
 from pathlib import Path
 
-from . import eye, imod, stress, supply, wake
+from . import bias, eye, imod, stress, supply, wake
 from .errors import MeasurementError
 from .netlist import read_deck
 from .raw import open_transient
 
-BENCH_MEASUREMENTS = {"eye": eye.measure, "wake": wake.measure, "pdown": supply.measure, "imod": imod.measure}
-USAGE = "usage: python3 -m ldd.post eye|wake|pdown|imod [FOLDER]"
+BENCH_MEASUREMENTS = {"eye": eye.measure, "wake": wake.measure, "pdown": supply.measure, "imod": imod.measure,
+                      "bias": bias.measure}
+# the bias bench saves its lines alone, and its stress is that of the macro benches
+WITHOUT_STRESS = ("bias",)
+USAGE = "usage: python3 -m ldd.post eye|wake|pdown|imod|bias [FOLDER]"
 
 
 def run_folder(bench, folder):
-    """Figures, notes and problems of one run folder, stress included."""
+    """Figures, notes and problems of one run folder, stress included where the bench saves it."""
     folder = Path(folder)
     if not folder.is_dir():
         raise MeasurementError(f"run folder {folder} is missing")
     plot = open_transient(folder / f"{bench}.raw")
     deck = read_deck(folder / "run.sp")
     figures, notes, problems = BENCH_MEASUREMENTS[bench](plot, deck)
+    if bench in WITHOUT_STRESS:
+        return figures, notes, problems
     stress_figures, stress_notes, stress_problems = stress.measure(plot, deck)
     return figures + stress_figures, notes + stress_notes, problems + stress_problems
 

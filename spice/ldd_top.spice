@@ -4,13 +4,13 @@
 xseq CLK EN RST_N bias_en fast_charge mute VDD18 VSS ldd_seq
 
 * bias
-xbias IREF bias_en fast_charge vbn vbc vbc_core keep VDD18 VSS ldd_bias
+xbias IREF bias_en fast_charge IMOD3 IMOD2 IMOD1 IMOD0 vbn vbc vbn_core vbc_core keep VDD18 VSS ldd_bias
 
 * data path
 xinbuf DINP DINN data_p data_n mute vbn vbc keep VDD18 VSS ldd_inbuf
 xpredrv data_p data_n gate_p gate_n vbn vbc VDD18 VSS ldd_predrv
 xgdrv gate_p gate_n g2p g2n vbn vbc keep VDD33 VDD18 VSS ldd_gdrv
-xcore gate_p gate_n g2p g2n OUTP OUTN vbn vbc_core keep VDD18 VSS ldd_core
+xcore gate_p gate_n g2p g2n OUTP OUTN vbn vbn_core vbc_core keep VDD18 VSS ldd_core
 
 * estimated wire loads
 * Every net between leaves carries 0.2 fF per um of routed length to VSS, the figure for a
@@ -26,6 +26,7 @@ cwire_outp OUTP VSS 40f $ 100 um, 2 um wide
 cwire_outn OUTN VSS 40f $ 100 um, 2 um wide
 cwire_vbn vbn VSS 120f $ 600 um
 cwire_vbc vbc VSS 120f $ 600 um
+cwire_vbn_core vbn_core VSS 120f $ 600 um, beside vbn
 cwire_vbc_core vbc_core VSS 120f $ 600 um, beside vbc
 cwire_keep keep VSS 80f $ 400 um
 cwire_bias_en bias_en VSS 40f $ 200 um
