@@ -60,6 +60,8 @@ def test_pdown_figures(tmp_path):
     assert figures["stress_v"] == pytest.approx(1.9)
     assert figures["iref_burst_ua"] == pytest.approx(100)
     assert figures["iref_down_ua"] == pytest.approx(0.7)
+    assert figures["lowest_node_v"] == pytest.approx(1.4)
+    assert "lowest node of the analog blocks in power-down 1.4000 V on xdut.xcore.mid" in completed.stdout
     for line in completed.stdout.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
