@@ -10,6 +10,7 @@ C {devices/opin.sym} 1700 -760 0 0 {name=p3 lab=OUTP}
 C {devices/opin.sym} 1700 -720 0 0 {name=p4 lab=OUTN}
 C {devices/ipin.sym} 80 -300 0 0 {name=p5 lab=VBN}
 C {devices/ipin.sym} 80 -260 0 0 {name=p6 lab=VBC}
+C {devices/ipin.sym} 80 -220 0 0 {name=p9 lab=KEEP}
 C {devices/iopin.sym} 80 -1060 0 0 {name=p7 lab=VDD18}
 C {devices/iopin.sym} 80 -180 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 300 -940 0 0 {name=R1
@@ -182,3 +183,25 @@ C {devices/lab_pin.sym} 880 -330 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 840 -360 0 0 {name=l43 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 880 -360 0 1 {name=l44 sig_type=std_logic lab=VSS}
 T {TU x60 for 6 mA} 830 -312 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 -360 0 0 {name=M5
+L=6
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -390 0 1 {name=l45 sig_type=std_logic lab=casc}
+C {devices/lab_pin.sym} 1180 -330 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1140 -360 0 0 {name=l47 sig_type=std_logic lab=KEEP}
+C {devices/lab_pin.sym} 1180 -360 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {keep-alive, as in ldd_inbuf. Without it the
+fall of VBN and VBC left casc 0.22 V below VSS
+for the whole of power-down. In a burst it adds
+about 45 nA to the 6 mA tail.} 1130 -312 0 0 0.18 0.18 {}

@@ -8,7 +8,7 @@ xbias IREF bias_en fast_charge vbn vbc vbc_core keep VDD18 VSS ldd_bias
 
 * data path
 xinbuf DINP DINN data_p data_n mute vbn vbc keep VDD18 VSS ldd_inbuf
-xpredrv data_p data_n gate_p gate_n vbn vbc VDD18 VSS ldd_predrv
+xpredrv data_p data_n gate_p gate_n vbn vbc keep VDD18 VSS ldd_predrv
 xgdrv gate_p gate_n g2p g2n vbn vbc keep VDD33 VDD18 VSS ldd_gdrv
 xcore gate_p gate_n g2p g2n OUTP OUTN vbn vbc_core keep VDD18 VSS ldd_core
 
