@@ -6,9 +6,9 @@ S {}
 E {}
 T {ldd_bias} 0 -1000 0 0 0.6 0.6 {}
 T {EN high: IREF enters the cascoded diode, a 16x copy takes 1.6 mA to the pfet diode, and every pfet copy is cascoded, so each mirror drain sits at the Vds of its reference.} 0 -940 0 0 0.25 0.25 {}
-T {The DAC sources 160 uA x (10 + code) into 32 tail units on VBN_CORE, so the core's 160 units carry 8 mA + 0.8 mA x code.} 0 -910 0 0 0.25 0.25 {}
+T {The DAC sources 80 uA x (10 + code) into 16 core tail units on VBN_CORE, so the core tail of 160 units carries 8 mA + 0.8 mA x code.} 0 -910 0 0 0.25 0.25 {}
 T {EN low: the path opens, IREF rises towards VDD18, and only the trickle through Rtrickle flows. ref_top is parked on the tap, near its on level.} 0 -880 0 0 0.25 0.25 {}
-T {FC high: vcn and vcp are forced, and 4x copies charge VBN and VBC. VBC_CORE follows a VBN replica, so the core tail starts after the ldd_gdrv sinks.} 0 -850 0 0 0.25 0.25 {}
+T {FC high: vcn is lifted and vcp dropped, and 4x copies charge VBN and VBC. VBC_CORE follows a VBN replica, so the core tail starts after the ldd_gdrv sinks.} 0 -850 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -700 0 0 {name=p1 lab=IREF}
 C {ipin.sym} -400 -670 0 0 {name=p2 lab=EN}
 C {ipin.sym} -400 -640 0 0 {name=p3 lab=FC}
@@ -36,18 +36,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l6 lab=en_n}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=IREF}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=VDD18}
 T {pfet half, ref_top reaches 0.84 V at ss_cold} 40 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=Mreference_cascode W=20 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=Mreference_cascode W=28 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l9 lab=ref_top}
 C {lab_pin.sym} -20 150 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 20 180 0 1 {name=l11 lab=diode_mid}
 C {lab_pin.sym} 20 150 0 1 {name=l12 lab=VSS}
 T {cascode, copy's Vds} 40 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mreference W=20 L=1.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mreference W=28 L=2.3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l13 lab=diode_mid}
 C {lab_pin.sym} -20 300 0 0 {name=l14 lab=ref_top}
 C {lab_pin.sym} 20 330 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l16 lab=VSS}
-T {IREF diode, 32 um2 for 0.3% of the copy's mismatch} 40 310 0 0 0.2 0.2 {}
+T {IREF diode, 64 um2 for 0.4% of the core's mismatch} 40 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=Mpark W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=l17 lab=ref_top}
 C {lab_pin.sym} -20 450 0 0 {name=l18 lab=en_n}
@@ -73,13 +73,13 @@ C {lab_pin.sym} 20 930 0 1 {name=l31 lab=VBN}
 C {lab_pin.sym} 20 900 0 1 {name=l32 lab=VSS}
 T {switch} 40 910 0 0 0.2 0.2 {}
 T {gain stage, 16x} 300 -280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=Mcopy_cascode W=320 L=0.5 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=Mcopy_cascode W=448 L=0.5 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l33 lab=pgate}
 C {lab_pin.sym} 280 -150 0 0 {name=l34 lab=vcn}
 C {lab_pin.sym} 320 -120 0 1 {name=l35 lab=copy_mid}
 C {lab_pin.sym} 320 -150 0 1 {name=l36 lab=VSS}
 T {16x Mreference_cascode} 340 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mcopy W=320 L=1.6 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mcopy W=448 L=2.3 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l37 lab=copy_mid}
 C {lab_pin.sym} 280 0 0 0 {name=l38 lab=ref_top}
 C {lab_pin.sym} 320 30 0 1 {name=l39 lab=VSS}
@@ -103,38 +103,38 @@ C {lab_pin.sym} 280 450 0 0 {name=l50 lab=EN}
 C {lab_pin.sym} 320 480 0 1 {name=l51 lab=pgate}
 C {lab_pin.sym} 320 450 0 1 {name=l52 lab=VDD18}
 T {holds the mirror off} 340 460 0 0 0.2 0.2 {}
-T {modulation DAC, 160 uA a unit} 600 -280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=Mdac_base W=1440 L=0.75 nf=160 mult=1 model=pfet_01v8 spiceprefix=X}
+T {modulation DAC, 80 uA a unit} 600 -280 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=Mdac_base W=720 L=0.75 nf=80 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l53 lab=VDD18}
 C {lab_pin.sym} 580 -150 0 0 {name=l54 lab=pgate}
 C {lab_pin.sym} 620 -120 0 1 {name=l55 lab=dac_base_mid}
 C {lab_pin.sym} 620 -150 0 1 {name=l56 lab=VDD18}
-T {20 Mload units, 8 mA of the core at code 0} 640 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mdac_base_cascode W=1440 L=0.18 nf=160 mult=1 model=pfet_01v8 spiceprefix=X}
+T {10 Mload units, 8 mA of the core at code 0} 640 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mdac_base_cascode W=720 L=0.18 nf=80 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l57 lab=dac_base_mid}
 C {lab_pin.sym} 580 0 0 0 {name=l58 lab=vcp}
 C {lab_pin.sym} 620 30 0 1 {name=l59 lab=dac_base_drain}
 C {lab_pin.sym} 620 0 0 1 {name=l60 lab=VDD18}
 T {cascode} 640 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 150 0 0 {name=Mdac_base_switch W=480 L=0.15 nf=80 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 150 0 0 {name=Mdac_base_switch W=240 L=0.15 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 120 0 1 {name=l61 lab=dac_base_drain}
 C {lab_pin.sym} 580 150 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 620 180 0 1 {name=l63 lab=VBN_CORE}
 C {lab_pin.sym} 620 150 0 1 {name=l64 lab=VDD18}
 T {always on, matches the switched branches' drop} 640 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=Mdac_bit0 W=144 L=0.75 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=Mdac_bit0 W=72 L=0.75 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l65 lab=VDD18}
 C {lab_pin.sym} 580 300 0 0 {name=l66 lab=pgate}
 C {lab_pin.sym} 620 330 0 1 {name=l67 lab=dac_bit0_mid}
 C {lab_pin.sym} 620 300 0 1 {name=l68 lab=VDD18}
-T {2 Mload units, 1 unit, 0.8 mA of the core} 640 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=Mdac_bit0_cascode W=144 L=0.18 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1 Mload unit, 1 unit, 0.8 mA of the core} 640 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=Mdac_bit0_cascode W=72 L=0.18 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 420 0 1 {name=l69 lab=dac_bit0_mid}
 C {lab_pin.sym} 580 450 0 0 {name=l70 lab=vcp}
 C {lab_pin.sym} 620 480 0 1 {name=l71 lab=dac_bit0_drain}
 C {lab_pin.sym} 620 450 0 1 {name=l72 lab=VDD18}
 T {cascode} 640 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=Mdac_bit0_switch W=48 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=Mdac_bit0_switch W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l73 lab=dac_bit0_drain}
 C {lab_pin.sym} 580 600 0 0 {name=l74 lab=imod0_n}
 C {lab_pin.sym} 620 630 0 1 {name=l75 lab=VBN_CORE}
@@ -152,19 +152,19 @@ C {lab_pin.sym} 580 900 0 0 {name=l82 lab=IMOD0}
 C {lab_pin.sym} 620 930 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 620 900 0 1 {name=l84 lab=VSS}
 T {bit inverter} 640 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1050 0 0 {name=Mdac_bit1 W=288 L=0.75 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1050 0 0 {name=Mdac_bit1 W=144 L=0.75 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1020 0 1 {name=l85 lab=VDD18}
 C {lab_pin.sym} 580 1050 0 0 {name=l86 lab=pgate}
 C {lab_pin.sym} 620 1080 0 1 {name=l87 lab=dac_bit1_mid}
 C {lab_pin.sym} 620 1050 0 1 {name=l88 lab=VDD18}
-T {4 Mload units, 2 units, 1.6 mA of the core} 640 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=Mdac_bit1_cascode W=288 L=0.18 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
+T {2 Mload units, 2 units, 1.6 mA of the core} 640 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=Mdac_bit1_cascode W=144 L=0.18 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l89 lab=dac_bit1_mid}
 C {lab_pin.sym} 580 1200 0 0 {name=l90 lab=vcp}
 C {lab_pin.sym} 620 1230 0 1 {name=l91 lab=dac_bit1_drain}
 C {lab_pin.sym} 620 1200 0 1 {name=l92 lab=VDD18}
 T {cascode} 640 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1350 0 0 {name=Mdac_bit1_switch W=96 L=0.15 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1350 0 0 {name=Mdac_bit1_switch W=48 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1320 0 1 {name=l93 lab=dac_bit1_drain}
 C {lab_pin.sym} 580 1350 0 0 {name=l94 lab=imod1_n}
 C {lab_pin.sym} 620 1380 0 1 {name=l95 lab=VBN_CORE}
@@ -182,19 +182,19 @@ C {lab_pin.sym} 580 1650 0 0 {name=l102 lab=IMOD1}
 C {lab_pin.sym} 620 1680 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 620 1650 0 1 {name=l104 lab=VSS}
 T {bit inverter} 640 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=Mdac_bit2 W=576 L=0.75 nf=64 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=Mdac_bit2 W=288 L=0.75 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1770 0 1 {name=l105 lab=VDD18}
 C {lab_pin.sym} 580 1800 0 0 {name=l106 lab=pgate}
 C {lab_pin.sym} 620 1830 0 1 {name=l107 lab=dac_bit2_mid}
 C {lab_pin.sym} 620 1800 0 1 {name=l108 lab=VDD18}
-T {8 Mload units, 4 units, 3.2 mA of the core} 640 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1950 0 0 {name=Mdac_bit2_cascode W=576 L=0.18 nf=64 mult=1 model=pfet_01v8 spiceprefix=X}
+T {4 Mload units, 4 units, 3.2 mA of the core} 640 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1950 0 0 {name=Mdac_bit2_cascode W=288 L=0.18 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1920 0 1 {name=l109 lab=dac_bit2_mid}
 C {lab_pin.sym} 580 1950 0 0 {name=l110 lab=vcp}
 C {lab_pin.sym} 620 1980 0 1 {name=l111 lab=dac_bit2_drain}
 C {lab_pin.sym} 620 1950 0 1 {name=l112 lab=VDD18}
 T {cascode} 640 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2100 0 0 {name=Mdac_bit2_switch W=192 L=0.15 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2100 0 0 {name=Mdac_bit2_switch W=96 L=0.15 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2070 0 1 {name=l113 lab=dac_bit2_drain}
 C {lab_pin.sym} 580 2100 0 0 {name=l114 lab=imod2_n}
 C {lab_pin.sym} 620 2130 0 1 {name=l115 lab=VBN_CORE}
@@ -212,19 +212,19 @@ C {lab_pin.sym} 580 2400 0 0 {name=l122 lab=IMOD2}
 C {lab_pin.sym} 620 2430 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 620 2400 0 1 {name=l124 lab=VSS}
 T {bit inverter} 640 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2550 0 0 {name=Mdac_bit3 W=1152 L=0.75 nf=128 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2550 0 0 {name=Mdac_bit3 W=576 L=0.75 nf=64 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2520 0 1 {name=l125 lab=VDD18}
 C {lab_pin.sym} 580 2550 0 0 {name=l126 lab=pgate}
 C {lab_pin.sym} 620 2580 0 1 {name=l127 lab=dac_bit3_mid}
 C {lab_pin.sym} 620 2550 0 1 {name=l128 lab=VDD18}
-T {16 Mload units, 8 units, 6.4 mA of the core} 640 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2700 0 0 {name=Mdac_bit3_cascode W=1152 L=0.18 nf=128 mult=1 model=pfet_01v8 spiceprefix=X}
+T {8 Mload units, 8 units, 6.4 mA of the core} 640 2560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2700 0 0 {name=Mdac_bit3_cascode W=576 L=0.18 nf=64 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2670 0 1 {name=l129 lab=dac_bit3_mid}
 C {lab_pin.sym} 580 2700 0 0 {name=l130 lab=vcp}
 C {lab_pin.sym} 620 2730 0 1 {name=l131 lab=dac_bit3_drain}
 C {lab_pin.sym} 620 2700 0 1 {name=l132 lab=VDD18}
 T {cascode} 640 2710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 2850 0 0 {name=Mdac_bit3_switch W=384 L=0.15 nf=64 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2850 0 0 {name=Mdac_bit3_switch W=192 L=0.15 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2820 0 1 {name=l133 lab=dac_bit3_drain}
 C {lab_pin.sym} 580 2850 0 0 {name=l134 lab=imod3_n}
 C {lab_pin.sym} 620 2880 0 1 {name=l135 lab=VBN_CORE}
@@ -243,18 +243,18 @@ C {lab_pin.sym} 620 3180 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 620 3150 0 1 {name=l144 lab=VSS}
 T {bit inverter} 640 3160 0 0 0.2 0.2 {}
 T {VBN_CORE} 900 -280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -150 0 0 {name=Mcascode_core_reference W=192 L=0.15 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -150 0 0 {name=Mcascode_core_reference W=96 L=0.15 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 1 {name=l145 lab=VBN_CORE}
-C {lab_pin.sym} 880 -150 0 0 {name=l146 lab=VBC}
+C {lab_pin.sym} 880 -150 0 0 {name=l146 lab=vcn_core}
 C {lab_pin.sym} 920 -120 0 1 {name=l147 lab=core_reference_mid}
 C {lab_pin.sym} 920 -150 0 1 {name=l148 lab=VSS}
-T {32 cascode units} 940 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mtail_core_reference W=192 L=0.3 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
+T {16 cascode units, on a line of their own that is up within 1 ns of EN} 940 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mtail_core_reference W=96 L=0.6 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l149 lab=core_reference_mid}
 C {lab_pin.sym} 880 0 0 0 {name=l150 lab=VBN_CORE}
 C {lab_pin.sym} 920 30 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l152 lab=VSS}
-T {32 tail units, 1/5 of the core tail} 940 10 0 0 0.2 0.2 {}
+T {16 core tail units, 1/10 of the core tail} 940 10 0 0 0.2 0.2 {}
 T {VBN} 1200 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -150 0 0 {name=Mvbn_source W=360 L=0.75 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 1 {name=l153 lab=VDD18}
@@ -293,12 +293,12 @@ C {lab_pin.sym} 1480 0 0 0 {name=l174 lab=vcp}
 C {lab_pin.sym} 1520 30 0 1 {name=l175 lab=VBC}
 C {lab_pin.sym} 1520 0 0 1 {name=l176 lab=VDD18}
 T {cascode} 1540 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=Mvbc_diode W=2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=Mvbc_diode W=1.6 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 120 0 1 {name=l177 lab=VBC}
 C {lab_pin.sym} 1480 150 0 0 {name=l178 lab=VBC}
 C {lab_pin.sym} 1520 180 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 1520 150 0 1 {name=l180 lab=VSS}
-T {VBC near VBN + 0.3 V} 1540 160 0 0 0.2 0.2 {}
+T {VBC near VBN + 0.35 V} 1540 160 0 0 0.2 0.2 {}
 T {core cascode bias} 1800 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=Mcore_replica W=4.8 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -180 0 1 {name=l181 lab=pgate_core}
@@ -336,12 +336,12 @@ C {lab_pin.sym} 1780 600 0 0 {name=l202 lab=vcp}
 C {lab_pin.sym} 1820 630 0 1 {name=l203 lab=VBC_CORE}
 C {lab_pin.sym} 1820 600 0 1 {name=l204 lab=VDD18}
 T {cascode} 1840 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=Mvbc_core_diode W=1.1 L=0.3 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=Mvbc_core_diode W=0.9 L=0.3 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 720 0 1 {name=l205 lab=VBC_CORE}
 C {lab_pin.sym} 1780 750 0 0 {name=l206 lab=VBC_CORE}
 C {lab_pin.sym} 1820 780 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 1820 750 0 1 {name=l208 lab=VSS}
-T {8x, VBC_CORE settles near VBC} 1840 760 0 0 0.2 0.2 {}
+T {8x, VBC_CORE settles 0.05 V above VBC for the longer core tail} 1840 760 0 0 0.2 0.2 {}
 T {cascode gates} 2100 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -150 0 0 {name=Mvcn_source W=72 L=0.75 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -180 0 1 {name=l209 lab=VDD18}
@@ -349,7 +349,7 @@ C {lab_pin.sym} 2080 -150 0 0 {name=l210 lab=pgate}
 C {lab_pin.sym} 2120 -120 0 1 {name=l211 lab=vcn}
 C {lab_pin.sym} 2120 -150 0 1 {name=l212 lab=VDD18}
 T {one unit} 2140 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mvcn_diode W=3.4 L=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=Mvcn_diode W=4.8 L=2.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l213 lab=vcn}
 C {lab_pin.sym} 2080 0 0 0 {name=l214 lab=vcn}
 C {lab_pin.sym} 2120 30 0 1 {name=l215 lab=VSS}
@@ -373,267 +373,297 @@ C {lab_pin.sym} 2080 450 0 0 {name=l226 lab=FC}
 C {lab_pin.sym} 2120 480 0 1 {name=l227 lab=vcn_fast_top}
 C {lab_pin.sym} 2120 450 0 1 {name=l228 lab=VSS}
 T {switch} 2140 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=Mvcn_fast_diode W=30.6 L=1.6 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=Mvcn_fast_diode W=43.2 L=2.3 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l229 lab=vcn_fast_top}
 C {lab_pin.sym} 2080 600 0 0 {name=l230 lab=vcn}
 C {lab_pin.sym} 2120 630 0 1 {name=l231 lab=VSS}
 C {lab_pin.sym} 2120 600 0 1 {name=l232 lab=VSS}
 T {9x Mvcn_diode, holds vcn near its level} 2140 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=Mvcp_switch W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 720 0 1 {name=l233 lab=vcp}
-C {lab_pin.sym} 2080 750 0 0 {name=l234 lab=EN}
-C {lab_pin.sym} 2120 780 0 1 {name=l235 lab=vcp_sink_mid}
-C {lab_pin.sym} 2120 750 0 1 {name=l236 lab=VSS}
-T {cuts the sink in power-down} 2140 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=Mvcp_sink W=20 L=1.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 870 0 1 {name=l237 lab=vcp_sink_mid}
-C {lab_pin.sym} 2080 900 0 0 {name=l238 lab=ref_top}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 750 0 0 {name=Mvcn_core_source W=72 L=0.75 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 720 0 1 {name=l233 lab=VDD18}
+C {lab_pin.sym} 2080 750 0 0 {name=l234 lab=pgate}
+C {lab_pin.sym} 2120 780 0 1 {name=l235 lab=vcn_core}
+C {lab_pin.sym} 2120 750 0 1 {name=l236 lab=VDD18}
+T {one unit} 2140 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=Mvcn_core_diode W=0.8 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 870 0 1 {name=l237 lab=vcn_core}
+C {lab_pin.sym} 2080 900 0 0 {name=l238 lab=vcn_core}
 C {lab_pin.sym} 2120 930 0 1 {name=l239 lab=VSS}
 C {lab_pin.sym} 2120 900 0 1 {name=l240 lab=VSS}
-T {copy of Mreference, 100 uA} 2140 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1050 0 0 {name=Mvcp_diode W=12 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1020 0 1 {name=l241 lab=VDD18}
-C {lab_pin.sym} 2080 1050 0 0 {name=l242 lab=vcp}
-C {lab_pin.sym} 2120 1080 0 1 {name=l243 lab=vcp}
-C {lab_pin.sym} 2120 1050 0 1 {name=l244 lab=VDD18}
-T {vcp leaves 0.2 to 0.3 V across the pfet sources} 2140 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=Mclamp_vcp W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {at the density of Mvbc_diode, so vcn_core sits near VBC_CORE} 2140 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1050 0 0 {name=Mclamp_vcn_core W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1020 0 1 {name=l241 lab=vcn_core}
+C {lab_pin.sym} 2080 1050 0 0 {name=l242 lab=en_n}
+C {lab_pin.sym} 2120 1080 0 1 {name=l243 lab=VSS}
+C {lab_pin.sym} 2120 1050 0 1 {name=l244 lab=VSS}
+T {power-down clamp} 2140 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=Mvcn_core_pullup W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1170 0 1 {name=l245 lab=VDD18}
-C {lab_pin.sym} 2080 1200 0 0 {name=l246 lab=EN}
-C {lab_pin.sym} 2120 1230 0 1 {name=l247 lab=vcp}
+C {lab_pin.sym} 2080 1200 0 0 {name=l246 lab=fc_n}
+C {lab_pin.sym} 2120 1230 0 1 {name=l247 lab=vcn_core}
 C {lab_pin.sym} 2120 1200 0 1 {name=l248 lab=VDD18}
-T {power-down clamp} 2140 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1350 0 0 {name=Mvcp_pulldown W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1320 0 1 {name=l249 lab=vcp}
+T {lifts vcn_core while FC is high} 2140 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1350 0 0 {name=Mvcn_core_fast_switch W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1320 0 1 {name=l249 lab=vcn_core}
 C {lab_pin.sym} 2080 1350 0 0 {name=l250 lab=FC}
-C {lab_pin.sym} 2120 1380 0 1 {name=l251 lab=VSS}
+C {lab_pin.sym} 2120 1380 0 1 {name=l251 lab=vcn_core_fast_top}
 C {lab_pin.sym} 2120 1350 0 1 {name=l252 lab=VSS}
-T {drops vcp while FC is high} 2140 1360 0 0 0.2 0.2 {}
+T {switch} 2140 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=Mvcn_core_fast_diode W=7.2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1470 0 1 {name=l253 lab=vcn_core_fast_top}
+C {lab_pin.sym} 2080 1500 0 0 {name=l254 lab=vcn_core}
+C {lab_pin.sym} 2120 1530 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 2120 1500 0 1 {name=l256 lab=VSS}
+T {9x Mvcn_core_diode, holds vcn_core near its level} 2140 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1650 0 0 {name=Mvcp_switch W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1620 0 1 {name=l257 lab=vcp}
+C {lab_pin.sym} 2080 1650 0 0 {name=l258 lab=EN}
+C {lab_pin.sym} 2120 1680 0 1 {name=l259 lab=vcp_sink_mid}
+C {lab_pin.sym} 2120 1650 0 1 {name=l260 lab=VSS}
+T {cuts the sink in power-down} 2140 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1800 0 0 {name=Mvcp_sink W=28 L=2.3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1770 0 1 {name=l261 lab=vcp_sink_mid}
+C {lab_pin.sym} 2080 1800 0 0 {name=l262 lab=ref_top}
+C {lab_pin.sym} 2120 1830 0 1 {name=l263 lab=VSS}
+C {lab_pin.sym} 2120 1800 0 1 {name=l264 lab=VSS}
+T {copy of Mreference, 100 uA} 2140 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1950 0 0 {name=Mvcp_diode W=20 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1920 0 1 {name=l265 lab=VDD18}
+C {lab_pin.sym} 2080 1950 0 0 {name=l266 lab=vcp}
+C {lab_pin.sym} 2120 1980 0 1 {name=l267 lab=vcp}
+C {lab_pin.sym} 2120 1950 0 1 {name=l268 lab=VDD18}
+T {vcp leaves 0.2 to 0.3 V across the pfet sources} 2140 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2100 0 0 {name=Mclamp_vcp W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2070 0 1 {name=l269 lab=VDD18}
+C {lab_pin.sym} 2080 2100 0 0 {name=l270 lab=EN}
+C {lab_pin.sym} 2120 2130 0 1 {name=l271 lab=vcp}
+C {lab_pin.sym} 2120 2100 0 1 {name=l272 lab=VDD18}
+T {power-down clamp} 2140 2110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2250 0 0 {name=Mvcp_pulldown W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2220 0 1 {name=l273 lab=vcp}
+C {lab_pin.sym} 2080 2250 0 0 {name=l274 lab=FC}
+C {lab_pin.sym} 2120 2280 0 1 {name=l275 lab=VSS}
+C {lab_pin.sym} 2120 2250 0 1 {name=l276 lab=VSS}
+T {drops vcp while FC is high} 2140 2260 0 0 0.2 0.2 {}
 T {fast charge} 2400 -280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -150 0 0 {name=Mfast_vbn_source W=288 L=0.15 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -180 0 1 {name=l253 lab=VDD18}
-C {lab_pin.sym} 2380 -150 0 0 {name=l254 lab=pgate}
-C {lab_pin.sym} 2420 -120 0 1 {name=l255 lab=fast_vbn_drain}
-C {lab_pin.sym} 2420 -150 0 1 {name=l256 lab=VDD18}
-T {about 4x Mvbn_source, short L, unmatched} 2440 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -150 0 0 {name=Mfast_vbn_source W=576 L=0.3 nf=48 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -180 0 1 {name=l277 lab=VDD18}
+C {lab_pin.sym} 2380 -150 0 0 {name=l278 lab=pgate}
+C {lab_pin.sym} 2420 -120 0 1 {name=l279 lab=fast_vbn_drain}
+C {lab_pin.sym} 2420 -150 0 1 {name=l280 lab=VDD18}
+T {4x Mvbn_source in W/L, L 0.3 to keep the line small} 2440 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=Mfast_vbn_switch W=40 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 1 {name=l257 lab=fast_vbn_drain}
-C {lab_pin.sym} 2380 0 0 0 {name=l258 lab=fc_n}
-C {lab_pin.sym} 2420 30 0 1 {name=l259 lab=VBN}
-C {lab_pin.sym} 2420 0 0 1 {name=l260 lab=VDD18}
+C {lab_pin.sym} 2420 -30 0 1 {name=l281 lab=fast_vbn_drain}
+C {lab_pin.sym} 2380 0 0 0 {name=l282 lab=fc_n}
+C {lab_pin.sym} 2420 30 0 1 {name=l283 lab=VBN}
+C {lab_pin.sym} 2420 0 0 1 {name=l284 lab=VDD18}
 T {switch} 2440 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=Mfast_switch_vbn W=40 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 120 0 1 {name=l261 lab=VBN}
-C {lab_pin.sym} 2380 150 0 0 {name=l262 lab=FC}
-C {lab_pin.sym} 2420 180 0 1 {name=l263 lab=fast_reference_top}
-C {lab_pin.sym} 2420 150 0 1 {name=l264 lab=VSS}
+C {lab_pin.sym} 2420 120 0 1 {name=l285 lab=VBN}
+C {lab_pin.sym} 2380 150 0 0 {name=l286 lab=FC}
+C {lab_pin.sym} 2420 180 0 1 {name=l287 lab=fast_reference_top}
+C {lab_pin.sym} 2420 150 0 1 {name=l288 lab=VSS}
 T {switch} 2440 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=Mfast_cascode W=96 L=0.15 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 270 0 1 {name=l265 lab=fast_reference_top}
-C {lab_pin.sym} 2380 300 0 0 {name=l266 lab=VBC}
-C {lab_pin.sym} 2420 330 0 1 {name=l267 lab=fast_reference_mid}
-C {lab_pin.sym} 2420 300 0 1 {name=l268 lab=VSS}
-T {16 cascode units} 2440 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 450 0 0 {name=Mfast_tail W=96 L=0.3 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 420 0 1 {name=l269 lab=fast_reference_mid}
-C {lab_pin.sym} 2380 450 0 0 {name=l270 lab=VBN}
-C {lab_pin.sym} 2420 480 0 1 {name=l271 lab=VSS}
-C {lab_pin.sym} 2420 450 0 1 {name=l272 lab=VSS}
-T {16 tail units} 2440 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=Mfast_vbc_source W=115.2 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 1 {name=l273 lab=VDD18}
-C {lab_pin.sym} 2380 600 0 0 {name=l274 lab=pgate}
-C {lab_pin.sym} 2420 630 0 1 {name=l275 lab=fast_vbc_drain}
-C {lab_pin.sym} 2420 600 0 1 {name=l276 lab=VDD18}
-T {about 4x Mvbc_source, short L} 2440 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 750 0 0 {name=Mfast_vbc_switch W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 720 0 1 {name=l277 lab=fast_vbc_drain}
-C {lab_pin.sym} 2380 750 0 0 {name=l278 lab=fc_n}
-C {lab_pin.sym} 2420 780 0 1 {name=l279 lab=VBC}
-C {lab_pin.sym} 2420 750 0 1 {name=l280 lab=VDD18}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=Mfast_tail W=96 L=0.3 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 1 {name=l289 lab=fast_reference_top}
+C {lab_pin.sym} 2380 300 0 0 {name=l290 lab=VBN}
+C {lab_pin.sym} 2420 330 0 1 {name=l291 lab=VSS}
+C {lab_pin.sym} 2420 300 0 1 {name=l292 lab=VSS}
+T {16 tail units, no cascode, so VBN is held whether VBC is up or not} 2440 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 450 0 0 {name=Mfast_vbc_source W=230 L=0.3 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 420 0 1 {name=l293 lab=VDD18}
+C {lab_pin.sym} 2380 450 0 0 {name=l294 lab=pgate}
+C {lab_pin.sym} 2420 480 0 1 {name=l295 lab=fast_vbc_drain}
+C {lab_pin.sym} 2420 450 0 1 {name=l296 lab=VDD18}
+T {4x Mvbc_source in W/L, L 0.3} 2440 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=Mfast_vbc_switch W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 1 {name=l297 lab=fast_vbc_drain}
+C {lab_pin.sym} 2380 600 0 0 {name=l298 lab=fc_n}
+C {lab_pin.sym} 2420 630 0 1 {name=l299 lab=VBC}
+C {lab_pin.sym} 2420 600 0 1 {name=l300 lab=VDD18}
+T {switch} 2440 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 750 0 0 {name=Mfast_switch_vbc W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 720 0 1 {name=l301 lab=VBC}
+C {lab_pin.sym} 2380 750 0 0 {name=l302 lab=FC}
+C {lab_pin.sym} 2420 780 0 1 {name=l303 lab=fast_diode_top}
+C {lab_pin.sym} 2420 750 0 1 {name=l304 lab=VSS}
 T {switch} 2440 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=Mfast_switch_vbc W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 870 0 1 {name=l281 lab=VBC}
-C {lab_pin.sym} 2380 900 0 0 {name=l282 lab=FC}
-C {lab_pin.sym} 2420 930 0 1 {name=l283 lab=fast_diode_top}
-C {lab_pin.sym} 2420 900 0 1 {name=l284 lab=VSS}
-T {switch} 2440 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1050 0 0 {name=Mfast_vbc_diode W=8 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1020 0 1 {name=l285 lab=fast_diode_top}
-C {lab_pin.sym} 2380 1050 0 0 {name=l286 lab=VBC}
-C {lab_pin.sym} 2420 1080 0 1 {name=l287 lab=VSS}
-C {lab_pin.sym} 2420 1050 0 1 {name=l288 lab=VSS}
-T {4x Mvbc_diode} 2440 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=Mfast_vbc_diode W=6.4 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 1 {name=l305 lab=fast_diode_top}
+C {lab_pin.sym} 2380 900 0 0 {name=l306 lab=VBC}
+C {lab_pin.sym} 2420 930 0 1 {name=l307 lab=VSS}
+C {lab_pin.sym} 2420 900 0 1 {name=l308 lab=VSS}
+T {4x Mvbc_diode} 2440 910 0 0 0.2 0.2 {}
 T {enable inverters} 2700 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -150 0 0 {name=Minverter_p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -180 0 1 {name=l289 lab=VDD18}
-C {lab_pin.sym} 2680 -150 0 0 {name=l290 lab=EN}
-C {lab_pin.sym} 2720 -120 0 1 {name=l291 lab=en_n}
-C {lab_pin.sym} 2720 -150 0 1 {name=l292 lab=VDD18}
+C {lab_pin.sym} 2720 -180 0 1 {name=l309 lab=VDD18}
+C {lab_pin.sym} 2680 -150 0 0 {name=l310 lab=EN}
+C {lab_pin.sym} 2720 -120 0 1 {name=l311 lab=en_n}
+C {lab_pin.sym} 2720 -150 0 1 {name=l312 lab=VDD18}
 T {enable inverter} 2740 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=Minverter_n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 -30 0 1 {name=l293 lab=en_n}
-C {lab_pin.sym} 2680 0 0 0 {name=l294 lab=EN}
-C {lab_pin.sym} 2720 30 0 1 {name=l295 lab=VSS}
-C {lab_pin.sym} 2720 0 0 1 {name=l296 lab=VSS}
+C {lab_pin.sym} 2720 -30 0 1 {name=l313 lab=en_n}
+C {lab_pin.sym} 2680 0 0 0 {name=l314 lab=EN}
+C {lab_pin.sym} 2720 30 0 1 {name=l315 lab=VSS}
+C {lab_pin.sym} 2720 0 0 1 {name=l316 lab=VSS}
 T {enable inverter} 2740 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 150 0 0 {name=Minverter_fc_p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 120 0 1 {name=l297 lab=VDD18}
-C {lab_pin.sym} 2680 150 0 0 {name=l298 lab=FC}
-C {lab_pin.sym} 2720 180 0 1 {name=l299 lab=fc_n}
-C {lab_pin.sym} 2720 150 0 1 {name=l300 lab=VDD18}
+C {lab_pin.sym} 2720 120 0 1 {name=l317 lab=VDD18}
+C {lab_pin.sym} 2680 150 0 0 {name=l318 lab=FC}
+C {lab_pin.sym} 2720 180 0 1 {name=l319 lab=fc_n}
+C {lab_pin.sym} 2720 150 0 1 {name=l320 lab=VDD18}
 T {fast-charge inverter} 2740 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=Minverter_fc_n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 270 0 1 {name=l301 lab=fc_n}
-C {lab_pin.sym} 2680 300 0 0 {name=l302 lab=FC}
-C {lab_pin.sym} 2720 330 0 1 {name=l303 lab=VSS}
-C {lab_pin.sym} 2720 300 0 1 {name=l304 lab=VSS}
+C {lab_pin.sym} 2720 270 0 1 {name=l321 lab=fc_n}
+C {lab_pin.sym} 2680 300 0 0 {name=l322 lab=FC}
+C {lab_pin.sym} 2720 330 0 1 {name=l323 lab=VSS}
+C {lab_pin.sym} 2720 300 0 1 {name=l324 lab=VSS}
 T {fast-charge inverter} 2740 310 0 0 0.2 0.2 {}
 T {power-down clamps and holds} 3000 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -150 0 0 {name=Mclamp_vbn W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -180 0 1 {name=l305 lab=VBN}
-C {lab_pin.sym} 2980 -150 0 0 {name=l306 lab=en_n}
-C {lab_pin.sym} 3020 -120 0 1 {name=l307 lab=VSS}
-C {lab_pin.sym} 3020 -150 0 1 {name=l308 lab=VSS}
+C {lab_pin.sym} 3020 -180 0 1 {name=l325 lab=VBN}
+C {lab_pin.sym} 2980 -150 0 0 {name=l326 lab=en_n}
+C {lab_pin.sym} 3020 -120 0 1 {name=l327 lab=VSS}
+C {lab_pin.sym} 3020 -150 0 1 {name=l328 lab=VSS}
 T {power-down clamp} 3040 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=Mclamp_vbc W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 1 {name=l309 lab=VBC}
-C {lab_pin.sym} 2980 0 0 0 {name=l310 lab=en_n}
-C {lab_pin.sym} 3020 30 0 1 {name=l311 lab=VSS}
-C {lab_pin.sym} 3020 0 0 1 {name=l312 lab=VSS}
+C {lab_pin.sym} 3020 -30 0 1 {name=l329 lab=VBC}
+C {lab_pin.sym} 2980 0 0 0 {name=l330 lab=en_n}
+C {lab_pin.sym} 3020 30 0 1 {name=l331 lab=VSS}
+C {lab_pin.sym} 3020 0 0 1 {name=l332 lab=VSS}
 T {power-down clamp} 3040 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 150 0 0 {name=Mclamp_vbn_core W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 120 0 1 {name=l313 lab=VBN_CORE}
-C {lab_pin.sym} 2980 150 0 0 {name=l314 lab=en_n}
-C {lab_pin.sym} 3020 180 0 1 {name=l315 lab=VSS}
-C {lab_pin.sym} 3020 150 0 1 {name=l316 lab=VSS}
+C {lab_pin.sym} 3020 120 0 1 {name=l333 lab=VBN_CORE}
+C {lab_pin.sym} 2980 150 0 0 {name=l334 lab=en_n}
+C {lab_pin.sym} 3020 180 0 1 {name=l335 lab=VSS}
+C {lab_pin.sym} 3020 150 0 1 {name=l336 lab=VSS}
 T {power-down clamp} 3040 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=Mclamp_vbc_core W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 270 0 1 {name=l317 lab=VBC_CORE}
-C {lab_pin.sym} 2980 300 0 0 {name=l318 lab=en_n}
-C {lab_pin.sym} 3020 330 0 1 {name=l319 lab=VSS}
-C {lab_pin.sym} 3020 300 0 1 {name=l320 lab=VSS}
+C {lab_pin.sym} 3020 270 0 1 {name=l337 lab=VBC_CORE}
+C {lab_pin.sym} 2980 300 0 0 {name=l338 lab=en_n}
+C {lab_pin.sym} 3020 330 0 1 {name=l339 lab=VSS}
+C {lab_pin.sym} 3020 300 0 1 {name=l340 lab=VSS}
 T {power-down clamp} 3040 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 450 0 0 {name=Mhold_reference_mid W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 420 0 1 {name=l321 lab=reference_mid}
-C {lab_pin.sym} 2980 450 0 0 {name=l322 lab=en_n}
-C {lab_pin.sym} 3020 480 0 1 {name=l323 lab=VSS}
-C {lab_pin.sym} 3020 450 0 1 {name=l324 lab=VSS}
+C {lab_pin.sym} 3020 420 0 1 {name=l341 lab=reference_mid}
+C {lab_pin.sym} 2980 450 0 0 {name=l342 lab=en_n}
+C {lab_pin.sym} 3020 480 0 1 {name=l343 lab=VSS}
+C {lab_pin.sym} 3020 450 0 1 {name=l344 lab=VSS}
 T {holds the node at VSS in power-down} 3040 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=Mhold_core_reference_mid W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 570 0 1 {name=l325 lab=core_reference_mid}
-C {lab_pin.sym} 2980 600 0 0 {name=l326 lab=en_n}
-C {lab_pin.sym} 3020 630 0 1 {name=l327 lab=VSS}
-C {lab_pin.sym} 3020 600 0 1 {name=l328 lab=VSS}
+C {lab_pin.sym} 3020 570 0 1 {name=l345 lab=core_reference_mid}
+C {lab_pin.sym} 2980 600 0 0 {name=l346 lab=en_n}
+C {lab_pin.sym} 3020 630 0 1 {name=l347 lab=VSS}
+C {lab_pin.sym} 3020 600 0 1 {name=l348 lab=VSS}
 T {holds the node at VSS in power-down} 3040 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 750 0 0 {name=Mhold_fast_reference_mid W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 720 0 1 {name=l329 lab=fast_reference_mid}
-C {lab_pin.sym} 2980 750 0 0 {name=l330 lab=en_n}
-C {lab_pin.sym} 3020 780 0 1 {name=l331 lab=VSS}
-C {lab_pin.sym} 3020 750 0 1 {name=l332 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 750 0 0 {name=Mhold_fast_reference_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 720 0 1 {name=l349 lab=fast_reference_top}
+C {lab_pin.sym} 2980 750 0 0 {name=l350 lab=en_n}
+C {lab_pin.sym} 3020 780 0 1 {name=l351 lab=VSS}
+C {lab_pin.sym} 3020 750 0 1 {name=l352 lab=VSS}
 T {holds the node at VSS in power-down} 3040 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=Mhold_fast_reference_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 870 0 1 {name=l333 lab=fast_reference_top}
-C {lab_pin.sym} 2980 900 0 0 {name=l334 lab=en_n}
-C {lab_pin.sym} 3020 930 0 1 {name=l335 lab=VSS}
-C {lab_pin.sym} 3020 900 0 1 {name=l336 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=Mhold_fast_diode_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 870 0 1 {name=l353 lab=fast_diode_top}
+C {lab_pin.sym} 2980 900 0 0 {name=l354 lab=en_n}
+C {lab_pin.sym} 3020 930 0 1 {name=l355 lab=VSS}
+C {lab_pin.sym} 3020 900 0 1 {name=l356 lab=VSS}
 T {holds the node at VSS in power-down} 3040 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1050 0 0 {name=Mhold_fast_diode_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1020 0 1 {name=l337 lab=fast_diode_top}
-C {lab_pin.sym} 2980 1050 0 0 {name=l338 lab=en_n}
-C {lab_pin.sym} 3020 1080 0 1 {name=l339 lab=VSS}
-C {lab_pin.sym} 3020 1050 0 1 {name=l340 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1050 0 0 {name=Mhold_vcn_fast_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1020 0 1 {name=l357 lab=vcn_fast_top}
+C {lab_pin.sym} 2980 1050 0 0 {name=l358 lab=en_n}
+C {lab_pin.sym} 3020 1080 0 1 {name=l359 lab=VSS}
+C {lab_pin.sym} 3020 1050 0 1 {name=l360 lab=VSS}
 T {holds the node at VSS in power-down} 3040 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=Mhold_vcn_fast_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1170 0 1 {name=l341 lab=vcn_fast_top}
-C {lab_pin.sym} 2980 1200 0 0 {name=l342 lab=en_n}
-C {lab_pin.sym} 3020 1230 0 1 {name=l343 lab=VSS}
-C {lab_pin.sym} 3020 1200 0 1 {name=l344 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=Mhold_vcn_core_fast_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1170 0 1 {name=l361 lab=vcn_core_fast_top}
+C {lab_pin.sym} 2980 1200 0 0 {name=l362 lab=en_n}
+C {lab_pin.sym} 3020 1230 0 1 {name=l363 lab=VSS}
+C {lab_pin.sym} 3020 1200 0 1 {name=l364 lab=VSS}
 T {holds the node at VSS in power-down} 3040 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 1350 0 0 {name=Mhold_load_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1320 0 1 {name=l345 lab=VDD18}
-C {lab_pin.sym} 2980 1350 0 0 {name=l346 lab=EN}
-C {lab_pin.sym} 3020 1380 0 1 {name=l347 lab=load_mid}
-C {lab_pin.sym} 3020 1350 0 1 {name=l348 lab=VDD18}
+C {lab_pin.sym} 3020 1320 0 1 {name=l365 lab=VDD18}
+C {lab_pin.sym} 2980 1350 0 0 {name=l366 lab=EN}
+C {lab_pin.sym} 3020 1380 0 1 {name=l367 lab=load_mid}
+C {lab_pin.sym} 3020 1350 0 1 {name=l368 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 1500 0 0 {name=Mhold_vbn_source_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1470 0 1 {name=l349 lab=VDD18}
-C {lab_pin.sym} 2980 1500 0 0 {name=l350 lab=EN}
-C {lab_pin.sym} 3020 1530 0 1 {name=l351 lab=vbn_source_mid}
-C {lab_pin.sym} 3020 1500 0 1 {name=l352 lab=VDD18}
+C {lab_pin.sym} 3020 1470 0 1 {name=l369 lab=VDD18}
+C {lab_pin.sym} 2980 1500 0 0 {name=l370 lab=EN}
+C {lab_pin.sym} 3020 1530 0 1 {name=l371 lab=vbn_source_mid}
+C {lab_pin.sym} 3020 1500 0 1 {name=l372 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 1650 0 0 {name=Mhold_vbc_source_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1620 0 1 {name=l353 lab=VDD18}
-C {lab_pin.sym} 2980 1650 0 0 {name=l354 lab=EN}
-C {lab_pin.sym} 3020 1680 0 1 {name=l355 lab=vbc_source_mid}
-C {lab_pin.sym} 3020 1650 0 1 {name=l356 lab=VDD18}
+C {lab_pin.sym} 3020 1620 0 1 {name=l373 lab=VDD18}
+C {lab_pin.sym} 2980 1650 0 0 {name=l374 lab=EN}
+C {lab_pin.sym} 3020 1680 0 1 {name=l375 lab=vbc_source_mid}
+C {lab_pin.sym} 3020 1650 0 1 {name=l376 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 1800 0 0 {name=Mhold_core_load_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1770 0 1 {name=l357 lab=VDD18}
-C {lab_pin.sym} 2980 1800 0 0 {name=l358 lab=EN}
-C {lab_pin.sym} 3020 1830 0 1 {name=l359 lab=core_load_mid}
-C {lab_pin.sym} 3020 1800 0 1 {name=l360 lab=VDD18}
+C {lab_pin.sym} 3020 1770 0 1 {name=l377 lab=VDD18}
+C {lab_pin.sym} 2980 1800 0 0 {name=l378 lab=EN}
+C {lab_pin.sym} 3020 1830 0 1 {name=l379 lab=core_load_mid}
+C {lab_pin.sym} 3020 1800 0 1 {name=l380 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 1950 0 0 {name=Mhold_vbc_core_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1920 0 1 {name=l361 lab=VDD18}
-C {lab_pin.sym} 2980 1950 0 0 {name=l362 lab=EN}
-C {lab_pin.sym} 3020 1980 0 1 {name=l363 lab=vbc_core_mid}
-C {lab_pin.sym} 3020 1950 0 1 {name=l364 lab=VDD18}
+C {lab_pin.sym} 3020 1920 0 1 {name=l381 lab=VDD18}
+C {lab_pin.sym} 2980 1950 0 0 {name=l382 lab=EN}
+C {lab_pin.sym} 3020 1980 0 1 {name=l383 lab=vbc_core_mid}
+C {lab_pin.sym} 3020 1950 0 1 {name=l384 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 1960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2100 0 0 {name=Mhold_dac_base_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2070 0 1 {name=l365 lab=VDD18}
-C {lab_pin.sym} 2980 2100 0 0 {name=l366 lab=EN}
-C {lab_pin.sym} 3020 2130 0 1 {name=l367 lab=dac_base_mid}
-C {lab_pin.sym} 3020 2100 0 1 {name=l368 lab=VDD18}
+C {lab_pin.sym} 3020 2070 0 1 {name=l385 lab=VDD18}
+C {lab_pin.sym} 2980 2100 0 0 {name=l386 lab=EN}
+C {lab_pin.sym} 3020 2130 0 1 {name=l387 lab=dac_base_mid}
+C {lab_pin.sym} 3020 2100 0 1 {name=l388 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2250 0 0 {name=Mhold_dac_bit0_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2220 0 1 {name=l369 lab=VDD18}
-C {lab_pin.sym} 2980 2250 0 0 {name=l370 lab=EN}
-C {lab_pin.sym} 3020 2280 0 1 {name=l371 lab=dac_bit0_mid}
-C {lab_pin.sym} 3020 2250 0 1 {name=l372 lab=VDD18}
+C {lab_pin.sym} 3020 2220 0 1 {name=l389 lab=VDD18}
+C {lab_pin.sym} 2980 2250 0 0 {name=l390 lab=EN}
+C {lab_pin.sym} 3020 2280 0 1 {name=l391 lab=dac_bit0_mid}
+C {lab_pin.sym} 3020 2250 0 1 {name=l392 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2400 0 0 {name=Mhold_dac_bit1_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2370 0 1 {name=l373 lab=VDD18}
-C {lab_pin.sym} 2980 2400 0 0 {name=l374 lab=EN}
-C {lab_pin.sym} 3020 2430 0 1 {name=l375 lab=dac_bit1_mid}
-C {lab_pin.sym} 3020 2400 0 1 {name=l376 lab=VDD18}
+C {lab_pin.sym} 3020 2370 0 1 {name=l393 lab=VDD18}
+C {lab_pin.sym} 2980 2400 0 0 {name=l394 lab=EN}
+C {lab_pin.sym} 3020 2430 0 1 {name=l395 lab=dac_bit1_mid}
+C {lab_pin.sym} 3020 2400 0 1 {name=l396 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2550 0 0 {name=Mhold_dac_bit2_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2520 0 1 {name=l377 lab=VDD18}
-C {lab_pin.sym} 2980 2550 0 0 {name=l378 lab=EN}
-C {lab_pin.sym} 3020 2580 0 1 {name=l379 lab=dac_bit2_mid}
-C {lab_pin.sym} 3020 2550 0 1 {name=l380 lab=VDD18}
+C {lab_pin.sym} 3020 2520 0 1 {name=l397 lab=VDD18}
+C {lab_pin.sym} 2980 2550 0 0 {name=l398 lab=EN}
+C {lab_pin.sym} 3020 2580 0 1 {name=l399 lab=dac_bit2_mid}
+C {lab_pin.sym} 3020 2550 0 1 {name=l400 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2700 0 0 {name=Mhold_dac_bit3_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2670 0 1 {name=l381 lab=VDD18}
-C {lab_pin.sym} 2980 2700 0 0 {name=l382 lab=EN}
-C {lab_pin.sym} 3020 2730 0 1 {name=l383 lab=dac_bit3_mid}
-C {lab_pin.sym} 3020 2700 0 1 {name=l384 lab=VDD18}
+C {lab_pin.sym} 3020 2670 0 1 {name=l401 lab=VDD18}
+C {lab_pin.sym} 2980 2700 0 0 {name=l402 lab=EN}
+C {lab_pin.sym} 3020 2730 0 1 {name=l403 lab=dac_bit3_mid}
+C {lab_pin.sym} 3020 2700 0 1 {name=l404 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2710 0 0 0.2 0.2 {}
 T {trickle and decoupling} 3300 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3300 -150 0 0 {name=Rtrickle_top L=1500 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 -180 0 1 {name=l385 lab=IREF}
-C {lab_pin.sym} 3300 -120 0 1 {name=l386 lab=tap}
-C {lab_pin.sym} 3280 -150 0 0 {name=l387 lab=VSS}
+C {lab_pin.sym} 3300 -180 0 1 {name=l405 lab=IREF}
+C {lab_pin.sym} 3300 -120 0 1 {name=l406 lab=tap}
+C {lab_pin.sym} 3280 -150 0 0 {name=l407 lab=VSS}
 T {1.4 Mohm, trickle of 0.5 to 0.8 uA from IREF at VDD18} 3340 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3300 0 0 0 {name=Rtrickle_bottom L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 -30 0 1 {name=l388 lab=tap}
-C {lab_pin.sym} 3300 30 0 1 {name=l389 lab=KEEP}
-C {lab_pin.sym} 3280 0 0 0 {name=l390 lab=VSS}
+C {lab_pin.sym} 3300 -30 0 1 {name=l408 lab=tap}
+C {lab_pin.sym} 3300 30 0 1 {name=l409 lab=KEEP}
+C {lab_pin.sym} 3280 0 0 0 {name=l410 lab=VSS}
 T {tap 12% of the way from KEEP to IREF, near ref_top's on level} 3340 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 150 0 0 {name=Cvbn model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 120 0 1 {name=l391 lab=VBN}
-C {lab_pin.sym} 3300 180 0 1 {name=l392 lab=VSS}
+C {lab_pin.sym} 3300 120 0 1 {name=l411 lab=VBN}
+C {lab_pin.sym} 3300 180 0 1 {name=l412 lab=VSS}
 T {1.8 pF} 3330 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 300 0 0 {name=Cvbc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 270 0 1 {name=l393 lab=VBC}
-C {lab_pin.sym} 3300 330 0 1 {name=l394 lab=VSS}
+C {lab_pin.sym} 3300 270 0 1 {name=l413 lab=VBC}
+C {lab_pin.sym} 3300 330 0 1 {name=l414 lab=VSS}
 T {1.8 pF} 3330 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 450 0 0 {name=Cvbc_core model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {lab_pin.sym} 3300 420 0 1 {name=l395 lab=VBC_CORE}
-C {lab_pin.sym} 3300 480 0 1 {name=l396 lab=VSS}
+C {lab_pin.sym} 3300 420 0 1 {name=l415 lab=VBC_CORE}
+C {lab_pin.sym} 3300 480 0 1 {name=l416 lab=VSS}
 T {3.6 pF, for the coupling of the 960 um core cascode} 3330 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 600 0 0 {name=Cfc model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 570 0 1 {name=l397 lab=FC}
-C {lab_pin.sym} 3300 630 0 1 {name=l398 lab=VSS}
+C {lab_pin.sym} 3300 570 0 1 {name=l417 lab=FC}
+C {lab_pin.sym} 3300 630 0 1 {name=l418 lab=VSS}
 T {0.2 pF on FC. The fast-charge switch channels push FC above VDD18 while the lines charge.} 3330 600 0 0 0.2 0.2 {}
