@@ -14,12 +14,12 @@ ivbn vdd18 vbn 100u
 rvbn vdd18 vbn 10meg
 xreference_cascode vbn vbc reference_mid 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xreference_tail reference_mid vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* VBN feeds the bleeds only. The modulation tail takes VBN_CORE, from a reference of its own with the
-* same units and the same 100 uA, so the tail still copies 160 x 100 uA (16 mA, IMOD code 10).
+* VBN feeds the bleeds only. The modulation tail takes VBN_CORE, from a reference of its own built from
+* one core tail unit (6/0.6 um) and 100 uA, so the tail still copies 160 x 100 uA (16 mA, IMOD code 10).
 ivbn_core vdd18 vbn_core 100u
 rvbn_core vdd18 vbn_core 10meg
 xcore_reference_cascode vbn_core vbc core_reference_mid 0 sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcore_reference_tail core_reference_mid vbn_core 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcore_reference_tail core_reference_mid vbn_core 0 0 sky130_fd_pr__nfet_01v8 L=0.6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 ivbc vdd18 vbc 100u
 rvbc vdd18 vbc 10meg
 xvbc_diode vbc vbc 0 0 sky130_fd_pr__nfet_01v8 L=0.3 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -49,13 +49,14 @@ C {lab_pin.sym} 230 0 0 0 {name=l18 lab=VBC}
 C {lab_pin.sym} 270 30 0 1 {name=l19 lab=tail_mid}
 C {lab_pin.sym} 270 0 0 1 {name=l20 lab=VSS}
 T {160 cascode units, 16 mA at code 10, 20 mA at code 15} 290 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 150 0 0 {name=Mtail W=960 L=0.3 nf=160 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 150 0 0 {name=Mtail W=960 L=0.6 nf=160 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 120 0 1 {name=l21 lab=tail_mid}
 C {lab_pin.sym} 230 150 0 0 {name=l22 lab=VBN_CORE}
 C {lab_pin.sym} 270 180 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 270 150 0 1 {name=l24 lab=VSS}
 T {160 tail units, 16 mA modulation current at IMOD code 10 (8 mA + 0.8 mA x code, 20 mA at code 15),
-gate on VBN_CORE from the IMOD DAC of ldd_bias} 290 160 0 0 0.2 0.2 {}
+gate on VBN_CORE from the IMOD DAC of ldd_bias,
+L 0.6 as in its reference: twice the gate area of L 0.3 and a larger overdrive, for less mismatch} 290 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 300 0 0 {name=Mkeep W=0.42 L=1.05 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 270 0 1 {name=l25 lab=TAIL}
 C {lab_pin.sym} 230 300 0 0 {name=l26 lab=KEEP}

@@ -473,3 +473,49 @@ the millivolt as before, 1.592 V, 1.582 V and 1.604 V at tt, ss_cold and ff_hot 
 layout). The macro's line ``xcore`` in ``spice/ldd_top.spice`` still gives eleven nodes as well,
 so ``make saves`` stops with "ldd_core has 12 ports, 11 nodes are given", and the macro's benches
 cannot run until the top level passes VBN_CORE from ldd_bias, which is outside ldd_core.
+
+Core tail at L = 0.6 um short of saturation
+-------------------------------------------
+
+The modulation tail was lengthened from L = 0.3 um to 0.6 um at the same 960 um, which doubles
+its gate area and, with the larger overdrive, lowers the mismatch of the core current against its
+reference in ldd_bias. Its Vdsat at 16 mA rose from 0.161 V to 0.232 V at tt (schematic), while
+its Vds is still VBC_CORE less the Vgs of the cascode, so the tail lost about 70 mV of margin.
+The margins below come from operating points of a copy of ``benches/core.sp`` on the extracted
+layout, with VBC held at the VBC_CORE that ldd_bias gives at each corner (ldd_bias alone,
+schematic) and 100 uA or 125 uA into the VBN_CORE reference, which gives 16 mA and 19.3 to
+19.8 mA (code 15).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBC_CORE
+     - Vds - Vdsat, 16 mA
+     - Vds - Vdsat, code 15
+   * - tt
+     - 1.143 V
+     - 57 mV
+     - 13 mV
+   * - ss_cold
+     - 1.157 V
+     - 50 mV
+     - 14 mV
+   * - ss_hot
+     - 1.206 V
+     - 51 mV
+     - -1 mV
+   * - ff_cold
+     - 1.085 V
+     - 84 mV
+     - 49 mV
+   * - ff_hot
+     - 1.111 V
+     - 40 mV
+     - -13 mV
+
+The bias mirrors are held at least 50 mV into saturation, and at code 15 the tail keeps that
+margin at no corner. On the schematic with the L = 0.3 um tail the same decks gave at least
+78 mV at both currents. With VBC_CORE 80 mV higher the extracted decks give at least 54 mV at
+code 15 at every corner, and the cascode stays at least 132 mV into saturation. VBC_CORE is set
+in ldd_bias and has not been changed, so the tail's margin is open.

@@ -4,7 +4,7 @@ Layout of ldd_core
 The output stage is drawn by one Magic Tcl script, ``layout/ldd_core.tcl``, from the kit's own
 device generators. ``make layout`` writes ``build/layout/ldd_core.gds`` and the merged extraction
 ``build/layout/ldd_core.spice``, and ``make layout-plot`` redraws the figure below from the GDS.
-The cell measures 108.9 um by 49.7 um (5413 um\ :sup:`2`, ``signoff run signoff/ldd_core.toml``).
+The cell measures 108.9 um by 59.1 um (6436 um\ :sup:`2`, ``signoff run signoff/ldd_core.toml``).
 
 .. figure:: figures/ldd_core_layout.png
 
@@ -13,7 +13,7 @@ The cell measures 108.9 um by 49.7 um (5413 um\ :sup:`2`, ``signoff run signoff/
 Floorplan
 ---------
 
-The devices stand in four rows of vertical fingers, each row closed by a dummy at both ends.
+The devices stand in five rows of vertical fingers, each row closed by a dummy at both ends.
 Every row has its drains on a metal 2 strip above its centre line and its sources on a strip
 below, and metal 3 straps join the strips of neighbouring rows. Between the rows run channels
 with the gate lines on metal 2 and a substrate tap, and a guard ring of substrate taps surrounds
@@ -42,17 +42,27 @@ the whole cell.
      - TAIL
      - tail_mid
      - VBC above the row
-   * - tail
-     - 4 x 40 fingers of 6/0.3 um
+   * - tail, upper
+     - 2 x 40 fingers of 6/0.6 um
      - tail_mid
      - VSS
-     - VBN_CORE above the row, VBN beyond it
+     - VBN_CORE below the row
+   * - tail, lower
+     - 2 x 40 fingers of 6/0.6 um
+     - tail_mid
+     - VSS
+     - VBN_CORE above the row
 
-The modulation tail takes its gates from VBN_CORE, a port of its own that the IMOD DAC of
-ldd_bias drives (8 mA + 0.8 mA x code, 16 mA at code 10, 20 mA at code 15). Its line runs on
-metal 2 directly above the tail row, and the VBN line runs 0.3 um beyond it and carries only the
-bleeds' gates, so the tail's tabs reach VBN_CORE without crossing VBN. Both lines span the cell
-and are labelled as ports at its left edge.
+The modulation tail takes its gates from VBN_CORE, a port of its own that the IMOD DAC of ldd_bias
+drives (8 mA + 0.8 mA x code, 16 mA at code 10, 20 mA at code 15). At the 0.89 um finger pitch of
+L = 0.6 um, one row of its four units would be 147 um long, so they stand in two rows of two
+within the width that the bleed branches set. The VBN_CORE line runs on metal 2 in the channel
+between the two tail rows, and the gate tabs of both rows meet on it. The VBN line runs in the
+channel above the tail rows and carries only the bleeds' gates, so the tail never crosses it. Both
+lines span the cell and are labelled as ports at its left edge. Metal 3 straps for tail_mid and
+for VSS alternate every 2.5 um across the tail rows, the tail_mid straps from the cascode's source
+strip down to the drain strip of the lower row, the VSS straps from the source strip of the upper
+row down to the VSS bus.
 
 Above the T2 row, the N halves of T2 drain into a 5.0 um metal 3 bus that leaves the cell at the
 top through a 5.0 um exit as OUTN, and the P halves rise past it to a 5.0 um metal 4 bus, OUTP.
@@ -73,12 +83,12 @@ Matching
 --------
 
 T1 and T2 are each split into four units of 20 fingers in the order P N N P, so both pairs share
-one centroid on the cell's centre line, and the T2 and T1 rows use the same unit grid. The tail
-and its cascode are each split into four units placed symmetric about the same centre line, and
-the TAIL strip runs the whole length of the T1 row, so both halves of T1 see the same tail path.
-The extracted couplings show the balance: MIDP to TAIL 44.00 fF against MIDN to TAIL 44.12 fF,
-and OUTP to MIDP 43.94 fF against OUTN to MIDN 44.00 fF (``build/layout/ldd_core.spice``,
-extracted layout).
+one centroid on the cell's centre line, and the T2 and T1 rows use the same unit grid. The cascode
+is split into four units placed symmetric about the same centre line, and the tail's four units
+form a quad of two rows with one unit on each side of that line in each row. The TAIL strip runs
+the whole length of the T1 row, so both halves of T1 see the same tail path. The extracted
+couplings show the balance: MIDP to TAIL 44.00 fF against MIDN to TAIL 44.12 fF, and OUTP to MIDP
+43.94 fF against OUTN to MIDN 44.00 fF (``build/layout/ldd_core.spice``, extracted layout).
 
 Each dummy has two fingers on a diffusion of its own, 1.4 um from the last unit of its row, and
 its drain, gate and source are all tied to VSS through the channel taps. No voltage appears
@@ -235,21 +245,41 @@ the tail and its cascode carries 5.75 mA. The margin is the allowed current over
      - 3.85 um
      - 10.8 mA
      - 1.87
-   * - tail_mid straps of an outer tail unit, metal 3
-     - 5.75 mA
-     - 3 x 1.2 um
-     - 24.5 mA
-     - 4.3
-   * - tail drain strip of an outer tail unit beyond its last strap, metal 2
-     - 2.7 mA
+   * - cascode source strip of an outer unit beyond its last tail_mid strap, metal 2
+     - 2.2 mA
      - 2.5 um
      - 7.0 mA
-     - 2.6
-   * - via2 of the VSS straps on the tail source strip
+     - 3.2
+   * - via2 of the tail_mid straps on the cascode source strip
      - 23 mA
-     - 360 cuts
-     - 173 mA
-     - 7.5
+     - 252 cuts
+     - 121 mA
+     - 5.3
+   * - tail_mid straps over one half of the tail, metal 3
+     - 11.5 mA
+     - 7 x 1.2 um
+     - 57.1 mA
+     - 5.0
+   * - via2 of the tail_mid straps on the drain strip of one tail row
+     - 11.5 mA
+     - 252 cuts
+     - 121 mA
+     - 10.5
+   * - tail drain strip of a unit beyond its outer tail_mid strap, metal 2
+     - 0.52 mA
+     - 2.5 um
+     - 7.0 mA
+     - 13.5
+   * - via2 of the VSS straps on the source strip of one tail row
+     - 11.5 mA
+     - 270 cuts
+     - 130 mA
+     - 11.3
+   * - VSS straps, metal 3
+     - 23 mA
+     - 15 x 1.2 um
+     - 122 mA
+     - 5.3
    * - VSS bus, metal 3
      - 23 mA
      - 5.0 um
@@ -259,8 +289,8 @@ the tail and its cascode carries 5.75 mA. The margin is the allowed current over
 Every wire allows at least 1.40 times its current at 23 mA, and the buses that carry the whole
 current allow 34 mA, 1.48 times. The buses are sized for the whole current along their length,
 although each side of a bus carries half of it into a centre exit, because the top level may
-join them elsewhere. The VSS bus is the metal 3 from the bottom of the guard ring at -36.2 um to
--31.2 um, under the tail's source straps.
+join them elsewhere. The VSS bus is the metal 3 from the bottom of the guard ring at -45.6 um to
+-40.6 um, under the tail's source straps.
 
 Within a T1 or T2 unit, a source or drain column carries 2/20 of the unit's current, 1.15 mA.
 The strips cover 2.0 um of the 4.88 um column from 0.25 um past the unit's centre line, so
@@ -274,10 +304,10 @@ taken from the GDS.
 Extraction
 ----------
 
-signoff's own extraction of this layout is flat and unmerged, with 501 transistors, one a finger.
+signoff's own extraction of this layout is flat and unmerged, with 505 transistors, one a finger.
 ``layout/extract.tcl`` runs the same Magic extraction with ``ext2spice merge conservative``, which
 joins parallel fingers of equal size into one device with M, and gives 14 devices: the 11 of the
-schematic and three groups of dummies. It keeps all 90 coupling and ground capacitors, 1004.9 fF
+schematic and three groups of dummies. It keeps all 90 coupling and ground capacitors, 1073.6 fF
 in all, the same total as signoff's own extraction. The layout is flattened before it is
 extracted (see the design notes). signoff/ldd.toml runs every bench of the macro on this netlist,
 and signoff/ldd_core.toml signs it off. ngspice gives all copies of a merged device one mismatch
@@ -328,8 +358,9 @@ at tt, ss at -40 C with both supplies 5 percent low, and ff at 85 C with both su
 high. The bench holds one copy of the core in each data state, with INP and INN at VDD18 and
 VDD18 - 0.75 V through 150 ohm, G2P and G2N at VDD33 - 0.9 V and VDD33 - 0.5 V through 250 ohm,
 VBN and VBC from the tail and cascode units of ldd_bias fed with 100 uA, VBN_CORE from a
-reference of its own with the same units and the same 100 uA, so that the tail carries the 16 mA
-of IMOD code 10, and each output into the package load and its 50 ohm termination.
+reference of its own, a cascode unit over one 6/0.6 um tail unit fed with the same 100 uA, so that
+the tail carries the 16 mA of IMOD code 10, and each output into the package load and its 50 ohm
+termination.
 
 .. list-table::
    :header-rows: 1
@@ -341,21 +372,21 @@ of IMOD code 10, and each output into the package load and its 50 ohm terminatio
      - ff_hot
    * - differential DC swing, extracted layout
      - at least 1.44 V
-     - 1.592 V
-     - 1.582 V
-     - 1.604 V
+     - 1.583 V
+     - 1.573 V
+     - 1.597 V
    * - differential DC swing, schematic
      -
-     - 1.570 V
-     - 1.578 V
-     - 1.567 V
+     - 1.566 V
+     - 1.565 V
+     - 1.571 V
 
 The limit is 10 percent below the first-cut target of 1.6 V at tt. It allows for the mirror's
 spread over the corners, which stays within 2.5 percent of the target, and still fails when a
 quarter of the tail is lost. Figures come from ``signoff sim signoff/ldd_core.toml core`` at
 each corner, with and without ``--schematic``.
 
-A whole ``signoff run signoff/ldd_core.toml`` ends in SIGNOFF PASS and takes 36 s, 52 s of CPU
+A whole ``signoff run signoff/ldd_core.toml`` ends in SIGNOFF PASS and takes 32 s, 50 s of CPU
 time. It includes the planted layout fault, ``tests/faults/mid_join_sign.patch``, in which the
 second via of the MIDP join lands on the first half again. The lvs check catches it, with 11
 nfet_01v8 in the layout against 9 in the schematic.

@@ -83,13 +83,14 @@ set t_sides {p n n p}
 set t_dummy 23.18
 set c_units {-30.9 -10.3 10.3 30.9}
 set c_dummy 42.38
-set b_units {-37.5 -12.5 12.5 37.5}
-set b_dummy 51.29
+set b_units {-18.5 18.5}
+set b_dummy 38.59
 
 set y_t2 0.0
 set y_t1 -9.9
 set y_c -18.8
-set y_b -28.2
+set y_b1 -28.2
+set y_b2 -37.6
 
 proc unit_row {prefix device w l nf pitch yc units dummy} {
     set parameters [list w $w l $l nf $nf guard 0 min_allc 0]
@@ -123,7 +124,10 @@ foreach xc $t_units {
     columns $xc $y_t1 5 20 0.48
 }
 unit_row xc_ nfet_01v8 6 0.15 40 0.48 $y_c $c_units $c_dummy
-unit_row xb_ nfet_01v8 6 0.30 40 0.59 $y_b $b_units $b_dummy
+
+# The tail's four units stand in two rows of two at L 0.6, which keeps the cell's width.
+unit_row xb1_ nfet_01v8 6 0.60 40 0.89 $y_b1 $b_units $b_dummy
+unit_row xb2_ nfet_01v8 6 0.60 40 0.89 $y_b2 $b_units $b_dummy
 
 # source and drain strips: drain (odd columns) above the row centre, source below
 
@@ -139,9 +143,11 @@ foreach xc $c_units {
     strip $xc $y_c 40 0.48 1 0.25 2.75 -40.8 40.8
     strip $xc $y_c 40 0.48 0 -2.75 -0.25 -40.8 40.8
 }
-foreach xc $b_units {
-    strip $xc $y_b 40 0.59 1 0.25 2.75 -49.6 49.6
-    strip $xc $y_b 40 0.59 0 -2.75 -0.25 -49.6 49.6
+foreach y [list $y_b1 $y_b2] {
+    foreach xc $b_units {
+        strip $xc $y 40 0.89 1 0.25 2.75 -36.53 36.53
+        strip $xc $y 40 0.89 0 -2.75 -0.25 -36.53 36.53
+    }
 }
 
 # inter-row channels: gate lines on metal 2, a substrate tap in each
@@ -160,9 +166,10 @@ set line(VBC) {-14.4 -14.0}
 tap -$edge -22.95 $edge -22.45
 rect m2 -$edge -23.9 $edge -23.5
 set line(VBN) {-23.9 -23.5}
-rect m2 -$edge -24.6 $edge -24.2
-set line(VBN_CORE) {-24.6 -24.2}
 tap -$edge -32.4 $edge -31.9
+rect m2 -$edge -33.3 $edge -32.9
+set line(VBN_CORE) {-33.3 -32.9}
+tap -$edge -41.8 $edge -41.3
 
 # gate tabs from each unit's bar to its line
 
@@ -184,9 +191,11 @@ foreach xc $c_units {
         tab [expr {$xc + $dx}] -15.5 VBC
     }
 }
+# both tail rows reach the line between them on the same tabs
 foreach xc $b_units {
-    foreach dx {-9.0 -4.5 0 4.5 9.0} {
-        tab [expr {$xc + $dx}] -24.9 VBN_CORE
+    foreach dx {-14.0 -7.0 0 7.0 14.0} {
+        tab [expr {$xc + $dx}] [expr {$y_b1 - 3.3}] VBN_CORE
+        tab [expr {$xc + $dx}] [expr {$y_b2 + 3.3}] VBN_CORE
     }
 }
 
@@ -203,15 +212,16 @@ foreach x [list -$c_dummy $c_dummy] {
     tie [expr {$x - 0.5}] -22.82 [expr {$x + 0.5}] -22.58
 }
 foreach x [list -$b_dummy $b_dummy] {
-    rect m1 [expr {$x - 0.705}] -32.4 [expr {$x + 0.705}] -22.5
-    tie [expr {$x - 0.6}] -22.82 [expr {$x + 0.6}] -22.58
-    tie [expr {$x - 0.6}] -32.27 [expr {$x + 0.6}] -32.03
+    rect m1 [expr {$x - 1.005}] -41.8 [expr {$x + 1.005}] -22.5
+    tie [expr {$x - 0.9}] -22.82 [expr {$x + 0.9}] -22.58
+    tie [expr {$x - 0.9}] -32.27 [expr {$x + 0.9}] -32.03
+    tie [expr {$x - 0.9}] -41.67 [expr {$x + 0.9}] -41.43
 }
 
 # guard ring
 
 set top 12.2
-set bottom -36.2
+set bottom -45.6
 foreach {x0 y0 x1 y1} [list -$edge $bottom $edge [expr {$bottom + 0.8}] -$edge [expr {$top - 0.8}] $edge $top \
                            -[expr {$edge + 0.8}] $bottom -$edge $top $edge $bottom [expr {$edge + 0.8}] $top] {
     tap $x0 $y0 $x1 $y1
@@ -246,16 +256,15 @@ foreach side {-1 1} {
     rect m2 [expr {17.9 * $side}] -18.55 [expr {40.8 * $side}] -14.7
 }
 
-# tail_mid and VSS straps
+# tail_mid and VSS straps, interleaved over both tail rows
 
-for {set x -37.5} {$x <= 37.5} {set x [expr {$x + 5.0}]} {
-    strap [expr {$x - 0.6}] [expr {$x + 0.6}] -27.95 -19.05 {-21.55 -19.05 -27.95 -25.45}
+for {set x -32.5} {$x <= 32.5} {set x [expr {$x + 5.0}]} {
+    strap [expr {$x - 0.6}] [expr {$x + 0.6}] -37.35 -19.05 {-21.55 -19.05 -27.95 -25.45 -37.35 -34.85}
 }
-for {set x -47.5} {$x <= 47.5} {set x [expr {$x + 5.0}]} {
-    strap [expr {$x - 0.6}] [expr {$x + 0.6}] -35.0 -28.45 {-30.95 -28.45}
+for {set x -35.0} {$x <= 35.0} {set x [expr {$x + 5.0}]} {
+    strap [expr {$x - 0.6}] [expr {$x + 0.6}] -44.4 -28.45 {-30.95 -28.45 -40.35 -37.85}
 }
-rect m3 -$edge -35.0 $edge -31.2
-rect m3 -$edge $bottom $edge -35.0
+rect m3 -$edge $bottom $edge [expr {$bottom + 5.0}]
 rect m2 -$edge $bottom $edge [expr {$bottom + 0.8}]
 for {set x -52.0} {$x <= 50.0} {set x [expr {$x + 4.0}]} {
     rect via1 $x [expr {$bottom + 0.13}] [expr {$x + 0.8}] [expr {$bottom + 0.67}]
@@ -334,11 +343,11 @@ foreach {name layer x0 y0 x1 y1} [list \
     OUTP m4 -1.0 9.6 1.0 10.6 \
     OUTN m3 -1.0 12.0 1.0 13.0 \
     VBN m2 -53.5 -23.9 -52.5 -23.5 \
-    VBN_CORE m2 -53.5 -24.6 -52.5 -24.2 \
+    VBN_CORE m2 -53.5 -33.3 -52.5 -32.9 \
     VBC m2 -52.0 -14.4 -51.0 -14.0 \
     KEEP m1 -33.3 -10.0 -32.7 -9.6 \
     VDD18 m4 -1.0 -1.75 1.0 -1.25 \
-    VSS m3 -1.0 -35.0 1.0 -34.0] {
+    VSS m3 -1.0 -44.4 1.0 -43.4] {
     box values $x0 $y0 $x1 $y1
     label $name c $layer
     port make [incr index]
