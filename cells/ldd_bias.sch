@@ -336,12 +336,12 @@ C {lab_pin.sym} 1780 600 0 0 {name=l202 lab=vcp}
 C {lab_pin.sym} 1820 630 0 1 {name=l203 lab=VBC_CORE}
 C {lab_pin.sym} 1820 600 0 1 {name=l204 lab=VDD18}
 T {cascode} 1840 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=Mvbc_core_diode W=0.9 L=0.3 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=Mvbc_core_diode W=0.75 L=0.3 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 720 0 1 {name=l205 lab=VBC_CORE}
 C {lab_pin.sym} 1780 750 0 0 {name=l206 lab=VBC_CORE}
 C {lab_pin.sym} 1820 780 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 1820 750 0 1 {name=l208 lab=VSS}
-T {8x, VBC_CORE settles 0.05 V above VBC for the longer core tail} 1840 760 0 0 0.2 0.2 {}
+T {8x, VBC_CORE settles 0.1 V above VBC for the core tail at L 0.6} 1840 760 0 0 0.2 0.2 {}
 T {cascode gates} 2100 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -150 0 0 {name=Mvcn_source W=72 L=0.75 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -180 0 1 {name=l209 lab=VDD18}
@@ -385,12 +385,12 @@ C {lab_pin.sym} 2080 750 0 0 {name=l234 lab=pgate}
 C {lab_pin.sym} 2120 780 0 1 {name=l235 lab=vcn_core}
 C {lab_pin.sym} 2120 750 0 1 {name=l236 lab=VDD18}
 T {one unit} 2140 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=Mvcn_core_diode W=0.8 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=Mvcn_core_diode W=0.67 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 1 {name=l237 lab=vcn_core}
 C {lab_pin.sym} 2080 900 0 0 {name=l238 lab=vcn_core}
 C {lab_pin.sym} 2120 930 0 1 {name=l239 lab=VSS}
 C {lab_pin.sym} 2120 900 0 1 {name=l240 lab=VSS}
-T {at the density of Mvbc_diode, so vcn_core sits near VBC_CORE} 2140 910 0 0 0.2 0.2 {}
+T {at the density of Mvbc_core_diode, so vcn_core sits near VBC_CORE} 2140 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1050 0 0 {name=Mclamp_vcn_core W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1020 0 1 {name=l241 lab=vcn_core}
 C {lab_pin.sym} 2080 1050 0 0 {name=l242 lab=en_n}
@@ -409,7 +409,7 @@ C {lab_pin.sym} 2080 1350 0 0 {name=l250 lab=FC}
 C {lab_pin.sym} 2120 1380 0 1 {name=l251 lab=vcn_core_fast_top}
 C {lab_pin.sym} 2120 1350 0 1 {name=l252 lab=VSS}
 T {switch} 2140 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=Mvcn_core_fast_diode W=7.2 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=Mvcn_core_fast_diode W=6 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1470 0 1 {name=l253 lab=vcn_core_fast_top}
 C {lab_pin.sym} 2080 1500 0 0 {name=l254 lab=vcn_core}
 C {lab_pin.sym} 2120 1530 0 1 {name=l255 lab=VSS}
@@ -427,7 +427,7 @@ C {lab_pin.sym} 2080 1800 0 0 {name=l262 lab=ref_top}
 C {lab_pin.sym} 2120 1830 0 1 {name=l263 lab=VSS}
 C {lab_pin.sym} 2120 1800 0 1 {name=l264 lab=VSS}
 T {copy of Mreference, 100 uA} 2140 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1950 0 0 {name=Mvcp_diode W=20 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1950 0 0 {name=Mvcp_diode W=28 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1920 0 1 {name=l265 lab=VDD18}
 C {lab_pin.sym} 2080 1950 0 0 {name=l266 lab=vcp}
 C {lab_pin.sym} 2120 1980 0 1 {name=l267 lab=vcp}
