@@ -5,7 +5,7 @@ CELLS := ldd_inbuf ldd_predrv ldd_gdrv ldd_core ldd_bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
 .PHONY: setup all netlists seq flow stimulus layout layout-plot saves model export test eye signoff datasheet \
-	crossings mismatch-worst clean
+	crossings mismatch-worst mismatch-sigma bias-margins clean
 
 all: setup netlists seq flow stimulus layout saves model
 
@@ -142,6 +142,16 @@ mismatch-worst: all
 		--log build/sweeps/mismatch_worst.log \
 		--corners $(WORST_CORNERS) --samples $(WORST_SAMPLES) --command "make mismatch-worst" \
 		--commit "$(COMMIT)" --title "Mismatch at the worst corners" --output doc/mismatch_worst.rst
+
+LOCKED_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+# saturation margins of ldd_bias at every locked corner, from its schematic
+bias-margins: all
+	@mkdir -p build/sweeps
+	signoff sim sweeps/bias_margins.toml bias_margins --corner $(LOCKED_CORNERS) --samples 0 --schematic \
+		--out build/sweeps/bias_margins 2>&1 | tee build/sweeps/bias_margins.log
+	$(PYTHON) -m ldd.margin_table --run build/sweeps/bias_margins/spec/bias_margins --corners $(LOCKED_CORNERS) \
+		--command "make bias-margins" --commit "$(COMMIT)" --output doc/bias_margins.rst
 
 clean:
 	rm -rf build

@@ -57,7 +57,8 @@ cwire_keep keep 0 80f
 .control
 set num_threads=1
 set filetype=binary
-save v(vbn) v(vbc) v(vbn_core) v(vbc_core) v(en) v(fc) i(v33) i(v33_gdrv) i(vreference)
+save v(vbn) v(vbc) v(vbn_core) v(vbc_core) v(en) v(fc) v(iref) v(xbias.ref_top) v(xbias.pgate) v(xbias.vcn) v(xbias.vcp)
++ v(xbias.vcn_core) i(v33) i(v33_gdrv) i(vreference)
 run
 write bias.raw
 .endc

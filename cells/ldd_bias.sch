@@ -470,12 +470,12 @@ C {lab_pin.sym} 2380 300 0 0 {name=l290 lab=VBN}
 C {lab_pin.sym} 2420 330 0 1 {name=l291 lab=VSS}
 C {lab_pin.sym} 2420 300 0 1 {name=l292 lab=VSS}
 T {16 tail units, no cascode, so VBN is held whether VBC is up or not} 2440 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 450 0 0 {name=Mfast_vbc_source W=230 L=0.3 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 450 0 0 {name=Mfast_vbc_source W=150 L=0.3 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 420 0 1 {name=l293 lab=VDD18}
 C {lab_pin.sym} 2380 450 0 0 {name=l294 lab=pgate}
 C {lab_pin.sym} 2420 480 0 1 {name=l295 lab=fast_vbc_drain}
 C {lab_pin.sym} 2420 450 0 1 {name=l296 lab=VDD18}
-T {4x Mvbc_source in W/L, L 0.3} 2440 460 0 0 0.2 0.2 {}
+T {4x Mvbc_source at tt, L 0.3} 2440 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=Mfast_vbc_switch W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 1 {name=l297 lab=fast_vbc_drain}
 C {lab_pin.sym} 2380 600 0 0 {name=l298 lab=fc_n}
