@@ -144,6 +144,15 @@ mismatch-worst: all
 		--commit "$(COMMIT)" --title "Mismatch at the worst corners" --output doc/mismatch_worst.rst
 
 LOCKED_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+SIGMA_SAMPLES := 30
+
+# settled swing over 30 fixed-seed mismatch samples at tt
+mismatch-sigma: all
+	@mkdir -p build/sweeps
+	-signoff sim sweeps/mismatch_sigma.toml eye --corner tt --samples $(SIGMA_SAMPLES) -j $(JOBS) \
+		--out build/sweeps/mismatch_sigma 2>&1 | tee build/sweeps/mismatch_sigma.log
+	$(PYTHON) -m ldd.spread_table --run build/sweeps/mismatch_sigma/spec/eye --corner tt --samples $(SIGMA_SAMPLES) \
+		--figure swing_v --unit V --command "make mismatch-sigma" --commit "$(COMMIT)" --output doc/mismatch_sigma.rst
 
 # saturation margins of ldd_bias at every locked corner, from its schematic
 bias-margins: all

@@ -1,4 +1,4 @@
-bias_margins: saturation margin of every mirror and cascode device of ldd_bias at code 15
+bias_margins: saturation margin of every mirror and cascode device of ldd_bias, and each line's capacitance over gm, at code 15
 
 .include board.spice
 
@@ -46,6 +46,7 @@ cwire_vbc vbc 0 120f
 cwire_vbn_core vbn_core 0 120f
 cwire_vbc_core vbc_core 0 120f
 cwire_keep keep 0 80f
+
 
 .control
 set num_threads=1
@@ -211,6 +212,138 @@ echo margin_vcp_sink = $&margin
 if margin < least
 let least = margin
 end
+* the core tail and its cascode, biased by VBN_CORE and VBC_CORE
+let margin = abs(@m.xcore.xmtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xmtail.msky130_fd_pr__nfet_01v8[vdsat])
+echo margin_core_tail = $&margin
+if margin < least
+let least = margin
+end
+let margin = abs(@m.xcore.xmtail_cascode.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcore.xmtail_cascode.msky130_fd_pr__nfet_01v8[vdsat])
+echo margin_core_tail_cascode = $&margin
+if margin < least
+let least = margin
+end
 echo margin_least_v = $&least
+let supply = v(vdd18)
+set vdd_level = "$&supply"
+* each line's gate capacitance over the gm of its diodes
+* normal strength
+let capacitance = abs(@m.xbias.xmreference.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xbias.xmcopy.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xbias.xmvcp_sink.msky130_fd_pr__nfet_01v8[cgg]) + 0
+let gm = @m.xbias.xmreference.msky130_fd_pr__nfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_ref_top_normal_pf = $&picofarad
+echo line_ref_top_normal_ms = $&millisiemens
+echo line_ref_top_normal_ns = $&tau
+let capacitance = abs(@m.xbias.xmload.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmdac_base.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmdac_bit0.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmdac_bit1.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmdac_bit2.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmdac_bit3.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmvbn_source.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmvbc_source.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmvcn_source.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmvcn_core_source.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmfast_vbn_source.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmfast_vbc_source.msky130_fd_pr__pfet_01v8[cgg]) + 0
+let gm = @m.xbias.xmload.msky130_fd_pr__pfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_pgate_normal_pf = $&picofarad
+echo line_pgate_normal_ms = $&millisiemens
+echo line_pgate_normal_ns = $&tau
+let capacitance = abs(@m.xbias.xmcore_load.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmvbc_core_source.msky130_fd_pr__pfet_01v8[cgg]) + 0
+let gm = @m.xbias.xmcore_load.msky130_fd_pr__pfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_pgate_core_normal_pf = $&picofarad
+echo line_pgate_core_normal_ms = $&millisiemens
+echo line_pgate_core_normal_ns = $&tau
+let capacitance = abs(@m.xbias.xmtail_reference.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xbias.xmcore_replica.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xinbuf.xm9.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xinbuf.xm10.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xinbuf.xm8.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xpredrv.xm4.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xgdrv.xmtail.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xgdrv.xmstanding_p.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xgdrv.xmstanding_n.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xcore.xmbleed_p.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xcore.xmbleed_n.msky130_fd_pr__nfet_01v8[cgg]) + 1.92e-12
+let gm = @m.xbias.xmtail_reference.msky130_fd_pr__nfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_vbn_normal_pf = $&picofarad
+echo line_vbn_normal_ms = $&millisiemens
+echo line_vbn_normal_ns = $&tau
+let capacitance = abs(@m.xbias.xmcascode_reference.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xbias.xmvbc_diode.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xinbuf.xm7.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xpredrv.xm3.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xgdrv.xmtail_cascode.msky130_fd_pr__nfet_01v8[cgg]) + 1.92e-12
+let gm = @m.xbias.xmvbc_diode.msky130_fd_pr__nfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_vbc_normal_pf = $&picofarad
+echo line_vbc_normal_ms = $&millisiemens
+echo line_vbc_normal_ns = $&tau
+let capacitance = abs(@m.xbias.xmtail_core_reference.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xcore.xmtail.msky130_fd_pr__nfet_01v8[cgg]) + 1.2e-13
+let gm = @m.xbias.xmtail_core_reference.msky130_fd_pr__nfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_vbn_core_normal_pf = $&picofarad
+echo line_vbn_core_normal_ms = $&millisiemens
+echo line_vbn_core_normal_ns = $&tau
+let capacitance = abs(@m.xbias.xmvbc_core_diode.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xcore.xmtail_cascode.msky130_fd_pr__nfet_01v8[cgg]) + 3.72e-12
+let gm = @m.xbias.xmvbc_core_diode.msky130_fd_pr__nfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_vbc_core_normal_pf = $&picofarad
+echo line_vbc_core_normal_ms = $&millisiemens
+echo line_vbc_core_normal_ns = $&tau
+* fast-charge strength
+alter vfast dc = $vdd_level
+op
+let capacitance = abs(@m.xbias.xmreference.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xbias.xmcopy.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xbias.xmvcp_sink.msky130_fd_pr__nfet_01v8[cgg]) + 0
+let gm = @m.xbias.xmreference.msky130_fd_pr__nfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_ref_top_fast_pf = $&picofarad
+echo line_ref_top_fast_ms = $&millisiemens
+echo line_ref_top_fast_ns = $&tau
+let capacitance = abs(@m.xbias.xmload.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmdac_base.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmdac_bit0.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmdac_bit1.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmdac_bit2.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmdac_bit3.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmvbn_source.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmvbc_source.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmvcn_source.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmvcn_core_source.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmfast_vbn_source.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmfast_vbc_source.msky130_fd_pr__pfet_01v8[cgg]) + 0
+let gm = @m.xbias.xmload.msky130_fd_pr__pfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_pgate_fast_pf = $&picofarad
+echo line_pgate_fast_ms = $&millisiemens
+echo line_pgate_fast_ns = $&tau
+let capacitance = abs(@m.xbias.xmcore_load.msky130_fd_pr__pfet_01v8[cgg]) + abs(@m.xbias.xmvbc_core_source.msky130_fd_pr__pfet_01v8[cgg]) + 0
+let gm = @m.xbias.xmcore_load.msky130_fd_pr__pfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_pgate_core_fast_pf = $&picofarad
+echo line_pgate_core_fast_ms = $&millisiemens
+echo line_pgate_core_fast_ns = $&tau
+let capacitance = abs(@m.xbias.xmtail_reference.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xbias.xmcore_replica.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xinbuf.xm9.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xinbuf.xm10.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xinbuf.xm8.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xpredrv.xm4.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xgdrv.xmtail.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xgdrv.xmstanding_p.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xgdrv.xmstanding_n.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xcore.xmbleed_p.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xcore.xmbleed_n.msky130_fd_pr__nfet_01v8[cgg]) + 1.92e-12
+let gm = @m.xbias.xmtail_reference.msky130_fd_pr__nfet_01v8[gm]
+let gm = gm + @m.xbias.xmfast_tail.msky130_fd_pr__nfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_vbn_fast_pf = $&picofarad
+echo line_vbn_fast_ms = $&millisiemens
+echo line_vbn_fast_ns = $&tau
+let capacitance = abs(@m.xbias.xmcascode_reference.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xbias.xmvbc_diode.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xinbuf.xm7.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xpredrv.xm3.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xgdrv.xmtail_cascode.msky130_fd_pr__nfet_01v8[cgg]) + 1.92e-12
+let gm = @m.xbias.xmvbc_diode.msky130_fd_pr__nfet_01v8[gm]
+let gm = gm + @m.xbias.xmfast_vbc_diode.msky130_fd_pr__nfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_vbc_fast_pf = $&picofarad
+echo line_vbc_fast_ms = $&millisiemens
+echo line_vbc_fast_ns = $&tau
+let capacitance = abs(@m.xbias.xmtail_core_reference.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xcore.xmtail.msky130_fd_pr__nfet_01v8[cgg]) + 1.2e-13
+let gm = @m.xbias.xmtail_core_reference.msky130_fd_pr__nfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_vbn_core_fast_pf = $&picofarad
+echo line_vbn_core_fast_ms = $&millisiemens
+echo line_vbn_core_fast_ns = $&tau
+let capacitance = abs(@m.xbias.xmvbc_core_diode.msky130_fd_pr__nfet_01v8[cgg]) + abs(@m.xcore.xmtail_cascode.msky130_fd_pr__nfet_01v8[cgg]) + 3.72e-12
+let gm = @m.xbias.xmvbc_core_diode.msky130_fd_pr__nfet_01v8[gm]
+let picofarad = capacitance * 1e12
+let millisiemens = gm * 1e3
+let tau = capacitance / gm * 1e9
+echo line_vbc_core_fast_pf = $&picofarad
+echo line_vbc_core_fast_ms = $&millisiemens
+echo line_vbc_core_fast_ns = $&tau
 .endc
 .end

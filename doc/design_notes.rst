@@ -518,4 +518,88 @@ The bias mirrors are held at least 50 mV into saturation, and at code 15 the tai
 margin at no corner. On the schematic with the L = 0.3 um tail the same decks gave at least
 78 mV at both currents. With VBC_CORE 80 mV higher the extracted decks give at least 54 mV at
 code 15 at every corner, and the cascode stays at least 132 mV into saturation. VBC_CORE is set
-in ldd_bias and has not been changed, so the tail's margin is open.
+in ldd_bias, and it was raised there by about 100 mV (``Mvbc_core_diode`` narrowed to W = 0.75 um).
+At code 15 the core tail now keeps 66 to 109 mV and its cascode 61 to 302 mV over the five corners
+(``make bias-margins``, schematic, table in ``doc/bias_margins.rst``).
+
+Strong-inversion pfet mirror starved the gain stage at ss_cold
+--------------------------------------------------------------
+
+The first matched bias ran every mirror at a gm/Id near 5 per volt. The pfet_01v8 threshold is
+1.12 V at ss and -40 C, so the pfet diode at 1.6 mA needed 1.30 V of Vsg and left only 0.41 V of
+VDD18 at 1.71 V for the nfet copy and its cascode, which need about 0.53 V at that gm/Id. The
+cascode of the copy sat 65 mV into triode and the copy read 13% low. The low-threshold pfet
+(pfet_01v8_lvt, 0.66 V at ss_cold) gave the nfets room but has 0.20 V of threshold at ff, 85 C,
+where its Vsg of 0.50 V cannot hold both the pfet and its cascode in saturation. The mirror keeps
+the standard pfet in moderate inversion with a large area (units of W = 72 um, L = 0.75 um) and
+runs the nfet pair at a gm/Id near 8 per volt, so that the nfet copy needs about 0.38 V.
+Operating points of ldd_bias alone with lumped loads at the five corners, scratch decks.
+
+Cascode gate of the gain stage waited for its own output
+--------------------------------------------------------
+
+vcn is fed by a pfet unit on pgate, and pgate falls only once the 16x copy conducts through its
+cascode on vcn. At ss_cold the lvt follower that lifts vcn during fast charge reached only 0.76 V,
+the copy stayed off for 35 ns, and the lines then overshot by up to 70%. A pfet pull-up on the
+inverted FC lifts vcn within 0.5 ns and a 9x copy of its diode, switched in with FC, holds it near
+its level.
+
+VBN_CORE charged past its level before VBC
+------------------------------------------
+
+The reference diode of VBN_CORE was cascoded by VBC, which takes 5 to 10 ns to charge its 2.3 pF
+with the cascode gates of every block. The DAC, on the fast pgate line, charged VBN_CORE to
+1.53 V meanwhile, and when VBC_CORE rose the core tail drew 36 mA (bias bench, tt, schematic).
+On vcn the diode came up early but with 0.21 V of Vds at ss_cold, 25 mV into saturation, and the
+core current read 5% high. The diode's cascode now has a gate line of its own, ``vcn_core``, from
+a unit on pgate into a diode at the density of the VBC_CORE diode, lifted and held during fast
+charge like vcn. The core current is within 0.9% of 16 mA at the five corners (ldd_bias alone).
+
+Fast VBN path overshot while VBC was low
+----------------------------------------
+
+The 4x fast diode of VBN was cascoded by VBC, like the main one. With VBC still low during fast
+charge the fast diode did not conduct, VBN rose to 1.26 V (+48%) and the ldd_gdrv sinks pulled
+the T2 gates to 2.06 V with the core still off, so a core device saw 2.01 V at wake-up (wake, tt).
+The fast diodes of VBN and VBC are now diode-connected devices of their own behind their FC
+switches, with no cascode, so they hold their line whether VBC is up or not.
+
+Fast diodes pulled below VSS at power-down entry
+------------------------------------------------
+
+With the fast diodes' gates on their lines, the fall of the line at power-down entry coupled the
+switched drain below VSS, and the hold device on ``vcn_fast_top`` saw 1.996 V across gate and
+drain (pdown, ff_hot, VDD18 1.89 V). As diodes of their own, their drains are not coupled to the
+falling line.
+
+Input switch leaked its reference trickle
+-----------------------------------------
+
+A pfet in parallel with the lvt input switch, added while ref_top sat near 0.96 V, leaked about
+0.35 uA from IREF into ref_top at ff, 85 C with VDD18 at 1.89 V, and IREF in power-down rose to
+1.15 uA against its limit of 1 uA (pdown, ff_hot). At the final sizing ref_top is 0.84 V at
+ss_cold and the lvt switch alone drops 16 mV, so the pfet was removed.
+
+Core current mismatch near 1%
+-----------------------------
+
+The first sizing gave 1.00% (one sigma) of core current over 30 fixed-seed samples of ldd_bias
+alone at tt with lumped loads. Enlarging one pair at a time by 16 times its area split that
+variance into 0.54% from the nfet pair, 0.69% from the pfet pair and 0.55% from the VBN_CORE
+reference with the core tail. The nfet pair was doubled in area (W = 28 um, L = 2.3 um), the pfet
+units grew from L = 0.5 um to 0.75 um, and the core tail and its reference went to L = 0.6 um.
+The same 30-sample run gives 0.71%. The figure with every block in place is the one of
+``make mismatch-sigma``.
+
+Bias lines follow the reference's own overshoot
+-----------------------------------------------
+
+The lines of the matched bias were judged by a block run of ldd_bias with its loads (``bias``
+bench). At 28 ns after EN, where the normal wake-up releases mute, VBN and VBN_CORE are 1.3% and
+1.9% high at tt and VBC 6% high, against 2%. The IREF current of the bench's reference source is
+153 uA 1 ns after EN, 114 uA at 13 ns and 102 uA at 29 ns: its output device leaves triode when
+the macro closes the reference path, and its gate line recovers over about 10 ns. The lines follow
+it. VBC recovers slowest because its diode runs at 160 uA with 2.3 pF on it (4.8 ns at tt). With
+fast charge ending 4 ns after EN, the pfet gate line of 16 pF has not fallen (1.6 mA of the copy
+slews it in about 8 ns) and VBC_CORE has not started, so the lines are far from settled. Both rows
+stand in ``signoff/pending``.

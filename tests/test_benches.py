@@ -29,5 +29,8 @@ def test_sequencer_of_each_macro_bench(deck):
 
 
 @pytest.mark.parametrize("deck", sorted(set(DECKS) - set(MACRO_BENCHES)), ids=lambda path: path.stem)
-def test_block_bench_writes_no_raw_file(deck):
-    assert not re.search(r"(?im)^\s*write\b", deck.read_text())
+def test_block_bench_writes_a_raw_file_only_of_saved_nodes(deck):
+    text = deck.read_text()
+    if re.search(r"(?im)^\s*write\b", text):
+        assert re.search(r"(?m)^save v\(", text)
+        assert re.search(rf"(?m)^write {deck.stem}\.raw$", text)

@@ -39,3 +39,30 @@ def test_missing_and_garbled_logs_fail(tmp_path):
 def test_corners_with_other_devices_fail():
     with pytest.raises(MeasurementError):
         table({"tt": {"load": 0.1, "least_v": 0.1}, "ss_cold": {"copy": 0.1, "least_v": 0.1}}, "make", "abc")
+
+
+def line_log(path, taus):
+    text = ""
+    for name, (normal, fast) in taus.items():
+        for strength, tau in (("normal", normal), ("fast", fast)):
+            text += f"line_{name}_{strength}_pf = 2\nline_{name}_{strength}_ms = {2 / tau}\nline_{name}_{strength}_ns = {tau}\n"
+    path.write_text(text)
+    return path
+
+
+def test_line_time_constants_per_corner(tmp_path):
+    from ldd.margin_table import line_table, read_lines
+    runs = {"tt": read_lines(line_log(tmp_path / "tt.log", {"vbn": (4.0, 0.5), "pgate": (1.0, 1.0)})),
+            "ss_cold": read_lines(line_log(tmp_path / "ss.log", {"vbn": (8.0, 1.0), "pgate": (2.0, 2.0)}))}
+    rows = line_table(runs).splitlines()
+    vbn = rows.index("   * - vbn")
+    assert rows[vbn + 1:vbn + 5] == ["     - 2.00", "     - 0.50 / 4.00", "     - 4.00 / 0.50", "     - 8.00 / 1.00"]
+
+
+def test_line_without_time_constant_fails(tmp_path):
+    from ldd.margin_table import read_lines
+    (tmp_path / "short.log").write_text("line_vbn_normal_pf = 2\nline_vbn_normal_ms = 1\n")
+    with pytest.raises(MeasurementError):
+        read_lines(tmp_path / "short.log")
+    with pytest.raises(MeasurementError):
+        read_lines(tmp_path / "absent.log")
