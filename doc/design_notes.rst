@@ -448,3 +448,20 @@ On the cascoded ldd_bias the reference overshoots after BIAS_EN (VBN 8% high at 
 to 56% high at ss_cold when mute is released), and the core line no longer pushes VBN. The model
 gained the reference's overshoot and lost the coupling, and ss_cold stays 2.49 ns out after
 three attempts (``signoff/pending``).
+
+Cascode mid-nodes below VSS in power-down
+-----------------------------------------
+
+In power-down VBN and VBC are pulled to VSS, which turns off both the tail device and the cascode
+of a tail, and the node between them is held by nothing. The fall of the two lines couples that
+node below VSS through the gate capacitance of both devices. ``casc`` of ldd_predrv and
+``tail_mid`` of ldd_gdrv were kicked to about -0.2 V at power-down entry, and 200 ns later they
+were still at -0.18 V at tt, -0.22 V at ss_cold and -0.10 V at ff_hot with VDD18 at 1.89 V,
+recovering by leakage alone over microseconds (pdown bench, ``signoff sim``, schematic). A node
+left below VSS adds its depth to the voltage across its cascode at the next wake-up, which is how
+a cascode once reached 1.98 V. Each of the two nodes now has a keep-alive from KEEP (W = 0.42 um,
+L = 6 um), as the nodes of ldd_inbuf have, and ldd_predrv takes KEEP as a port. The kick at entry
+is unchanged, but both nodes are back above -0.1 V within about 140 ns of the fall of EN, and
+200 ns after it the lower of the two is ``casc`` at -0.074 V (ss_cold). In a burst each
+keep-alive adds 40 to 48 nA to its tail (operating points of the device alone at the five
+corners, with KEEP at its level in the burst).
