@@ -69,12 +69,6 @@ C {lab_pin.sym} 230 300 0 0 {name=l32 lab=KEEP}
 C {lab_pin.sym} 270 330 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 270 300 0 1 {name=l34 lab=VSS}
 T {1/200 of the IREF diode, 0.5 uA keep-alive through both diodes} 290 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 450 0 0 {name=Mhold W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 270 420 0 1 {name=l51 lab=tail_mid}
-C {lab_pin.sym} 230 450 0 0 {name=l52 lab=KEEP}
-C {lab_pin.sym} 270 480 0 1 {name=l53 lab=VSS}
-C {lab_pin.sym} 270 450 0 1 {name=l54 lab=VSS}
-T {keep-alive for tail_mid, which the fall of VBN and VBC left 0.22 V below VSS through power-down. Adds about 45 nA to the tail in a burst.} 290 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -300 0 0 {name=Mstanding_cascode_p W=40 L=0.5 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l35 lab=shift_p}
 C {lab_pin.sym} 880 -300 0 0 {name=l36 lab=VDD18}
@@ -99,3 +93,9 @@ C {lab_pin.sym} 1280 -150 0 0 {name=l48 lab=VBN}
 C {lab_pin.sym} 1320 -120 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1320 -150 0 1 {name=l50 lab=VSS}
 T {as Mstanding_p} 1340 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 450 0 0 {name=Mhold W=0.42 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 420 0 1 {name=l51 lab=tail_mid}
+C {lab_pin.sym} 230 450 0 0 {name=l52 lab=KEEP}
+C {lab_pin.sym} 270 480 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 270 450 0 1 {name=l54 lab=VSS}
+T {keep-alive for tail_mid, which the fall of VBN and VBC left 0.22 V below VSS through power-down. Adds about 45 nA to the tail in a burst.} 290 460 0 0 0.2 0.2 {}
