@@ -79,13 +79,13 @@ C {lab_pin.sym} 280 0 0 0 {name=l34 lab=ref_top}
 C {lab_pin.sym} 320 30 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 320 0 0 1 {name=l36 lab=VSS}
 T {16x Mreference, 1.6 mA} 340 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 150 0 0 {name=Mload W=1440 L=0.75 nf=160 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 150 0 0 {name=Mload W=720 L=0.75 nf=80 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 120 0 1 {name=l37 lab=VDD18}
 C {lab_pin.sym} 280 150 0 0 {name=l38 lab=pgate}
 C {lab_pin.sym} 320 180 0 1 {name=l39 lab=load_mid}
 C {lab_pin.sym} 320 150 0 1 {name=l40 lab=VDD18}
-T {pfet diode, 20 units of 80 uA, 1080 um2} 340 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=Mload_cascode W=1440 L=0.18 nf=160 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pfet diode, 20 units of 80 uA, 1080 um2, two halves so that no instance is wider than the model bins} 340 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=Mload_cascode W=720 L=0.18 nf=80 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l41 lab=load_mid}
 C {lab_pin.sym} 280 300 0 0 {name=l42 lab=vcp}
 C {lab_pin.sym} 320 330 0 1 {name=l43 lab=pgate}
