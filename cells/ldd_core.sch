@@ -63,6 +63,14 @@ C {lab_pin.sym} 230 300 0 0 {name=l26 lab=KEEP}
 C {lab_pin.sym} 270 330 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 270 300 0 1 {name=l28 lab=VSS}
 T {1/100 of the IREF diode, 1 uA keep-alive through both stacks} 290 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 450 0 0 {name=Mhold_tail_mid W=0.84 L=1.05 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 420 0 1 {name=l45 lab=tail_mid}
+C {lab_pin.sym} 230 450 0 0 {name=l46 lab=KEEP}
+C {lab_pin.sym} 270 480 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 270 450 0 1 {name=l48 lab=VSS}
+T {holds tail_mid near VSS in power-down, which the fall of VBN_CORE and VBC takes 0.16 V below it.
+2x Mkeep: back above -0.05 V 126 ns after the fall at tt with KEEP at 0.6 V (0.9 us at L 6).
+Under 1 uA from the tail in a burst} 290 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 -300 0 0 {name=Mbleed_cascode_p W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l29 lab=MIDP}
 C {lab_pin.sym} 880 -300 0 0 {name=l30 lab=VDD18}

@@ -519,3 +519,99 @@ margin at no corner. On the schematic with the L = 0.3 um tail the same decks ga
 78 mV at both currents. With VBC_CORE 80 mV higher the extracted decks give at least 54 mV at
 code 15 at every corner, and the cascode stays at least 132 mV into saturation. VBC_CORE is set
 in ldd_bias and has not been changed, so the tail's margin is open.
+
+tail_mid of ldd_core below VSS in power-down
+--------------------------------------------
+
+In power-down VBN_CORE and VBC are pulled to VSS, and tail_mid, the node between the tail cascode
+and the modulation tail, was left floating. The fall of the two gates couples it below VSS, and
+the pdown bench read -0.105 V on it through power-down at ff_hot with VDD18 at 1.89 V, beyond the
+-0.1 V that ``pdown.lowest_node_v`` allows. tail_mid now has a hold device on KEEP, as the nodes of
+ldd_inbuf and ldd_gdrv have (``Mhold_tail_mid``, gate KEEP, drain tail_mid, source VSS). With
+tail_mid below VSS it conducts from VSS and pulls the node back.
+
+A hold of W = 0.42 um and L = 6 um was too weak for the size of tail_mid and took 0.9 us to bring
+it back above -0.05 V at tt. The hold is now 0.84/1.05 um, twice the core's keep-alive device.
+In a burst, with tail_mid near 0.4 V, it takes 0.26 uA from the tail at tt and 0.76 uA at ff_hot,
+less than 0.005 percent of the 16 mA. The figures below come from a copy of ``benches/core.sp``
+with one core, its P side on, in which VBN_CORE, VBC and VBN fall from 0.9 V, 1.25 V and 0.85 V to
+0 in 1 ns and KEEP is held at 0.6 V. Times are counted from the start of the fall, and ff_hot is
+ff at 85 C with both supplies 5 percent high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold
+     - Netlist
+     - Corner
+     - Lowest
+     - 200 ns after the fall
+     - Back above -0.05 V
+   * - none
+     - schematic
+     - tt
+     - -0.163 V
+     - -0.147 V
+     - not within 2 us
+   * - none
+     - schematic
+     - ff_hot
+     - -0.144 V
+     - -0.092 V
+     - 850 ns
+   * - 0.42/6 um
+     - schematic
+     - tt
+     - -0.161 V
+     - -0.112 V
+     - 916 ns
+   * - 0.42/6 um
+     - schematic
+     - ff_hot
+     - -0.143 V
+     - -0.072 V
+     - 356 ns
+   * - 0.84/1.05 um
+     - schematic
+     - tt
+     - -0.162 V
+     - -0.032 V
+     - 126 ns
+   * - 0.84/1.05 um
+     - schematic
+     - ff_hot
+     - -0.144 V
+     - -0.012 V
+     - 71 ns
+   * - none
+     - extracted layout
+     - tt
+     - -0.111 V
+     - -0.084 V
+     - not within 2 us
+   * - none
+     - extracted layout
+     - ff_hot
+     - -0.091 V
+     - -0.054 V
+     - 320 ns
+   * - 0.84/1.05 um
+     - extracted layout
+     - tt
+     - -0.110 V
+     - -0.029 V
+     - 89 ns
+   * - 0.84/1.05 um
+     - extracted layout
+     - ff_hot
+     - -0.090 V
+     - -0.011 V
+     - 28 ns
+
+The lowest point is reached at the end of the edge and hardly depends on the hold, because it is
+set by the charge that the falling gates couple into the node. Even a 100/0.15 um hold, which
+takes 57 uA in a burst, leaves -0.112 V at tt (schematic). The pdown bench's window after
+power-down entry begins 200 ns after EN falls, and there the hold keeps tail_mid above -0.05 V.
+At ss_cold with KEEP at 0.745 V, the level of the keep-alive diode (0.5/1.05 um) at 0.66 uA and
+-40 C, tail_mid is at -0.006 V 200 ns after the fall (schematic). The pdown bench itself has not
+been rerun on the new core.

@@ -71,7 +71,10 @@ lines join the two halves of MIDP and of MIDN and take each mid node out to its 
 is placed at the side of the T rows: the nfet_g5v0d10v5 cascode in its own guard ring (Magic writes
 the thick-oxide marker around its medium-voltage layers), then the bleed device, whose gate is
 taken down to the VBN line on a metal 3 riser. The keep-alive device sits left of the T1 row on an
-extension of the TAIL strip. VDD18 reaches both cascode gates on one metal 4 line.
+extension of the TAIL strip, and the tail_mid hold (0.84/1.05 um) stands beside it on the same
+KEEP gate line and VSS path. Its drain is taken down on a metal 3 riser to the cascode's source
+strip, which is tail_mid, beyond the outermost tail_mid strap. VDD18 reaches both cascode gates on
+one metal 4 line.
 
 Every port, VBN_CORE among them, and every net that a bench or the stress measurement reads (MIDP,
 MIDN, TAIL, tail_mid, bleed_p, bleed_n) is labelled on metal in the top cell. The ports are
@@ -304,10 +307,10 @@ taken from the GDS.
 Extraction
 ----------
 
-signoff's own extraction of this layout is flat and unmerged, with 505 transistors, one a finger.
+signoff's own extraction of this layout is flat and unmerged, with 506 transistors, one a finger.
 ``layout/extract.tcl`` runs the same Magic extraction with ``ext2spice merge conservative``, which
-joins parallel fingers of equal size into one device with M, and gives 14 devices: the 11 of the
-schematic and three groups of dummies. It keeps all 90 coupling and ground capacitors, 1073.6 fF
+joins parallel fingers of equal size into one device with M, and gives 15 devices: the 12 of the
+schematic and three groups of dummies. It keeps all 90 coupling and ground capacitors, 1076.2 fF
 in all, the same total as signoff's own extraction. The layout is flattened before it is
 extracted (see the design notes). signoff/ldd.toml runs every bench of the macro on this netlist,
 and signoff/ldd_core.toml signs it off. ngspice gives all copies of a merged device one mismatch
@@ -372,7 +375,7 @@ termination.
      - ff_hot
    * - differential DC swing, extracted layout
      - at least 1.44 V
-     - 1.583 V
+     - 1.584 V
      - 1.573 V
      - 1.597 V
    * - differential DC swing, schematic
@@ -386,7 +389,7 @@ spread over the corners, which stays within 2.5 percent of the target, and still
 quarter of the tail is lost. Figures come from ``signoff sim signoff/ldd_core.toml core`` at
 each corner, with and without ``--schematic``.
 
-A whole ``signoff run signoff/ldd_core.toml`` ends in SIGNOFF PASS and takes 32 s, 50 s of CPU
+A whole ``signoff run signoff/ldd_core.toml`` ends in SIGNOFF PASS and takes 34 s, 49 s of CPU
 time. It includes the planted layout fault, ``tests/faults/mid_join_sign.patch``, in which the
-second via of the MIDP join lands on the first half again. The lvs check catches it, with 11
-nfet_01v8 in the layout against 9 in the schematic.
+second via of the MIDP join lands on the first half again. The lvs check catches it, with 12
+nfet_01v8 in the layout against 10 in the schematic.

@@ -332,6 +332,16 @@ rect m1 -34.6 -11.21 -33.555 -10.79
 rect m1 -34.6 -13.6 -34.1 -10.79
 tie -34.55 -13.47 -34.15 -13.23
 
+# tail_mid hold on the KEEP pad, drain down to the cascode's source strip
+mos xhold nfet_01v8 -36.2 -11.0 {w 0.84 l 1.05 nf 1 guard 0}
+rect m1 -35.645 -11.21 -34.6 -10.79
+rect m1 -36.5 -10.42 -35.9 -9.6
+rect m1 -36.5 -10.0 -32.7 -9.6
+rect m1 -37.9 -11.35 -36.755 -10.65
+rect m2 -37.9 -11.35 -37.2 -10.65
+rect {via1 via2} -37.8 -11.25 -37.3 -10.75
+strap -37.9 -37.2 -21.55 -10.65 {-21.55 -19.05}
+
 # ports and probed nets
 
 set index 0
