@@ -8,7 +8,7 @@ T {ldd_bias} 0 -1000 0 0 0.6 0.6 {}
 T {EN high: IREF enters the cascoded diode, a 16x copy takes 1.6 mA to the pfet diode, and every pfet copy is cascoded, so each mirror drain sits at the Vds of its reference.} 0 -940 0 0 0.25 0.25 {}
 T {The DAC sources 80 uA x (10 + code) into 16 core tail units on VBN_CORE, so the core tail of 160 units carries 8 mA + 0.8 mA x code.} 0 -910 0 0 0.25 0.25 {}
 T {EN low: the path opens, IREF rises towards VDD18, and only the trickle through Rtrickle flows. ref_top is parked on the tap, near its on level.} 0 -880 0 0 0.25 0.25 {}
-T {FC high: vcn is lifted and vcp dropped, and 4x copies charge VBN and VBC. Each fast diode is a diode of its own behind its switch, so no falling line pulls its drain below VSS. VBC_CORE follows a VBN replica, so the core tail starts after the ldd_gdrv sinks.} 0 -850 0 0 0.25 0.25 {}
+T {FC high: vcn is lifted and vcp dropped, and 4x copies charge VBN and VBC. VBC_CORE follows a VBN replica, so the core tail starts after the ldd_gdrv sinks.} 0 -850 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -700 0 0 {name=p1 lab=IREF}
 C {ipin.sym} -400 -670 0 0 {name=p2 lab=EN}
 C {ipin.sym} -400 -640 0 0 {name=p3 lab=FC}
@@ -369,7 +369,7 @@ C {lab_pin.sym} 2120 450 0 1 {name=l224 lab=VSS}
 T {switch} 2140 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=Mvcn_fast_diode W=43.2 L=2.3 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l225 lab=vcn_fast_top}
-C {lab_pin.sym} 2080 600 0 0 {name=l226 lab=vcn_fast_top}
+C {lab_pin.sym} 2080 600 0 0 {name=l226 lab=vcn}
 C {lab_pin.sym} 2120 630 0 1 {name=l227 lab=VSS}
 C {lab_pin.sym} 2120 600 0 1 {name=l228 lab=VSS}
 T {9x Mvcn_diode, holds vcn near its level} 2140 610 0 0 0.2 0.2 {}
@@ -405,7 +405,7 @@ C {lab_pin.sym} 2120 1350 0 1 {name=l248 lab=VSS}
 T {switch} 2140 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=Mvcn_core_fast_diode W=6 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1470 0 1 {name=l249 lab=vcn_core_fast_top}
-C {lab_pin.sym} 2080 1500 0 0 {name=l250 lab=vcn_core_fast_top}
+C {lab_pin.sym} 2080 1500 0 0 {name=l250 lab=vcn_core}
 C {lab_pin.sym} 2120 1530 0 1 {name=l251 lab=VSS}
 C {lab_pin.sym} 2120 1500 0 1 {name=l252 lab=VSS}
 T {9x Mvcn_core_diode, holds vcn_core near its level} 2140 1510 0 0 0.2 0.2 {}
@@ -460,10 +460,10 @@ C {lab_pin.sym} 2420 150 0 1 {name=l284 lab=VSS}
 T {switch} 2440 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=Mfast_tail W=96 L=0.3 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l285 lab=fast_reference_top}
-C {lab_pin.sym} 2380 300 0 0 {name=l286 lab=fast_reference_top}
+C {lab_pin.sym} 2380 300 0 0 {name=l286 lab=VBN}
 C {lab_pin.sym} 2420 330 0 1 {name=l287 lab=VSS}
 C {lab_pin.sym} 2420 300 0 1 {name=l288 lab=VSS}
-T {16 tail units as a diode of its own, no cascode, so VBN is held whether VBC is up or not} 2440 310 0 0 0.2 0.2 {}
+T {16 tail units, no cascode, so VBN is held whether VBC is up or not} 2440 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 450 0 0 {name=Mfast_vbc_source W=150 L=0.3 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 420 0 1 {name=l289 lab=VDD18}
 C {lab_pin.sym} 2380 450 0 0 {name=l290 lab=pgate}
@@ -484,7 +484,7 @@ C {lab_pin.sym} 2420 750 0 1 {name=l300 lab=VSS}
 T {switch} 2440 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=Mfast_vbc_diode W=6.4 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 1 {name=l301 lab=fast_diode_top}
-C {lab_pin.sym} 2380 900 0 0 {name=l302 lab=fast_diode_top}
+C {lab_pin.sym} 2380 900 0 0 {name=l302 lab=VBC}
 C {lab_pin.sym} 2420 930 0 1 {name=l303 lab=VSS}
 C {lab_pin.sym} 2420 900 0 1 {name=l304 lab=VSS}
 T {4x Mvbc_diode} 2440 910 0 0 0.2 0.2 {}
@@ -553,111 +553,153 @@ T {holds the node at VSS in power-down} 3040 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 750 0 0 {name=Mhold_fast_reference_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 720 0 1 {name=l345 lab=fast_reference_top}
 C {lab_pin.sym} 2980 750 0 0 {name=l346 lab=en_n}
-C {lab_pin.sym} 3020 780 0 1 {name=l347 lab=VSS}
+C {lab_pin.sym} 3020 780 0 1 {name=l347 lab=VBN}
 C {lab_pin.sym} 3020 750 0 1 {name=l348 lab=VSS}
-T {holds the node at VSS in power-down} 3040 760 0 0 0.2 0.2 {}
+T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=Mhold_fast_diode_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 870 0 1 {name=l349 lab=fast_diode_top}
 C {lab_pin.sym} 2980 900 0 0 {name=l350 lab=en_n}
-C {lab_pin.sym} 3020 930 0 1 {name=l351 lab=VSS}
+C {lab_pin.sym} 3020 930 0 1 {name=l351 lab=VBC}
 C {lab_pin.sym} 3020 900 0 1 {name=l352 lab=VSS}
-T {holds the node at VSS in power-down} 3040 910 0 0 0.2 0.2 {}
+T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1050 0 0 {name=Mhold_vcn_fast_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1020 0 1 {name=l353 lab=vcn_fast_top}
 C {lab_pin.sym} 2980 1050 0 0 {name=l354 lab=en_n}
-C {lab_pin.sym} 3020 1080 0 1 {name=l355 lab=VSS}
+C {lab_pin.sym} 3020 1080 0 1 {name=l355 lab=vcn}
 C {lab_pin.sym} 3020 1050 0 1 {name=l356 lab=VSS}
-T {holds the node at VSS in power-down} 3040 1060 0 0 0.2 0.2 {}
+T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=Mhold_vcn_core_fast_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1170 0 1 {name=l357 lab=vcn_core_fast_top}
 C {lab_pin.sym} 2980 1200 0 0 {name=l358 lab=en_n}
-C {lab_pin.sym} 3020 1230 0 1 {name=l359 lab=VSS}
+C {lab_pin.sym} 3020 1230 0 1 {name=l359 lab=vcn_core}
 C {lab_pin.sym} 3020 1200 0 1 {name=l360 lab=VSS}
-T {holds the node at VSS in power-down} 3040 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1350 0 0 {name=Mhold_load_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1320 0 1 {name=l361 lab=VDD18}
-C {lab_pin.sym} 2980 1350 0 0 {name=l362 lab=EN}
-C {lab_pin.sym} 3020 1380 0 1 {name=l363 lab=load_mid}
-C {lab_pin.sym} 3020 1350 0 1 {name=l364 lab=VDD18}
-T {holds the node at VDD18 in power-down} 3040 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1500 0 0 {name=Mhold_vbn_source_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1470 0 1 {name=l365 lab=VDD18}
-C {lab_pin.sym} 2980 1500 0 0 {name=l366 lab=EN}
-C {lab_pin.sym} 3020 1530 0 1 {name=l367 lab=vbn_source_mid}
-C {lab_pin.sym} 3020 1500 0 1 {name=l368 lab=VDD18}
-T {holds the node at VDD18 in power-down} 3040 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1650 0 0 {name=Mhold_vbc_source_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1620 0 1 {name=l369 lab=VDD18}
-C {lab_pin.sym} 2980 1650 0 0 {name=l370 lab=EN}
-C {lab_pin.sym} 3020 1680 0 1 {name=l371 lab=vbc_source_mid}
-C {lab_pin.sym} 3020 1650 0 1 {name=l372 lab=VDD18}
-T {holds the node at VDD18 in power-down} 3040 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1800 0 0 {name=Mhold_core_load_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1770 0 1 {name=l373 lab=VDD18}
-C {lab_pin.sym} 2980 1800 0 0 {name=l374 lab=EN}
-C {lab_pin.sym} 3020 1830 0 1 {name=l375 lab=core_load_mid}
-C {lab_pin.sym} 3020 1800 0 1 {name=l376 lab=VDD18}
-T {holds the node at VDD18 in power-down} 3040 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1950 0 0 {name=Mhold_vbc_core_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1920 0 1 {name=l377 lab=VDD18}
-C {lab_pin.sym} 2980 1950 0 0 {name=l378 lab=EN}
-C {lab_pin.sym} 3020 1980 0 1 {name=l379 lab=vbc_core_mid}
-C {lab_pin.sym} 3020 1950 0 1 {name=l380 lab=VDD18}
-T {holds the node at VDD18 in power-down} 3040 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2100 0 0 {name=Mhold_dac_base_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1350 0 0 {name=Mhold_dac_base_drain W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1320 0 1 {name=l361 lab=dac_base_drain}
+C {lab_pin.sym} 2980 1350 0 0 {name=l362 lab=en_n}
+C {lab_pin.sym} 3020 1380 0 1 {name=l363 lab=VBN_CORE}
+C {lab_pin.sym} 3020 1350 0 1 {name=l364 lab=VSS}
+T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1500 0 0 {name=Mhold_dac_bit0_drain W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1470 0 1 {name=l365 lab=dac_bit0_drain}
+C {lab_pin.sym} 2980 1500 0 0 {name=l366 lab=en_n}
+C {lab_pin.sym} 3020 1530 0 1 {name=l367 lab=VBN_CORE}
+C {lab_pin.sym} 3020 1500 0 1 {name=l368 lab=VSS}
+T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1650 0 0 {name=Mhold_dac_bit1_drain W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1620 0 1 {name=l369 lab=dac_bit1_drain}
+C {lab_pin.sym} 2980 1650 0 0 {name=l370 lab=en_n}
+C {lab_pin.sym} 3020 1680 0 1 {name=l371 lab=VBN_CORE}
+C {lab_pin.sym} 3020 1650 0 1 {name=l372 lab=VSS}
+T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1800 0 0 {name=Mhold_dac_bit2_drain W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1770 0 1 {name=l373 lab=dac_bit2_drain}
+C {lab_pin.sym} 2980 1800 0 0 {name=l374 lab=en_n}
+C {lab_pin.sym} 3020 1830 0 1 {name=l375 lab=VBN_CORE}
+C {lab_pin.sym} 3020 1800 0 1 {name=l376 lab=VSS}
+T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1950 0 0 {name=Mhold_dac_bit3_drain W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1920 0 1 {name=l377 lab=dac_bit3_drain}
+C {lab_pin.sym} 2980 1950 0 0 {name=l378 lab=en_n}
+C {lab_pin.sym} 3020 1980 0 1 {name=l379 lab=VBN_CORE}
+C {lab_pin.sym} 3020 1950 0 1 {name=l380 lab=VSS}
+T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2100 0 0 {name=Mhold_load_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 2070 0 1 {name=l381 lab=VDD18}
 C {lab_pin.sym} 2980 2100 0 0 {name=l382 lab=EN}
-C {lab_pin.sym} 3020 2130 0 1 {name=l383 lab=dac_base_mid}
+C {lab_pin.sym} 3020 2130 0 1 {name=l383 lab=load_mid}
 C {lab_pin.sym} 3020 2100 0 1 {name=l384 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2250 0 0 {name=Mhold_dac_bit0_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2250 0 0 {name=Mhold_vbn_source_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 2220 0 1 {name=l385 lab=VDD18}
 C {lab_pin.sym} 2980 2250 0 0 {name=l386 lab=EN}
-C {lab_pin.sym} 3020 2280 0 1 {name=l387 lab=dac_bit0_mid}
+C {lab_pin.sym} 3020 2280 0 1 {name=l387 lab=vbn_source_mid}
 C {lab_pin.sym} 3020 2250 0 1 {name=l388 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2400 0 0 {name=Mhold_dac_bit1_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2400 0 0 {name=Mhold_vbc_source_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 2370 0 1 {name=l389 lab=VDD18}
 C {lab_pin.sym} 2980 2400 0 0 {name=l390 lab=EN}
-C {lab_pin.sym} 3020 2430 0 1 {name=l391 lab=dac_bit1_mid}
+C {lab_pin.sym} 3020 2430 0 1 {name=l391 lab=vbc_source_mid}
 C {lab_pin.sym} 3020 2400 0 1 {name=l392 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2550 0 0 {name=Mhold_dac_bit2_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2550 0 0 {name=Mhold_core_load_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 2520 0 1 {name=l393 lab=VDD18}
 C {lab_pin.sym} 2980 2550 0 0 {name=l394 lab=EN}
-C {lab_pin.sym} 3020 2580 0 1 {name=l395 lab=dac_bit2_mid}
+C {lab_pin.sym} 3020 2580 0 1 {name=l395 lab=core_load_mid}
 C {lab_pin.sym} 3020 2550 0 1 {name=l396 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2700 0 0 {name=Mhold_dac_bit3_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2700 0 0 {name=Mhold_vbc_core_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 2670 0 1 {name=l397 lab=VDD18}
 C {lab_pin.sym} 2980 2700 0 0 {name=l398 lab=EN}
-C {lab_pin.sym} 3020 2730 0 1 {name=l399 lab=dac_bit3_mid}
+C {lab_pin.sym} 3020 2730 0 1 {name=l399 lab=vbc_core_mid}
 C {lab_pin.sym} 3020 2700 0 1 {name=l400 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2850 0 0 {name=Mhold_fast_vbn_drain W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2820 0 1 {name=l401 lab=VDD18}
+C {lab_pin.sym} 2980 2850 0 0 {name=l402 lab=EN}
+C {lab_pin.sym} 3020 2880 0 1 {name=l403 lab=fast_vbn_drain}
+C {lab_pin.sym} 3020 2850 0 1 {name=l404 lab=VDD18}
+T {holds the node at VDD18 in power-down} 3040 2860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3000 0 0 {name=Mhold_fast_vbc_drain W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2970 0 1 {name=l405 lab=VDD18}
+C {lab_pin.sym} 2980 3000 0 0 {name=l406 lab=EN}
+C {lab_pin.sym} 3020 3030 0 1 {name=l407 lab=fast_vbc_drain}
+C {lab_pin.sym} 3020 3000 0 1 {name=l408 lab=VDD18}
+T {holds the node at VDD18 in power-down} 3040 3010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3150 0 0 {name=Mhold_dac_base_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 3120 0 1 {name=l409 lab=VDD18}
+C {lab_pin.sym} 2980 3150 0 0 {name=l410 lab=EN}
+C {lab_pin.sym} 3020 3180 0 1 {name=l411 lab=dac_base_mid}
+C {lab_pin.sym} 3020 3150 0 1 {name=l412 lab=VDD18}
+T {holds the node at VDD18 in power-down} 3040 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3300 0 0 {name=Mhold_dac_bit0_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 3270 0 1 {name=l413 lab=VDD18}
+C {lab_pin.sym} 2980 3300 0 0 {name=l414 lab=EN}
+C {lab_pin.sym} 3020 3330 0 1 {name=l415 lab=dac_bit0_mid}
+C {lab_pin.sym} 3020 3300 0 1 {name=l416 lab=VDD18}
+T {holds the node at VDD18 in power-down} 3040 3310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3450 0 0 {name=Mhold_dac_bit1_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 3420 0 1 {name=l417 lab=VDD18}
+C {lab_pin.sym} 2980 3450 0 0 {name=l418 lab=EN}
+C {lab_pin.sym} 3020 3480 0 1 {name=l419 lab=dac_bit1_mid}
+C {lab_pin.sym} 3020 3450 0 1 {name=l420 lab=VDD18}
+T {holds the node at VDD18 in power-down} 3040 3460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3600 0 0 {name=Mhold_dac_bit2_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 3570 0 1 {name=l421 lab=VDD18}
+C {lab_pin.sym} 2980 3600 0 0 {name=l422 lab=EN}
+C {lab_pin.sym} 3020 3630 0 1 {name=l423 lab=dac_bit2_mid}
+C {lab_pin.sym} 3020 3600 0 1 {name=l424 lab=VDD18}
+T {holds the node at VDD18 in power-down} 3040 3610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3750 0 0 {name=Mhold_dac_bit3_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 3720 0 1 {name=l425 lab=VDD18}
+C {lab_pin.sym} 2980 3750 0 0 {name=l426 lab=EN}
+C {lab_pin.sym} 3020 3780 0 1 {name=l427 lab=dac_bit3_mid}
+C {lab_pin.sym} 3020 3750 0 1 {name=l428 lab=VDD18}
+T {holds the node at VDD18 in power-down} 3040 3760 0 0 0.2 0.2 {}
 T {trickle and decoupling} 3300 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3300 -150 0 0 {name=Rtrickle_top L=1500 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 -180 0 1 {name=l401 lab=IREF}
-C {lab_pin.sym} 3300 -120 0 1 {name=l402 lab=tap}
-C {lab_pin.sym} 3280 -150 0 0 {name=l403 lab=VSS}
+C {lab_pin.sym} 3300 -180 0 1 {name=l429 lab=IREF}
+C {lab_pin.sym} 3300 -120 0 1 {name=l430 lab=tap}
+C {lab_pin.sym} 3280 -150 0 0 {name=l431 lab=VSS}
 T {1.4 Mohm, trickle of 0.5 to 0.8 uA from IREF at VDD18} 3340 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3300 0 0 0 {name=Rtrickle_bottom L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 -30 0 1 {name=l404 lab=tap}
-C {lab_pin.sym} 3300 30 0 1 {name=l405 lab=KEEP}
-C {lab_pin.sym} 3280 0 0 0 {name=l406 lab=VSS}
+C {lab_pin.sym} 3300 -30 0 1 {name=l432 lab=tap}
+C {lab_pin.sym} 3300 30 0 1 {name=l433 lab=KEEP}
+C {lab_pin.sym} 3280 0 0 0 {name=l434 lab=VSS}
 T {tap 12% of the way from KEEP to IREF, near ref_top's on level} 3340 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 150 0 0 {name=Cvbn model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 120 0 1 {name=l407 lab=VBN}
-C {lab_pin.sym} 3300 180 0 1 {name=l408 lab=VSS}
+C {lab_pin.sym} 3300 120 0 1 {name=l435 lab=VBN}
+C {lab_pin.sym} 3300 180 0 1 {name=l436 lab=VSS}
 T {1.8 pF} 3330 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 300 0 0 {name=Cvbc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 270 0 1 {name=l409 lab=VBC}
-C {lab_pin.sym} 3300 330 0 1 {name=l410 lab=VSS}
+C {lab_pin.sym} 3300 270 0 1 {name=l437 lab=VBC}
+C {lab_pin.sym} 3300 330 0 1 {name=l438 lab=VSS}
 T {1.8 pF} 3330 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 450 0 0 {name=Cvbc_core model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {lab_pin.sym} 3300 420 0 1 {name=l411 lab=VBC_CORE}
-C {lab_pin.sym} 3300 480 0 1 {name=l412 lab=VSS}
+C {lab_pin.sym} 3300 420 0 1 {name=l439 lab=VBC_CORE}
+C {lab_pin.sym} 3300 480 0 1 {name=l440 lab=VSS}
 T {3.6 pF, for the coupling of the 960 um core cascode} 3330 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 600 0 0 {name=Cfc model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 570 0 1 {name=l413 lab=FC}
-C {lab_pin.sym} 3300 630 0 1 {name=l414 lab=VSS}
+C {lab_pin.sym} 3300 570 0 1 {name=l441 lab=FC}
+C {lab_pin.sym} 3300 630 0 1 {name=l442 lab=VSS}
 T {0.2 pF on FC. The fast-charge switch channels push FC above VDD18 while the lines charge.} 3330 600 0 0 0.2 0.2 {}
