@@ -121,7 +121,7 @@ C {lab_pin.sym} 620 270 0 1 {name=l61 lab=VDD18}
 C {lab_pin.sym} 580 300 0 0 {name=l62 lab=pgate}
 C {lab_pin.sym} 620 330 0 1 {name=l63 lab=dac_bit0_mid}
 C {lab_pin.sym} 620 300 0 1 {name=l64 lab=VDD18}
-T {1 Mload unit, 1 unit, 0.8 mA of the core} 640 310 0 0 0.2 0.2 {}
+T {1 Mload unit, 0.8 mA of the core} 640 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=Mdac_bit0_cascode W=72 L=0.18 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 420 0 1 {name=l65 lab=dac_bit0_mid}
 C {lab_pin.sym} 580 450 0 0 {name=l66 lab=vcp}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 620 1020 0 1 {name=l81 lab=VDD18}
 C {lab_pin.sym} 580 1050 0 0 {name=l82 lab=pgate}
 C {lab_pin.sym} 620 1080 0 1 {name=l83 lab=dac_bit1_mid}
 C {lab_pin.sym} 620 1050 0 1 {name=l84 lab=VDD18}
-T {2 Mload units, 2 units, 1.6 mA of the core} 640 1060 0 0 0.2 0.2 {}
+T {2 Mload units, 1.6 mA of the core} 640 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=Mdac_bit1_cascode W=144 L=0.18 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 1 {name=l85 lab=dac_bit1_mid}
 C {lab_pin.sym} 580 1200 0 0 {name=l86 lab=vcp}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 620 1770 0 1 {name=l101 lab=VDD18}
 C {lab_pin.sym} 580 1800 0 0 {name=l102 lab=pgate}
 C {lab_pin.sym} 620 1830 0 1 {name=l103 lab=dac_bit2_mid}
 C {lab_pin.sym} 620 1800 0 1 {name=l104 lab=VDD18}
-T {4 Mload units, 4 units, 3.2 mA of the core} 640 1810 0 0 0.2 0.2 {}
+T {4 Mload units, 3.2 mA of the core} 640 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1950 0 0 {name=Mdac_bit2_cascode W=288 L=0.18 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1920 0 1 {name=l105 lab=dac_bit2_mid}
 C {lab_pin.sym} 580 1950 0 0 {name=l106 lab=vcp}
@@ -211,7 +211,7 @@ C {lab_pin.sym} 620 2520 0 1 {name=l121 lab=VDD18}
 C {lab_pin.sym} 580 2550 0 0 {name=l122 lab=pgate}
 C {lab_pin.sym} 620 2580 0 1 {name=l123 lab=dac_bit3_mid}
 C {lab_pin.sym} 620 2550 0 1 {name=l124 lab=VDD18}
-T {8 Mload units, 8 units, 6.4 mA of the core} 640 2560 0 0 0.2 0.2 {}
+T {8 Mload units, 6.4 mA of the core} 640 2560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 2700 0 0 {name=Mdac_bit3_cascode W=576 L=0.18 nf=64 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2670 0 1 {name=l125 lab=dac_bit3_mid}
 C {lab_pin.sym} 580 2700 0 0 {name=l126 lab=vcp}
