@@ -224,6 +224,19 @@ if margin < least
 let least = margin
 end
 echo margin_least_v = $&least
+* gm/Id of the devices that set the core current's mismatch
+let ratio = abs(@m.xbias.xmreference.msky130_fd_pr__nfet_01v8[gm]) / abs(@m.xbias.xmreference.msky130_fd_pr__nfet_01v8[id])
+echo gm_over_id_reference = $&ratio
+let ratio = abs(@m.xbias.xmcopy.msky130_fd_pr__nfet_01v8[gm]) / abs(@m.xbias.xmcopy.msky130_fd_pr__nfet_01v8[id])
+echo gm_over_id_copy = $&ratio
+let ratio = abs(@m.xbias.xmload.msky130_fd_pr__pfet_01v8[gm]) / abs(@m.xbias.xmload.msky130_fd_pr__pfet_01v8[id])
+echo gm_over_id_load = $&ratio
+let ratio = abs(@m.xbias.xmdac_base.msky130_fd_pr__pfet_01v8[gm]) / abs(@m.xbias.xmdac_base.msky130_fd_pr__pfet_01v8[id])
+echo gm_over_id_dac_base = $&ratio
+let ratio = abs(@m.xbias.xmtail_core_reference.msky130_fd_pr__nfet_01v8[gm]) / abs(@m.xbias.xmtail_core_reference.msky130_fd_pr__nfet_01v8[id])
+echo gm_over_id_tail_core_reference = $&ratio
+let ratio = abs(@m.xcore.xmtail.msky130_fd_pr__nfet_01v8[gm]) / abs(@m.xcore.xmtail.msky130_fd_pr__nfet_01v8[id])
+echo gm_over_id_core_tail = $&ratio
 let supply = v(vdd18)
 set vdd_level = "$&supply"
 * each line's gate capacitance over the gm of its diodes

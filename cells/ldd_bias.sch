@@ -294,19 +294,19 @@ C {lab_pin.sym} 1520 180 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 1520 150 0 1 {name=l176 lab=VSS}
 T {VBC near VBN + 0.35 V} 1540 160 0 0 0.2 0.2 {}
 T {core cascode bias} 1800 -280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=Mcore_replica W=4.8 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=Mcore_replica W=9.6 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -180 0 1 {name=l177 lab=pgate_core}
 C {lab_pin.sym} 1780 -150 0 0 {name=l178 lab=VBN}
 C {lab_pin.sym} 1820 -120 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 1820 -150 0 1 {name=l180 lab=VSS}
-T {0.8 tail unit on VBN, so VBC_CORE follows the ldd_gdrv sinks} 1840 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mcore_load W=72 L=0.75 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {1.6 tail units on VBN, so VBC_CORE follows the ldd_gdrv sinks} 1840 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mcore_load W=144 L=0.75 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l181 lab=VDD18}
 C {lab_pin.sym} 1780 0 0 0 {name=l182 lab=pgate_core}
 C {lab_pin.sym} 1820 30 0 1 {name=l183 lab=core_load_mid}
 C {lab_pin.sym} 1820 0 0 1 {name=l184 lab=VDD18}
-T {pfet diode, one unit} 1840 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 150 0 0 {name=Mcore_load_cascode W=72 L=0.18 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pfet diode, two units} 1840 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 150 0 0 {name=Mcore_load_cascode W=144 L=0.18 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 120 0 1 {name=l185 lab=core_load_mid}
 C {lab_pin.sym} 1780 150 0 0 {name=l186 lab=vcp}
 C {lab_pin.sym} 1820 180 0 1 {name=l187 lab=pgate_core}
@@ -318,24 +318,24 @@ C {lab_pin.sym} 1780 300 0 0 {name=l190 lab=EN}
 C {lab_pin.sym} 1820 330 0 1 {name=l191 lab=pgate_core}
 C {lab_pin.sym} 1820 300 0 1 {name=l192 lab=VDD18}
 T {holds the mirror off} 1840 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 450 0 0 {name=Mvbc_core_source W=576 L=0.75 nf=64 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 450 0 0 {name=Mvbc_core_source W=576 L=0.75 nf=64 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 420 0 1 {name=l193 lab=VDD18}
 C {lab_pin.sym} 1780 450 0 0 {name=l194 lab=pgate_core}
 C {lab_pin.sym} 1820 480 0 1 {name=l195 lab=vbc_core_mid}
 C {lab_pin.sym} 1820 450 0 1 {name=l196 lab=VDD18}
-T {8 units, 640 uA} 1840 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=Mvbc_core_cascode W=576 L=0.18 nf=64 mult=1 model=pfet_01v8 spiceprefix=X}
+T {16 units, 1.28 mA, so VBC_CORE charges its 4.7 pF in about 5 ns} 1840 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=Mvbc_core_cascode W=576 L=0.18 nf=64 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 1 {name=l197 lab=vbc_core_mid}
 C {lab_pin.sym} 1780 600 0 0 {name=l198 lab=vcp}
 C {lab_pin.sym} 1820 630 0 1 {name=l199 lab=VBC_CORE}
 C {lab_pin.sym} 1820 600 0 1 {name=l200 lab=VDD18}
 T {cascode} 1840 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=Mvbc_core_diode W=0.75 L=0.3 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=Mvbc_core_diode W=0.75 L=0.3 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 720 0 1 {name=l201 lab=VBC_CORE}
 C {lab_pin.sym} 1780 750 0 0 {name=l202 lab=VBC_CORE}
 C {lab_pin.sym} 1820 780 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 1820 750 0 1 {name=l204 lab=VSS}
-T {8x, VBC_CORE settles 0.1 V above VBC for the core tail at L 0.6} 1840 760 0 0 0.2 0.2 {}
+T {16x, VBC_CORE settles 0.1 V above VBC for the core tail at L 0.6} 1840 760 0 0 0.2 0.2 {}
 T {cascode gates} 2100 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -150 0 0 {name=Mvcn_source W=72 L=0.75 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -180 0 1 {name=l205 lab=VDD18}
@@ -363,10 +363,10 @@ C {lab_pin.sym} 2120 300 0 1 {name=l220 lab=VDD18}
 T {lifts vcn within 0.5 ns while FC is high} 2140 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 450 0 0 {name=Mvcn_fast_switch W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 420 0 1 {name=l221 lab=vcn}
-C {lab_pin.sym} 2080 450 0 0 {name=l222 lab=FC}
+C {lab_pin.sym} 2080 450 0 0 {name=l222 lab=fc_late}
 C {lab_pin.sym} 2120 480 0 1 {name=l223 lab=vcn_fast_top}
 C {lab_pin.sym} 2120 450 0 1 {name=l224 lab=VSS}
-T {switch} 2140 460 0 0 0.2 0.2 {}
+T {switch, opens after the pull-up} 2140 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=Mvcn_fast_diode W=43.2 L=2.3 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l225 lab=vcn_fast_top}
 C {lab_pin.sym} 2080 600 0 0 {name=l226 lab=vcn}
@@ -399,10 +399,10 @@ C {lab_pin.sym} 2120 1200 0 1 {name=l244 lab=VDD18}
 T {lifts vcn_core while FC is high} 2140 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1350 0 0 {name=Mvcn_core_fast_switch W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1320 0 1 {name=l245 lab=vcn_core}
-C {lab_pin.sym} 2080 1350 0 0 {name=l246 lab=FC}
+C {lab_pin.sym} 2080 1350 0 0 {name=l246 lab=fc_late}
 C {lab_pin.sym} 2120 1380 0 1 {name=l247 lab=vcn_core_fast_top}
 C {lab_pin.sym} 2120 1350 0 1 {name=l248 lab=VSS}
-T {switch} 2140 1360 0 0 0.2 0.2 {}
+T {switch, opens after the pull-up} 2140 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=Mvcn_core_fast_diode W=6 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1470 0 1 {name=l249 lab=vcn_core_fast_top}
 C {lab_pin.sym} 2080 1500 0 0 {name=l250 lab=vcn_core}
@@ -454,10 +454,10 @@ C {lab_pin.sym} 2420 0 0 1 {name=l280 lab=VDD18}
 T {switch} 2440 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 150 0 0 {name=Mfast_switch_vbn W=40 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 120 0 1 {name=l281 lab=VBN}
-C {lab_pin.sym} 2380 150 0 0 {name=l282 lab=FC}
+C {lab_pin.sym} 2380 150 0 0 {name=l282 lab=fc_late}
 C {lab_pin.sym} 2420 180 0 1 {name=l283 lab=fast_reference_top}
 C {lab_pin.sym} 2420 150 0 1 {name=l284 lab=VSS}
-T {switch} 2440 160 0 0 0.2 0.2 {}
+T {switch, opens after the source's} 2440 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=Mfast_tail W=96 L=0.3 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l285 lab=fast_reference_top}
 C {lab_pin.sym} 2380 300 0 0 {name=l286 lab=VBN}
@@ -478,10 +478,10 @@ C {lab_pin.sym} 2420 600 0 1 {name=l296 lab=VDD18}
 T {switch} 2440 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 750 0 0 {name=Mfast_switch_vbc W=16 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 720 0 1 {name=l297 lab=VBC}
-C {lab_pin.sym} 2380 750 0 0 {name=l298 lab=FC}
+C {lab_pin.sym} 2380 750 0 0 {name=l298 lab=fc_late}
 C {lab_pin.sym} 2420 780 0 1 {name=l299 lab=fast_diode_top}
 C {lab_pin.sym} 2420 750 0 1 {name=l300 lab=VSS}
-T {switch} 2440 760 0 0 0.2 0.2 {}
+T {switch, opens after the source's} 2440 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=Mfast_vbc_diode W=6.4 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 1 {name=l301 lab=fast_diode_top}
 C {lab_pin.sym} 2380 900 0 0 {name=l302 lab=VBC}
@@ -513,193 +513,175 @@ C {lab_pin.sym} 2680 300 0 0 {name=l318 lab=FC}
 C {lab_pin.sym} 2720 330 0 1 {name=l319 lab=VSS}
 C {lab_pin.sym} 2720 300 0 1 {name=l320 lab=VSS}
 T {fast-charge inverter} 2740 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 450 0 0 {name=Minverter_late_p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 420 0 1 {name=l321 lab=VDD18}
+C {lab_pin.sym} 2680 450 0 0 {name=l322 lab=fc_n}
+C {lab_pin.sym} 2720 480 0 1 {name=l323 lab=fc_late}
+C {lab_pin.sym} 2720 450 0 1 {name=l324 lab=VDD18}
+T {second inverter, so the diodes' switches open after the sources'} 2740 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 600 0 0 {name=Minverter_late_n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 570 0 1 {name=l325 lab=fc_late}
+C {lab_pin.sym} 2680 600 0 0 {name=l326 lab=fc_n}
+C {lab_pin.sym} 2720 630 0 1 {name=l327 lab=VSS}
+C {lab_pin.sym} 2720 600 0 1 {name=l328 lab=VSS}
+T {second inverter} 2740 610 0 0 0.2 0.2 {}
 T {power-down clamps and holds} 3000 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -150 0 0 {name=Mclamp_vbn W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -180 0 1 {name=l321 lab=VBN}
-C {lab_pin.sym} 2980 -150 0 0 {name=l322 lab=en_n}
-C {lab_pin.sym} 3020 -120 0 1 {name=l323 lab=VSS}
-C {lab_pin.sym} 3020 -150 0 1 {name=l324 lab=VSS}
+C {lab_pin.sym} 3020 -180 0 1 {name=l329 lab=VBN}
+C {lab_pin.sym} 2980 -150 0 0 {name=l330 lab=en_n}
+C {lab_pin.sym} 3020 -120 0 1 {name=l331 lab=VSS}
+C {lab_pin.sym} 3020 -150 0 1 {name=l332 lab=VSS}
 T {power-down clamp} 3040 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=Mclamp_vbc W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 1 {name=l325 lab=VBC}
-C {lab_pin.sym} 2980 0 0 0 {name=l326 lab=en_n}
-C {lab_pin.sym} 3020 30 0 1 {name=l327 lab=VSS}
-C {lab_pin.sym} 3020 0 0 1 {name=l328 lab=VSS}
+C {lab_pin.sym} 3020 -30 0 1 {name=l333 lab=VBC}
+C {lab_pin.sym} 2980 0 0 0 {name=l334 lab=en_n}
+C {lab_pin.sym} 3020 30 0 1 {name=l335 lab=VSS}
+C {lab_pin.sym} 3020 0 0 1 {name=l336 lab=VSS}
 T {power-down clamp} 3040 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 150 0 0 {name=Mclamp_vbn_core W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 120 0 1 {name=l329 lab=VBN_CORE}
-C {lab_pin.sym} 2980 150 0 0 {name=l330 lab=en_n}
-C {lab_pin.sym} 3020 180 0 1 {name=l331 lab=VSS}
-C {lab_pin.sym} 3020 150 0 1 {name=l332 lab=VSS}
+C {lab_pin.sym} 3020 120 0 1 {name=l337 lab=VBN_CORE}
+C {lab_pin.sym} 2980 150 0 0 {name=l338 lab=en_n}
+C {lab_pin.sym} 3020 180 0 1 {name=l339 lab=VSS}
+C {lab_pin.sym} 3020 150 0 1 {name=l340 lab=VSS}
 T {power-down clamp} 3040 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=Mclamp_vbc_core W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 270 0 1 {name=l333 lab=VBC_CORE}
-C {lab_pin.sym} 2980 300 0 0 {name=l334 lab=en_n}
-C {lab_pin.sym} 3020 330 0 1 {name=l335 lab=VSS}
-C {lab_pin.sym} 3020 300 0 1 {name=l336 lab=VSS}
+C {lab_pin.sym} 3020 270 0 1 {name=l341 lab=VBC_CORE}
+C {lab_pin.sym} 2980 300 0 0 {name=l342 lab=en_n}
+C {lab_pin.sym} 3020 330 0 1 {name=l343 lab=VSS}
+C {lab_pin.sym} 3020 300 0 1 {name=l344 lab=VSS}
 T {power-down clamp} 3040 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 450 0 0 {name=Mhold_reference_mid W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 420 0 1 {name=l337 lab=reference_mid}
-C {lab_pin.sym} 2980 450 0 0 {name=l338 lab=en_n}
-C {lab_pin.sym} 3020 480 0 1 {name=l339 lab=VSS}
-C {lab_pin.sym} 3020 450 0 1 {name=l340 lab=VSS}
+C {lab_pin.sym} 3020 420 0 1 {name=l345 lab=reference_mid}
+C {lab_pin.sym} 2980 450 0 0 {name=l346 lab=en_n}
+C {lab_pin.sym} 3020 480 0 1 {name=l347 lab=VSS}
+C {lab_pin.sym} 3020 450 0 1 {name=l348 lab=VSS}
 T {holds the node at VSS in power-down} 3040 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=Mhold_core_reference_mid W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 570 0 1 {name=l341 lab=core_reference_mid}
-C {lab_pin.sym} 2980 600 0 0 {name=l342 lab=en_n}
-C {lab_pin.sym} 3020 630 0 1 {name=l343 lab=VSS}
-C {lab_pin.sym} 3020 600 0 1 {name=l344 lab=VSS}
+C {lab_pin.sym} 3020 570 0 1 {name=l349 lab=core_reference_mid}
+C {lab_pin.sym} 2980 600 0 0 {name=l350 lab=en_n}
+C {lab_pin.sym} 3020 630 0 1 {name=l351 lab=VSS}
+C {lab_pin.sym} 3020 600 0 1 {name=l352 lab=VSS}
 T {holds the node at VSS in power-down} 3040 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 750 0 0 {name=Mhold_fast_reference_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 720 0 1 {name=l345 lab=fast_reference_top}
-C {lab_pin.sym} 2980 750 0 0 {name=l346 lab=en_n}
-C {lab_pin.sym} 3020 780 0 1 {name=l347 lab=VBN}
-C {lab_pin.sym} 3020 750 0 1 {name=l348 lab=VSS}
+C {lab_pin.sym} 3020 720 0 1 {name=l353 lab=fast_reference_top}
+C {lab_pin.sym} 2980 750 0 0 {name=l354 lab=en_n}
+C {lab_pin.sym} 3020 780 0 1 {name=l355 lab=VBN}
+C {lab_pin.sym} 3020 750 0 1 {name=l356 lab=VSS}
 T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 900 0 0 {name=Mhold_fast_diode_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 870 0 1 {name=l349 lab=fast_diode_top}
-C {lab_pin.sym} 2980 900 0 0 {name=l350 lab=en_n}
-C {lab_pin.sym} 3020 930 0 1 {name=l351 lab=VBC}
-C {lab_pin.sym} 3020 900 0 1 {name=l352 lab=VSS}
+C {lab_pin.sym} 3020 870 0 1 {name=l357 lab=fast_diode_top}
+C {lab_pin.sym} 2980 900 0 0 {name=l358 lab=en_n}
+C {lab_pin.sym} 3020 930 0 1 {name=l359 lab=VBC}
+C {lab_pin.sym} 3020 900 0 1 {name=l360 lab=VSS}
 T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1050 0 0 {name=Mhold_vcn_fast_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1020 0 1 {name=l353 lab=vcn_fast_top}
-C {lab_pin.sym} 2980 1050 0 0 {name=l354 lab=en_n}
-C {lab_pin.sym} 3020 1080 0 1 {name=l355 lab=vcn}
-C {lab_pin.sym} 3020 1050 0 1 {name=l356 lab=VSS}
+C {lab_pin.sym} 3020 1020 0 1 {name=l361 lab=vcn_fast_top}
+C {lab_pin.sym} 2980 1050 0 0 {name=l362 lab=en_n}
+C {lab_pin.sym} 3020 1080 0 1 {name=l363 lab=vcn}
+C {lab_pin.sym} 3020 1050 0 1 {name=l364 lab=VSS}
 T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=Mhold_vcn_core_fast_top W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1170 0 1 {name=l357 lab=vcn_core_fast_top}
-C {lab_pin.sym} 2980 1200 0 0 {name=l358 lab=en_n}
-C {lab_pin.sym} 3020 1230 0 1 {name=l359 lab=vcn_core}
-C {lab_pin.sym} 3020 1200 0 1 {name=l360 lab=VSS}
+C {lab_pin.sym} 3020 1170 0 1 {name=l365 lab=vcn_core_fast_top}
+C {lab_pin.sym} 2980 1200 0 0 {name=l366 lab=en_n}
+C {lab_pin.sym} 3020 1230 0 1 {name=l367 lab=vcn_core}
+C {lab_pin.sym} 3020 1200 0 1 {name=l368 lab=VSS}
 T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1350 0 0 {name=Mhold_dac_base_drain W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1320 0 1 {name=l361 lab=dac_base_drain}
-C {lab_pin.sym} 2980 1350 0 0 {name=l362 lab=en_n}
-C {lab_pin.sym} 3020 1380 0 1 {name=l363 lab=VBN_CORE}
-C {lab_pin.sym} 3020 1350 0 1 {name=l364 lab=VSS}
-T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1500 0 0 {name=Mhold_dac_bit0_drain W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1470 0 1 {name=l365 lab=dac_bit0_drain}
-C {lab_pin.sym} 2980 1500 0 0 {name=l366 lab=en_n}
-C {lab_pin.sym} 3020 1530 0 1 {name=l367 lab=VBN_CORE}
-C {lab_pin.sym} 3020 1500 0 1 {name=l368 lab=VSS}
-T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1650 0 0 {name=Mhold_dac_bit1_drain W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1620 0 1 {name=l369 lab=dac_bit1_drain}
-C {lab_pin.sym} 2980 1650 0 0 {name=l370 lab=en_n}
-C {lab_pin.sym} 3020 1680 0 1 {name=l371 lab=VBN_CORE}
-C {lab_pin.sym} 3020 1650 0 1 {name=l372 lab=VSS}
-T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1800 0 0 {name=Mhold_dac_bit2_drain W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1770 0 1 {name=l373 lab=dac_bit2_drain}
-C {lab_pin.sym} 2980 1800 0 0 {name=l374 lab=en_n}
-C {lab_pin.sym} 3020 1830 0 1 {name=l375 lab=VBN_CORE}
-C {lab_pin.sym} 3020 1800 0 1 {name=l376 lab=VSS}
-T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1950 0 0 {name=Mhold_dac_bit3_drain W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1920 0 1 {name=l377 lab=dac_bit3_drain}
-C {lab_pin.sym} 2980 1950 0 0 {name=l378 lab=en_n}
-C {lab_pin.sym} 3020 1980 0 1 {name=l379 lab=VBN_CORE}
-C {lab_pin.sym} 3020 1950 0 1 {name=l380 lab=VSS}
-T {ties the node to its clamped line in power-down, so no hold device sees the line's fall at entry} 3040 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2100 0 0 {name=Mhold_load_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2070 0 1 {name=l381 lab=VDD18}
-C {lab_pin.sym} 2980 2100 0 0 {name=l382 lab=EN}
-C {lab_pin.sym} 3020 2130 0 1 {name=l383 lab=load_mid}
-C {lab_pin.sym} 3020 2100 0 1 {name=l384 lab=VDD18}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1350 0 0 {name=Mhold_load_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1320 0 1 {name=l369 lab=VDD18}
+C {lab_pin.sym} 2980 1350 0 0 {name=l370 lab=EN}
+C {lab_pin.sym} 3020 1380 0 1 {name=l371 lab=load_mid}
+C {lab_pin.sym} 3020 1350 0 1 {name=l372 lab=VDD18}
+T {holds the node at VDD18 in power-down} 3040 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1500 0 0 {name=Mhold_vbn_source_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1470 0 1 {name=l373 lab=VDD18}
+C {lab_pin.sym} 2980 1500 0 0 {name=l374 lab=EN}
+C {lab_pin.sym} 3020 1530 0 1 {name=l375 lab=vbn_source_mid}
+C {lab_pin.sym} 3020 1500 0 1 {name=l376 lab=VDD18}
+T {holds the node at VDD18 in power-down} 3040 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1650 0 0 {name=Mhold_vbc_source_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1620 0 1 {name=l377 lab=VDD18}
+C {lab_pin.sym} 2980 1650 0 0 {name=l378 lab=EN}
+C {lab_pin.sym} 3020 1680 0 1 {name=l379 lab=vbc_source_mid}
+C {lab_pin.sym} 3020 1650 0 1 {name=l380 lab=VDD18}
+T {holds the node at VDD18 in power-down} 3040 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1800 0 0 {name=Mhold_core_load_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1770 0 1 {name=l381 lab=VDD18}
+C {lab_pin.sym} 2980 1800 0 0 {name=l382 lab=EN}
+C {lab_pin.sym} 3020 1830 0 1 {name=l383 lab=core_load_mid}
+C {lab_pin.sym} 3020 1800 0 1 {name=l384 lab=VDD18}
+T {holds the node at VDD18 in power-down} 3040 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1950 0 0 {name=Mhold_vbc_core_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1920 0 1 {name=l385 lab=VDD18}
+C {lab_pin.sym} 2980 1950 0 0 {name=l386 lab=EN}
+C {lab_pin.sym} 3020 1980 0 1 {name=l387 lab=vbc_core_mid}
+C {lab_pin.sym} 3020 1950 0 1 {name=l388 lab=VDD18}
+T {holds the node at VDD18 in power-down} 3040 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2100 0 0 {name=Mhold_fast_vbn_drain W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2070 0 1 {name=l389 lab=VDD18}
+C {lab_pin.sym} 2980 2100 0 0 {name=l390 lab=EN}
+C {lab_pin.sym} 3020 2130 0 1 {name=l391 lab=fast_vbn_drain}
+C {lab_pin.sym} 3020 2100 0 1 {name=l392 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2250 0 0 {name=Mhold_vbn_source_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2220 0 1 {name=l385 lab=VDD18}
-C {lab_pin.sym} 2980 2250 0 0 {name=l386 lab=EN}
-C {lab_pin.sym} 3020 2280 0 1 {name=l387 lab=vbn_source_mid}
-C {lab_pin.sym} 3020 2250 0 1 {name=l388 lab=VDD18}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2250 0 0 {name=Mhold_fast_vbc_drain W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2220 0 1 {name=l393 lab=VDD18}
+C {lab_pin.sym} 2980 2250 0 0 {name=l394 lab=EN}
+C {lab_pin.sym} 3020 2280 0 1 {name=l395 lab=fast_vbc_drain}
+C {lab_pin.sym} 3020 2250 0 1 {name=l396 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2400 0 0 {name=Mhold_vbc_source_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2370 0 1 {name=l389 lab=VDD18}
-C {lab_pin.sym} 2980 2400 0 0 {name=l390 lab=EN}
-C {lab_pin.sym} 3020 2430 0 1 {name=l391 lab=vbc_source_mid}
-C {lab_pin.sym} 3020 2400 0 1 {name=l392 lab=VDD18}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2400 0 0 {name=Mhold_dac_base_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2370 0 1 {name=l397 lab=VDD18}
+C {lab_pin.sym} 2980 2400 0 0 {name=l398 lab=EN}
+C {lab_pin.sym} 3020 2430 0 1 {name=l399 lab=dac_base_mid}
+C {lab_pin.sym} 3020 2400 0 1 {name=l400 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2550 0 0 {name=Mhold_core_load_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2520 0 1 {name=l393 lab=VDD18}
-C {lab_pin.sym} 2980 2550 0 0 {name=l394 lab=EN}
-C {lab_pin.sym} 3020 2580 0 1 {name=l395 lab=core_load_mid}
-C {lab_pin.sym} 3020 2550 0 1 {name=l396 lab=VDD18}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2550 0 0 {name=Mhold_dac_bit0_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2520 0 1 {name=l401 lab=VDD18}
+C {lab_pin.sym} 2980 2550 0 0 {name=l402 lab=EN}
+C {lab_pin.sym} 3020 2580 0 1 {name=l403 lab=dac_bit0_mid}
+C {lab_pin.sym} 3020 2550 0 1 {name=l404 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2700 0 0 {name=Mhold_vbc_core_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2670 0 1 {name=l397 lab=VDD18}
-C {lab_pin.sym} 2980 2700 0 0 {name=l398 lab=EN}
-C {lab_pin.sym} 3020 2730 0 1 {name=l399 lab=vbc_core_mid}
-C {lab_pin.sym} 3020 2700 0 1 {name=l400 lab=VDD18}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2700 0 0 {name=Mhold_dac_bit1_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2670 0 1 {name=l405 lab=VDD18}
+C {lab_pin.sym} 2980 2700 0 0 {name=l406 lab=EN}
+C {lab_pin.sym} 3020 2730 0 1 {name=l407 lab=dac_bit1_mid}
+C {lab_pin.sym} 3020 2700 0 1 {name=l408 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2850 0 0 {name=Mhold_fast_vbn_drain W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2820 0 1 {name=l401 lab=VDD18}
-C {lab_pin.sym} 2980 2850 0 0 {name=l402 lab=EN}
-C {lab_pin.sym} 3020 2880 0 1 {name=l403 lab=fast_vbn_drain}
-C {lab_pin.sym} 3020 2850 0 1 {name=l404 lab=VDD18}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2850 0 0 {name=Mhold_dac_bit2_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2820 0 1 {name=l409 lab=VDD18}
+C {lab_pin.sym} 2980 2850 0 0 {name=l410 lab=EN}
+C {lab_pin.sym} 3020 2880 0 1 {name=l411 lab=dac_bit2_mid}
+C {lab_pin.sym} 3020 2850 0 1 {name=l412 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 2860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 3000 0 0 {name=Mhold_fast_vbc_drain W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 2970 0 1 {name=l405 lab=VDD18}
-C {lab_pin.sym} 2980 3000 0 0 {name=l406 lab=EN}
-C {lab_pin.sym} 3020 3030 0 1 {name=l407 lab=fast_vbc_drain}
-C {lab_pin.sym} 3020 3000 0 1 {name=l408 lab=VDD18}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3000 0 0 {name=Mhold_dac_bit3_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2970 0 1 {name=l413 lab=VDD18}
+C {lab_pin.sym} 2980 3000 0 0 {name=l414 lab=EN}
+C {lab_pin.sym} 3020 3030 0 1 {name=l415 lab=dac_bit3_mid}
+C {lab_pin.sym} 3020 3000 0 1 {name=l416 lab=VDD18}
 T {holds the node at VDD18 in power-down} 3040 3010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 3150 0 0 {name=Mhold_dac_base_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 3120 0 1 {name=l409 lab=VDD18}
-C {lab_pin.sym} 2980 3150 0 0 {name=l410 lab=EN}
-C {lab_pin.sym} 3020 3180 0 1 {name=l411 lab=dac_base_mid}
-C {lab_pin.sym} 3020 3150 0 1 {name=l412 lab=VDD18}
-T {holds the node at VDD18 in power-down} 3040 3160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 3300 0 0 {name=Mhold_dac_bit0_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 3270 0 1 {name=l413 lab=VDD18}
-C {lab_pin.sym} 2980 3300 0 0 {name=l414 lab=EN}
-C {lab_pin.sym} 3020 3330 0 1 {name=l415 lab=dac_bit0_mid}
-C {lab_pin.sym} 3020 3300 0 1 {name=l416 lab=VDD18}
-T {holds the node at VDD18 in power-down} 3040 3310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 3450 0 0 {name=Mhold_dac_bit1_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 3420 0 1 {name=l417 lab=VDD18}
-C {lab_pin.sym} 2980 3450 0 0 {name=l418 lab=EN}
-C {lab_pin.sym} 3020 3480 0 1 {name=l419 lab=dac_bit1_mid}
-C {lab_pin.sym} 3020 3450 0 1 {name=l420 lab=VDD18}
-T {holds the node at VDD18 in power-down} 3040 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 3600 0 0 {name=Mhold_dac_bit2_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 3570 0 1 {name=l421 lab=VDD18}
-C {lab_pin.sym} 2980 3600 0 0 {name=l422 lab=EN}
-C {lab_pin.sym} 3020 3630 0 1 {name=l423 lab=dac_bit2_mid}
-C {lab_pin.sym} 3020 3600 0 1 {name=l424 lab=VDD18}
-T {holds the node at VDD18 in power-down} 3040 3610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 3750 0 0 {name=Mhold_dac_bit3_mid W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 3720 0 1 {name=l425 lab=VDD18}
-C {lab_pin.sym} 2980 3750 0 0 {name=l426 lab=EN}
-C {lab_pin.sym} 3020 3780 0 1 {name=l427 lab=dac_bit3_mid}
-C {lab_pin.sym} 3020 3750 0 1 {name=l428 lab=VDD18}
-T {holds the node at VDD18 in power-down} 3040 3760 0 0 0.2 0.2 {}
 T {trickle and decoupling} 3300 -280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3300 -150 0 0 {name=Rtrickle_top L=1500 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 -180 0 1 {name=l429 lab=IREF}
-C {lab_pin.sym} 3300 -120 0 1 {name=l430 lab=tap}
-C {lab_pin.sym} 3280 -150 0 0 {name=l431 lab=VSS}
+C {lab_pin.sym} 3300 -180 0 1 {name=l417 lab=IREF}
+C {lab_pin.sym} 3300 -120 0 1 {name=l418 lab=tap}
+C {lab_pin.sym} 3280 -150 0 0 {name=l419 lab=VSS}
 T {1.4 Mohm, trickle of 0.5 to 0.8 uA from IREF at VDD18} 3340 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3300 0 0 0 {name=Rtrickle_bottom L=200 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 -30 0 1 {name=l432 lab=tap}
-C {lab_pin.sym} 3300 30 0 1 {name=l433 lab=KEEP}
-C {lab_pin.sym} 3280 0 0 0 {name=l434 lab=VSS}
+C {lab_pin.sym} 3300 -30 0 1 {name=l420 lab=tap}
+C {lab_pin.sym} 3300 30 0 1 {name=l421 lab=KEEP}
+C {lab_pin.sym} 3280 0 0 0 {name=l422 lab=VSS}
 T {tap 12% of the way from KEEP to IREF, near ref_top's on level} 3340 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 150 0 0 {name=Cvbn model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 120 0 1 {name=l435 lab=VBN}
-C {lab_pin.sym} 3300 180 0 1 {name=l436 lab=VSS}
+C {lab_pin.sym} 3300 120 0 1 {name=l423 lab=VBN}
+C {lab_pin.sym} 3300 180 0 1 {name=l424 lab=VSS}
 T {1.8 pF} 3330 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 300 0 0 {name=Cvbc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 270 0 1 {name=l437 lab=VBC}
-C {lab_pin.sym} 3300 330 0 1 {name=l438 lab=VSS}
+C {lab_pin.sym} 3300 270 0 1 {name=l425 lab=VBC}
+C {lab_pin.sym} 3300 330 0 1 {name=l426 lab=VSS}
 T {1.8 pF} 3330 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 450 0 0 {name=Cvbc_core model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {lab_pin.sym} 3300 420 0 1 {name=l439 lab=VBC_CORE}
-C {lab_pin.sym} 3300 480 0 1 {name=l440 lab=VSS}
+C {lab_pin.sym} 3300 420 0 1 {name=l427 lab=VBC_CORE}
+C {lab_pin.sym} 3300 480 0 1 {name=l428 lab=VSS}
 T {3.6 pF, for the coupling of the 960 um core cascode} 3330 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 600 0 0 {name=Cfc model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 570 0 1 {name=l441 lab=FC}
-C {lab_pin.sym} 3300 630 0 1 {name=l442 lab=VSS}
+C {lab_pin.sym} 3300 570 0 1 {name=l429 lab=FC}
+C {lab_pin.sym} 3300 630 0 1 {name=l430 lab=VSS}
 T {0.2 pF on FC. The fast-charge switch channels push FC above VDD18 while the lines charge.} 3330 600 0 0 0.2 0.2 {}

@@ -2,8 +2,8 @@ ldd_top burst-mode laser-driver output macro
 ============================================
 
 ldd_top is the output stage of a GE-PON ONU burst-mode laser driver on sky130. It takes a
-1.25 Gb/s CML data stream in the 1.8 V domain and sinks a switched modulation current of about
-16 mA from two open-drain outputs, each returned through the package to a 50 ohm termination on
+1.25 Gb/s CML data stream in the 1.8 V domain and sinks a switched modulation current, set by
+the static pins IMOD[3:0] from 8 mA to 20 mA in steps of 0.8 mA, from two open-drain outputs, each returned through the package to a 50 ohm termination on
 the 3.3 V supply. Between bursts it powers down to a few microamperes, and it wakes within 40 ns
 of its enable under the control of its own wake-up sequencer.
 
@@ -32,8 +32,9 @@ Block diagram
                   |                           +----------+
    CLK, EN,  +---------+ bias_en, fast_charge +----------+ vbn, vbc, keep
    RST_N --->| ldd_seq |--------------------->| ldd_bias |---------------> every tail
-             +---------+                      +----------+
-                                                  ^ IREF
+             +---------+                      +----------+ vbn_core, vbc_core
+                                                ^      ^  ---------------> core tail
+                                             IREF   IMOD[3:0]
 
 Pins
 ----
@@ -61,6 +62,11 @@ Pins
      - in
      - 1.8 V CMOS
      - asynchronous reset of the sequencer, active low
+   * - IMOD3 to IMOD0
+     - in
+     - 1.8 V CMOS, static
+     - modulation current code, IMOD3 the most significant bit: 8 mA + 0.8 mA x code at 100 uA of
+       IREF, 16 mA at code 10. Change the code while EN is low.
    * - IREF
      - in
      - analog
@@ -111,7 +117,7 @@ simulation goes beyond them, so no margin above them is claimed.
      - 0
      - V
      - the T1 gates fall to VSS and T1 stands off the whole of VDD33
-   * - DINP, DINN, CLK, EN, RST_N
+   * - DINP, DINN, CLK, EN, RST_N, IMOD3 to IMOD0
      - 0
      - VDD18
      - V

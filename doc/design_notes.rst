@@ -591,6 +591,40 @@ units grew from L = 0.5 um to 0.75 um, and the core tail and its reference went 
 The same 30-sample run gives 0.71%. The figure with every block in place is the one of
 ``make mismatch-sigma``.
 
+By the kit's threshold mismatch alone (Avt of 3.356 mV um for nfet_01v8 and 5.856 mV um for
+pfet_01v8) and the gm/Id of each pair at tt (``make bias-margins``, code 15), the final sizing gives
+the estimate below. The sampled figure is higher because the kit also draws a mismatch of the
+current factor, and the cascodes and the split of the DAC into branches add their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Areas
+     - sigma of Vt difference
+     - gm/Id
+     - sigma of current
+   * - IREF diode, 16x copy
+     - 64 um2, 1030 um2
+     - 0.43 mV
+     - 7.5 per V
+     - 0.32%
+   * - pfet diode, DAC at code 10
+     - 1080 um2, 1080 um2
+     - 0.25 mV
+     - 11.1 per V
+     - 0.28%
+   * - VBN_CORE reference, core tail
+     - 57.6 um2, 576 um2
+     - 0.46 mV
+     - 5.6 per V
+     - 0.26%
+   * - chain
+     -
+     -
+     -
+     - 0.50%
+
 Bias lines follow the reference's own overshoot
 -----------------------------------------------
 

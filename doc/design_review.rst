@@ -156,8 +156,8 @@ unless a run on the extracted core is named.
        0.2 uA from KEEP, a new port of the block. The peak at that point is now 1.910 V. The
        power-down current rises by about 1 uA. Other nodes that are left to leakage in
        power-down (the tail sources of ldd_predrv and ldd_gdrv, ``tail_mid`` of ldd_core and
-       three inner nodes of ldd_bias) settle 0.1 to 0.2 V below VSS and stress no device, so they
-       were left as they are.
+       three inner nodes of ldd_bias) settled 0.1 to 0.2 V below VSS and stressed no device, so
+       they were left then. Each is now held (E4 below).
      - Row ``stress_pdown_high_supply`` of ``signoff/ldd.toml`` (ff_hot at VDD18 1.89 V, sharing
        the pd_current run), and the crossings x4 and x6.
    * - C2
@@ -310,3 +310,104 @@ below are from the run named in the README unless another run is named.
        absolute path and checks it. The README shows a short wake-up deck in plain ngspice,
        which exits 1 when the outputs do not switch.
      - ``tests/test_export.py``, which runs that deck at tt with and without the compiled model.
+
+Review of the matched bias and the programmable modulation current
+------------------------------------------------------------------
+
+A review of the run that closed the power-down reference read its netlists and waveforms and ran
+operating points, wake and pdown runs of its own. A second reader worked the changed plan for the
+matched bias, IMOD and the fast wake-up by hand and by a few operating points. The cases below are
+those that the matched bias and IMOD answer. The reference's recovery, the fast wake-up, the export
+in plain SPICE and the model's agreement are answered with the fast wake-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E2
+     - The six tt samples' eyes spread from 1.545 to 1.713 V. By the kit's mismatch parameters the
+       core tail's sigma was 3.8%, half of it from the VBN unit reference of 1.8 um2.
+     - medium
+     - The core tail has a line of its own, VBN_CORE, from a chain sized by area: a 64 um2 IREF
+       diode with a 16x copy, a pfet pair of 1080 um2 a side, and 16 core tail units of W 6 um,
+       L 0.6 um against the core's 160. The core tail moved to L = 0.6 um with it.
+     - ``swing_settled_mismatch`` (six tt samples within 5% of 1.6 V), and the 30-sample table of
+       ``make mismatch-sigma`` (``doc/mismatch_sigma.rst``).
+   * - E3
+     - ss_cold. The VBC_CORE pfet copy ran at four times the density of the 100 uA pfets under the
+       shared vcp and sat 13 mV into triode.
+     - medium
+     - Every pfet copy runs at the density of the pfet diode, vcp is set from a diode that leaves
+       0.2 to 0.3 V across the sources, and the core's cascode lines sit 0.1 V above VBC for the
+       longer core tail.
+     - ``make bias-margins`` (``doc/bias_margins.rst``): every mirror and cascode device of ldd_bias
+       and the core tail at least 50 mV into saturation at the five corners, code 15.
+   * - E4
+     - pdown at ss_cold, VDD18 1.89 V. Cascode mid-nodes of ldd_bias, ldd_predrv and ldd_gdrv sat
+       at -0.13 to -0.28 V through power-down.
+     - medium
+     - Keep-alives from KEEP on the mid-nodes of ldd_predrv, ldd_gdrv and ldd_core's tail_mid,
+       switches to VSS or to their clamped line in ldd_bias, and pfet holds to VDD18 on the pfet
+       mid-nodes.
+     - ``lowest_node_pdown`` and its mismatch and high-supply rows, at least -0.1 V.
+   * - E5
+     - pdown at ff_cold, VDD18 1.89 V: IREF took 0.818 uA in power-down, against 0.811 uA at ff_hot,
+       where the row ran.
+     - low
+     - The row runs at both.
+     - ``iref_power_down_high_supply`` at ff_cold and ff_hot.
+   * - E10
+     - IREF at twice its value at tt: 31.2 mA a side and 1.965 V across T2 at wake-up. No range of
+       IREF was stated.
+     - medium
+     - The datasheet gives the modulation current per code and per microampere of IREF, and IREF's
+       tolerance; the code-15 rows run with IREF 10% high.
+     - ``imod_eye_code15``, ``imod_rise_code15``, ``imod_fall_code15`` and ``imod_stress_code15``
+       with ``iref_scale = 1.1``.
+   * - E12
+     - The lock's out-of-reach records were text, and signoff reads each as the path of a record.
+     - low
+     - One record file an attempt under ``doc/attempts/``, named by the lock.
+     - ``stress_pdown``, ``stress_pdown_mismatch`` and ``stress_pdown_high_supply``, reported as
+       unmet and out of reach.
+   * - N1
+     - A pfet pair sized by area on the 100 uA diode holds about 40 pF on 0.9 mS and would not wake
+       in 40 ns.
+     - high
+     - The gain is in the nfet stage. ref_top holds 6.7 pF on 0.75 mS and is parked on a tap of the
+       trickle resistor near its on level; the pfet line holds 16 pF on 18 mS.
+     - The line table of ``make bias-margins``, ``wake_time`` and its mismatch row, and the
+       ``bias`` bench's rows ``bias_lines_normal`` and ``bias_lines_fast`` (pending).
+   * - N3
+     - The active-power line for CML and bias was 13 mW, against 18 to 19 mW.
+     - low
+     - The budget is restated. The matched bias draws about 3.8 mA more than the former one.
+     - ``power`` at tt.
+   * - M1
+     - A FAST burst at tt and ss_cold. VBC_CORE charged its 5.1 pF at the normal rate, and no core
+       current flowed for 8 ns.
+     - high
+     - VBN_CORE's reference has an early cascode line of its own with fast charge, VBN and VBC
+       have 4x fast paths, and VBC_CORE still follows a VBN replica, so the core current starts
+       after the ldd_gdrv currents.
+     - ``bias_core_lag`` (at least 2 ns); ``bias_lines_fast`` (pending); the FAST wake rows are
+       not built yet.
+   * - M2
+     - Code 15 at ss_cold: half a step is 2% of 20 mA, and the untrimmed chain's absolute error
+       is several times that.
+     - high
+     - Linearity and gain are held apart: steps, integral error after endpoint correction and the
+       full-scale current, from operating points of all 16 codes, with cascoded DAC branches.
+     - ``imod_step_min``, ``imod_step_max`` and ``imod_integral_error`` at every corner and on the
+       samples, ``imod_full_scale`` at every corner; the planted DAC fault is caught by
+       ``imod_step_min``.
+   * - M3
+     - ff, 85 C, VDD18 1.89 V: the keep-alives are 2.1 uA, not 1.5 uA.
+     - low
+     - The budget is restated. Keep-alives were added on three mid-nodes (E4).
+     - ``pd_current`` and ``pd_current_corners``.
