@@ -294,19 +294,19 @@ C {lab_pin.sym} 1520 180 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 1520 150 0 1 {name=l176 lab=VSS}
 T {VBC near VBN + 0.35 V} 1540 160 0 0 0.2 0.2 {}
 T {core cascode bias} 1800 -280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=Mcore_replica W=9.6 L=0.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=Mcore_replica W=19.2 L=0.3 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -180 0 1 {name=l177 lab=pgate_core}
 C {lab_pin.sym} 1780 -150 0 0 {name=l178 lab=VBN}
 C {lab_pin.sym} 1820 -120 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 1820 -150 0 1 {name=l180 lab=VSS}
-T {1.6 tail units on VBN, so VBC_CORE follows the ldd_gdrv sinks} 1840 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mcore_load W=144 L=0.75 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+T {3.2 tail units on VBN, so VBC_CORE follows the ldd_gdrv sinks} 1840 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mcore_load W=184 L=0.3 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l181 lab=VDD18}
 C {lab_pin.sym} 1780 0 0 0 {name=l182 lab=pgate_core}
 C {lab_pin.sym} 1820 30 0 1 {name=l183 lab=core_load_mid}
 C {lab_pin.sym} 1820 0 0 1 {name=l184 lab=VDD18}
-T {pfet diode, two units} 1840 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 150 0 0 {name=Mcore_load_cascode W=144 L=0.18 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pfet diode, 320 uA at 0.6 of the units' density, L 0.3, because a cascode bias needs no matching area and its line must be fast} 1840 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 150 0 0 {name=Mcore_load_cascode W=230 L=0.18 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 120 0 1 {name=l185 lab=core_load_mid}
 C {lab_pin.sym} 1780 150 0 0 {name=l186 lab=vcp}
 C {lab_pin.sym} 1820 180 0 1 {name=l187 lab=pgate_core}
@@ -318,13 +318,13 @@ C {lab_pin.sym} 1780 300 0 0 {name=l190 lab=EN}
 C {lab_pin.sym} 1820 330 0 1 {name=l191 lab=pgate_core}
 C {lab_pin.sym} 1820 300 0 1 {name=l192 lab=VDD18}
 T {holds the mirror off} 1840 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 450 0 0 {name=Mvbc_core_source W=576 L=0.75 nf=64 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 450 0 0 {name=Mvbc_core_source W=736 L=0.3 nf=64 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 420 0 1 {name=l193 lab=VDD18}
 C {lab_pin.sym} 1780 450 0 0 {name=l194 lab=pgate_core}
 C {lab_pin.sym} 1820 480 0 1 {name=l195 lab=vbc_core_mid}
 C {lab_pin.sym} 1820 450 0 1 {name=l196 lab=VDD18}
-T {16 units, 1.28 mA, so VBC_CORE charges its 4.7 pF in about 5 ns} 1840 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=Mvbc_core_cascode W=576 L=0.18 nf=64 mult=2 model=pfet_01v8 spiceprefix=X}
+T {1.28 mA at 0.6 of the units' density, so VBC_CORE charges its 4.7 pF in about 5 ns} 1840 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=Mvbc_core_cascode W=920 L=0.18 nf=80 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 1 {name=l197 lab=vbc_core_mid}
 C {lab_pin.sym} 1780 600 0 0 {name=l198 lab=vcp}
 C {lab_pin.sym} 1820 630 0 1 {name=l199 lab=VBC_CORE}
