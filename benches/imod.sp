@@ -17,7 +17,7 @@ imod: modulation current of all 16 codes with data held high, then a PRBS7 burst
 * codes
 * Code c is held from boundary(c) to boundary(c+1), and its current is averaged over the last
 * code_span of its hold, one whole CLK period so that the clock's ripple cancels. Code 0 is also
-* applied through the wake-up.
+* applied through the wake-up, and is held until the tails have settled from it.
 .param code_start=96n code_hold=16n code_span=8n code_edge=100p
 .func boundary(code) {code_start + code*code_hold}
 .param sweep_stop={code_start + 16*code_hold}

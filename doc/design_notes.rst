@@ -448,3 +448,22 @@ On the cascoded ldd_bias the reference overshoots after BIAS_EN (VBN 8% high at 
 to 56% high at ss_cold when mute is released), and the core line no longer pushes VBN. The model
 gained the reference's overshoot and lost the coupling, and ss_cold stays 2.49 ns out after
 three attempts (``signoff/pending``).
+
+A conditional netlist voided the kit's parameters
+-------------------------------------------------
+
+The first fixture chose between its own IMOD sources and those of a deck with ``.if (imod >= 0)``.
+With that block in the netlist, ngspice no longer found the kit's own parameters (``crdlp1``,
+``cp1f`` and the rest of the capacitor and resistor models) and stopped before the operating point
+(imod bench at tt). The fixture now always drives the pins at code ``imod``. The imod bench holds
+those sources at code 0 and sets each code by a current into each pin's 50 ohm, so every pin still
+sees a 50 ohm source at the VDD18 level.
+
+The first code of the sweep read the wake-up's tail
+---------------------------------------------------
+
+With code 0 held from EN to 64 ns and averaged from 56 ns, it read 0.089 mA above its settled
+value at tt (16.272 mA against 16.183 mA, before IMOD was wired into ldd_bias, when every code
+gave the code-10 current). The tails were still settling from the wake-up, so the first step
+would have read 0.08 mA short. The sweep now starts at 96 ns, where code 0 reads within 1 uA of
+its settled value.
