@@ -449,6 +449,77 @@ to 56% high at ss_cold when mute is released), and the core line no longer pushe
 gained the reference's overshoot and lost the coupling, and ss_cold stays 2.49 ns out after
 three attempts (``signoff/pending``).
 
+Output wiring short of the programmable modulation current
+----------------------------------------------------------
+
+With IMOD the modulation current reaches 20 mA at code 15, and 23 mA with IREF 10 percent high
+and the gain's tolerance. The core had been drawn for 16 mA: the OUTP, OUTN and VSS buses, 3.0 um
+of metal 3 or metal 4, allow 20.4 mA at 90 C (``DCCURRENTDENSITY`` of the kit's LEF), and each
+0.23 um metal 1 column of the kit's T1 and T2 devices carries 0.64 mA past the edge of its strip,
+which is all that the rule allows it. The buses and the OUTN exit are now 5.0 um (34 mA), the
+straps of the T rows 2.0 um, every T1 and T2 column 0.32 um, and the cascode's drain strip
+3.85 um over its outer units, which have no strap above them. The smallest margin is now 1.40,
+on the columns (layout document). The extracted balance holds: MIDP to TAIL 44.00 fF against
+MIDN to TAIL 44.12 fF.
+
+Core bench without VBN_CORE
+---------------------------
+
+Once the modulation tail had its own port, VBN_CORE, the core bench's two instances still gave
+eleven nodes, and ngspice stopped at every corner with ``Too few parameters for subcircuit type
+"ldd_core"`` (``signoff run signoff/ldd_core.toml``). The bench now feeds VBN_CORE from a
+reference of its own, the same cascode and tail units with 100 uA, and the swing is the same to
+the millivolt as before, 1.592 V, 1.582 V and 1.604 V at tt, ss_cold and ff_hot (extracted
+layout). The macro's line ``xcore`` in ``spice/ldd_top.spice`` still gives eleven nodes as well,
+so ``make saves`` stops with "ldd_core has 12 ports, 11 nodes are given", and the macro's benches
+cannot run until the top level passes VBN_CORE from ldd_bias, which is outside ldd_core.
+
+Core tail at L = 0.6 um short of saturation
+-------------------------------------------
+
+The modulation tail was lengthened from L = 0.3 um to 0.6 um at the same 960 um, which doubles
+its gate area and, with the larger overdrive, lowers the mismatch of the core current against its
+reference in ldd_bias. Its Vdsat at 16 mA rose from 0.161 V to 0.232 V at tt (schematic), while
+its Vds is still VBC_CORE less the Vgs of the cascode, so the tail lost about 70 mV of margin.
+The margins below come from operating points of a copy of ``benches/core.sp`` on the extracted
+layout, with VBC held at the VBC_CORE that ldd_bias gives at each corner (ldd_bias alone,
+schematic) and 100 uA or 125 uA into the VBN_CORE reference, which gives 16 mA and 19.3 to
+19.8 mA (code 15).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VBC_CORE
+     - Vds - Vdsat, 16 mA
+     - Vds - Vdsat, code 15
+   * - tt
+     - 1.143 V
+     - 57 mV
+     - 13 mV
+   * - ss_cold
+     - 1.157 V
+     - 50 mV
+     - 14 mV
+   * - ss_hot
+     - 1.206 V
+     - 51 mV
+     - -1 mV
+   * - ff_cold
+     - 1.085 V
+     - 84 mV
+     - 49 mV
+   * - ff_hot
+     - 1.111 V
+     - 40 mV
+     - -13 mV
+
+The bias mirrors are held at least 50 mV into saturation, and at code 15 the tail keeps that
+margin at no corner. On the schematic with the L = 0.3 um tail the same decks gave at least
+78 mV at both currents. With VBC_CORE 80 mV higher the extracted decks give at least 54 mV at
+code 15 at every corner, and the cascode stays at least 132 mV into saturation. VBC_CORE is set
+in ldd_bias and has not been changed, so the tail's margin is open.
+
 A conditional netlist voided the kit's parameters
 -------------------------------------------------
 
