@@ -440,7 +440,7 @@ C {lab_pin.sym} 2120 2280 0 1 {name=l271 lab=VSS}
 C {lab_pin.sym} 2120 2250 0 1 {name=l272 lab=VSS}
 T {drops vcp while FC is high} 2140 2260 0 0 0.2 0.2 {}
 T {fast charge} 2400 -280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -150 0 0 {name=Mfast_vbn_source W=576 L=0.3 nf=48 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -150 0 0 {name=Mfast_vbn_source W=384 L=0.3 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -180 0 1 {name=l273 lab=VDD18}
 C {lab_pin.sym} 2380 -150 0 0 {name=l274 lab=pgate}
 C {lab_pin.sym} 2420 -120 0 1 {name=l275 lab=fast_vbn_drain}
@@ -464,7 +464,7 @@ C {lab_pin.sym} 2380 300 0 0 {name=l286 lab=VBN}
 C {lab_pin.sym} 2420 330 0 1 {name=l287 lab=VSS}
 C {lab_pin.sym} 2420 300 0 1 {name=l288 lab=VSS}
 T {16 tail units, no cascode, so VBN is held whether VBC is up or not} 2440 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 450 0 0 {name=Mfast_vbc_source W=150 L=0.3 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 450 0 0 {name=Mfast_vbc_source W=100 L=0.3 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 420 0 1 {name=l289 lab=VDD18}
 C {lab_pin.sym} 2380 450 0 0 {name=l290 lab=pgate}
 C {lab_pin.sym} 2420 480 0 1 {name=l291 lab=fast_vbc_drain}

@@ -20,7 +20,8 @@ MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 def run_deck(deck, folder):
     for tool in ("ngspice", "iverilog"):
         assert shutil.which(tool), f"{tool} is not installed"
-    completed = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+    completed = subprocess.run(["ngspice", "-D", "ngbehavior=hsa", "-b", str(deck)], cwd=folder, capture_output=True,
+                               text=True,
                                timeout=300)
     return completed, completed.stdout + completed.stderr
 
