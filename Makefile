@@ -106,7 +106,7 @@ eye: all
 # the datasheet's table and curves, from the last whole run of signoff/ldd.toml
 datasheet: layout-plot
 	$(PYTHON) -m ldd.datasheet --run build/signoff/ldd --config signoff/ldd.toml --figures doc/figures \
-		--table doc/characteristics.rst --commit "$(COMMIT)"
+		--table doc/characteristics.rst --modulation doc/modulation_current.rst --commit "$(COMMIT)"
 
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -10,6 +10,8 @@ CODES = 16
 TERMINATION_OHMS = 50.0
 # a pin reads as a one above this fraction of VDD18 and as a zero below 1 minus it, on average
 PIN_LEVEL = 0.9
+# codes whose power the datasheet gives, data held at one level
+POWER_CODES = (0, 10, 15)
 
 
 def code_windows(deck):
@@ -94,16 +96,31 @@ def measure_burst(plot, deck):
     return figures, notes
 
 
+def code_power(time, plot, deck, windows, codes=POWER_CODES):
+    """Power from both supplies, terminations included, over the windows of some codes, and IREF at code 10."""
+    delivered = -(deck.parameter("vdd") * plot.current(names.SUPPLY_18)
+                  + deck.parameter("vdd33") * plot.current(names.SUPPLY_33))
+    starts, stops = windows
+    power = {code: window_average(time, delivered, starts[code], stops[code], f"the power at code {code}")
+             for code in codes}
+    reference = window_average(time, plot.current(names.REFERENCE), starts[10], stops[10], "IREF at code 10")
+    return power, reference
+
+
 def measure(plot, deck):
     time = plot.time()
     differential = plot.voltage(names.TERMINATION_N) - plot.voltage(names.TERMINATION_P)
     pins = [plot.voltage(pin) for pin in names.IMOD_PINS]
-    currents = code_currents(time, differential, pins, plot.voltage(names.NODE_18), code_windows(deck))
+    windows = code_windows(deck)
+    currents = code_currents(time, differential, pins, plot.voltage(names.NODE_18), windows)
     step_min, step_max, integral_error = linearity(currents)
+    power, reference = code_power(time, plot, deck, windows)
 
     figures = [("step_min_ma", step_min * 1e3), ("step_max_ma", step_max * 1e3),
                ("integral_error_ma", integral_error * 1e3), ("full_scale_ma", currents[-1] * 1e3),
-               ("current_code0_ma", currents[0] * 1e3), ("current_code10_ma", currents[10] * 1e3)]
+               ("current_code0_ma", currents[0] * 1e3), ("current_code10_ma", currents[10] * 1e3),
+               ("iref_code10_ua", reference * 1e6)]
+    figures += [(f"power_code{code}_mw", value * 1e3) for code, value in power.items()]
     notes = ["modulation current of codes 0 to 15 in mA: " + " ".join(f"{value * 1e3:.4f}" for value in currents)]
     problems = []
     if burst_code(deck) is not None:

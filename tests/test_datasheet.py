@@ -128,3 +128,33 @@ def test_limit_text_of_one_and_of_two_bounds():
     assert datasheet.limit_text(limits, "eye") == "at least 1"
     assert datasheet.limit_text(limits, "rise") == "at most 200"
     assert datasheet.limit_text(limits, "swing") == "1.52 to 1.68"
+
+
+def write_codes(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+
+
+def test_code_currents_of_a_corner(tmp_path):
+    values = [8.0 + 0.8 * code for code in range(16)]
+    write_codes(tmp_path / "spec" / "imod" / "tt",
+                "step_min_ma = 0.8\nmodulation current of codes 0 to 15 in mA: " + " ".join(map(str, values)) + "\n")
+    assert datasheet.code_currents_of(tmp_path, "tt") == values
+
+
+def test_code_currents_short_garbled_or_missing(tmp_path):
+    write_codes(tmp_path / "spec" / "imod" / "tt", "modulation current of codes 0 to 15 in mA: 8 8.8 9.6\n")
+    write_codes(tmp_path / "spec" / "imod" / "ss_cold", "modulation current of codes 0 to 15 in mA: 8 x\n")
+    write_codes(tmp_path / "spec" / "imod" / "ff_hot", "step_min_ma = 0.8\n")
+    for corner in ("tt", "ss_cold", "ff_hot", "ss_hot"):
+        with pytest.raises(MeasurementError):
+            datasheet.code_currents_of(tmp_path, corner)
+
+
+def test_modulation_table_least_and_greatest_in_either_order():
+    low = [8.0 + 0.8 * code for code in range(16)]
+    high = [value + 0.5 for value in low]
+    for currents in ({"tt": low, "ff_hot": high}, {"ff_hot": high, "tt": low}):
+        rows = datasheet.modulation_table(currents, "source").splitlines()
+        at = rows.index("   * - 15")
+        assert rows[at + 1:at + 5] == ["     - 20.000", "     - 20.000", "     - 20.500", "     - 20.0"]

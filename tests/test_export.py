@@ -21,8 +21,7 @@ def run_deck(deck, folder):
     for tool in ("ngspice", "iverilog"):
         assert shutil.which(tool), f"{tool} is not installed"
     completed = subprocess.run(["ngspice", "-D", "ngbehavior=hsa", "-b", str(deck)], cwd=folder, capture_output=True,
-                               text=True,
-                               timeout=300)
+                               text=True, timeout=300)
     return completed, completed.stdout + completed.stderr
 
 

@@ -23,9 +23,11 @@ PRBS_COUNT = 254
 LATENCY = 1.3e-9
 STEP = 5e-12
 BLEED = 0.1e-3
+SUPPLY_18 = 20e-3
+REFERENCE = 99e-6
 
 RUN = """* imod case
-.param vdd=1.8 tbit=800p
+.param vdd=1.8 vdd33=3.3 tbit=800p
 .param code_start=20n code_hold=10n code_span=4n
 .param burst_code=-1
 .param en_fall1={code_start + 16*code_hold + 0.5n} en_rise2=200n prbs_start={en_rise2} prbs_count=254
@@ -116,13 +118,16 @@ def write_case(folder, currents=CURRENTS, burst_code=None, run=RUN, pins=None, s
     core_mid[np.abs(time - 250e-9) < 1e-9] = 3.3 - stress_peaks[1]
     sequencer_mid = np.where(np.abs(time - 260e-9) < 1e-9, 1.0, 1.6)
 
+    # both supplies deliver current, which their sources see as negative
+    supply_33 = -(differential / 50 + 2 * BLEED)
     columns = {"time": time, "v(termp)": termp, "v(termn)": termn, "v(vdd18)": np.full_like(time, 1.8),
                "v(vdd33)": np.full_like(time, 3.3), "v(imod3)": bits[0], "v(imod2)": bits[1],
                "v(imod1)": bits[2], "v(imod0)": bits[3], "v(xdut.xcore.mid)": core_mid,
-               "v(xdut.xseq.mid)": sequencer_mid}
+               "v(xdut.xseq.mid)": sequencer_mid, "i(v18)": np.full_like(time, -SUPPLY_18),
+               "i(v33)": supply_33, "i(vreference)": np.full_like(time, REFERENCE)}
     if drop:
         del columns[drop]
-    kinds = ["time"] + ["voltage"] * (len(columns) - 1)
+    kinds = ["time"] + ["current" if name.startswith("i(") else "voltage" for name in list(columns)[1:]]
     write_raw(folder / "imod.raw", list(columns), kinds, np.column_stack(list(columns.values())))
     if burst_code is not None:
         run = run.replace(".param burst_code=-1", f".param burst_code=-1\n.param burst_code={burst_code}")
@@ -259,7 +264,8 @@ def test_post_prints_the_bench(tmp_path):
     assert completed.returncode == 0, completed.stderr
     names = [line.split(" = ")[0] for line in completed.stdout.splitlines() if " = " in line]
     assert names == ["step_min_ma", "step_max_ma", "integral_error_ma", "full_scale_ma", "current_code0_ma",
-                     "current_code10_ma", "eye_code_v", "rise_code_ps", "fall_code_ps", "stress_code_v",
+                     "current_code10_ma", "iref_code10_ua", "power_code0_mw", "power_code10_mw",
+                     "power_code15_mw", "eye_code_v", "rise_code_ps", "fall_code_ps", "stress_code_v",
                      "stress_v", "stress_blocks_v"]
 
 
@@ -271,3 +277,18 @@ def test_post_fails_without_a_raw_file(tmp_path):
     assert completed.returncode == 1
     assert "imod.raw is missing" in completed.stderr
     assert completed.stdout == ""
+
+
+def test_power_and_reference_at_the_datasheet_codes(tmp_path):
+    figures, _, problems = measured(write_case(tmp_path))
+    assert problems == []
+    for code in (0, 10, 15):
+        expected = 1.8 * SUPPLY_18 + 3.3 * (CURRENTS[code] + 2 * BLEED)
+        assert figures[f"power_code{code}_mw"] == pytest.approx(expected * 1e3, rel=1e-3)
+    assert figures["power_code15_mw"] > figures["power_code0_mw"]
+    assert figures["iref_code10_ua"] == pytest.approx(99.0, rel=1e-6)
+
+
+def test_missing_supply_current_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        measured(write_case(tmp_path, drop="i(v33)"))
