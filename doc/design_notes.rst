@@ -771,3 +771,76 @@ value at tt (16.272 mA against 16.183 mA, before IMOD was wired into ldd_bias, w
 gave the code-10 current). The tails were still settling from the wake-up, so the first step
 would have read 0.08 mA short. The sweep now starts at 96 ns, where code 0 reads within 1 uA of
 its settled value.
+
+Fast-charge source's drain floated above VDD18
+----------------------------------------------
+
+Between bursts the drain of the fast VBN source sat between its cut source (gate on pgate at
+VDD18) and its open pfet switch, and rose to 2.008 V at ss_hot with VDD18 at 1.89 V, which put
+2.008 V across the switch (wake and pdown, ss_hot). The drains of both fast sources are now held
+at VDD18 by a pfet on EN in power-down. Holding them at their line instead left them at VSS, and
+the fall of the switch's gate at wake-up kicked them below VSS, putting 2.22 V across the source
+(pdown, ss_cold, VDD18 1.89 V).
+
+Fast diode's drain lifted to 3.4 V at wake-up
+---------------------------------------------
+
+The 9x diode that holds vcn during fast charge had its gate on vcn and its drain behind a switch.
+Between the fall of EN's inverse, which opens the drain's power-down hold, and the rise of the
+switch's gate, the drain floated while vcn rose by 1.5 V in 0.5 ns through the strong pull-up,
+and the large diode's overlap capacitance lifted it to 3.38 V (eye, tt). The diodes of vcn and
+vcn_core are now diode-connected on their own drains, which clamps the node at a Vgs. The fast
+diodes of VBN and VBC keep their gates on their lines, whose slower rise gives no such lift.
+
+Release of fast charge kicked VBN up
+------------------------------------
+
+At the end of fast charge the 4x diodes of VBN and VBC were cut by FC and their sources by its
+inverse, one gate delay later. For that delay the fast source of VBN, about 1.6 mA, charged the
+3.2 pF line with nothing to sink it, and VBN rose by about 0.08 V at ss_cold. The ldd_gdrv sinks
+then pulled the T2 gates down with the core tail still off, and T2 saw 1.96 V (eye, ss_cold). The
+diodes' switches now take a second inverter, ``fc_late``, so the sources are cut first.
+
+Core tail started 10 to 20 ns after the ldd_gdrv currents
+---------------------------------------------------------
+
+VBC_CORE follows a replica of a VBN tail unit through its own pfet mirror. Drawn with the matched
+chain's units of L = 0.75 um, the mirror's gate line held about 5 pF against the replica's
+160 uA and slewed for tens of nanoseconds, so the core tail started 9 to 18 ns after the
+ldd_gdrv currents (bias bench, fast charge ending 12 ns after EN). For that time the ldd_gdrv
+sinks hold the T2 gates down with no tail current, and the T2 drains stand off more than they do
+in a burst. The VBC_CORE mirror needs no matching area, so its devices are now at L = 0.3 um, the
+replica carries 320 uA and the VBC_CORE source 1.28 mA. The core tail starts 2.5 to 5.6 ns after
+the ldd_gdrv currents.
+
+Switches of the DAC's unset bits floated in power-down
+------------------------------------------------------
+
+With the cascode of a branch off in power-down and its switch open, the drain between them was
+left to leakage and rose to 1.92 V at tt with VDD18 at 1.8 V (wake, tt), which would cross the
+rating with VDD18 at 1.89 V. Every DAC switch is now opened in power-down by a NAND of its bit and
+EN, and every drain is held at VDD18 by a pfet on EN. The first NAND put its bit's nfet at the
+output and its stack node's hold then drew 130 uA from VDD18 for each set bit in power-down (the
+model's power-down operating point, tt). EN's nfet is now at the output, so the hold only ties the
+stack node that EN's nfet isolates.
+
+Exported deck on the models of the wrong width
+----------------------------------------------
+
+The export's wake-up deck in plain ngspice stopped with "could not find a valid modelname" on
+the 1440 um pfet diode of ldd_bias, because without ``ngbehavior=hsa`` ngspice bins a
+multi-finger device by its total width and no bin reaches past 1010 um. With the pfet diode in
+two halves the deck ran, but every other multi-finger device still took the bin of its total
+width, and the muted output read 0.61 V against 0.15 V with per-finger binning. The export's test
+and the README now run the deck with ``-D ngbehavior=hsa``, which the kit's own start-up file
+sets.
+
+Muted output during fast charge
+-------------------------------
+
+With the fast sources of VBN and VBC drawn at L = 0.3 um in the width ratio of the normal
+branches, they delivered about 40% more than four times the normal current, and during fast
+charge VBN and VBC stood 10% and 12% above their levels. The CML blocks then passed more of the
+data through mute, and the muted differential output of the export's wake-up deck rose to
+0.251 V against the test's bound of 0.25 V (tt, per-finger binning). The fast sources are now
+drawn for four times the normal current at tt (W = 384 um and 100 um), and the deck reads 0.195 V.

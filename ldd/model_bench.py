@@ -49,6 +49,8 @@ WAKE_EDGE = 2e-9
 FAST_OFF = 32e-9
 FAST_WAKE_STOP = 80e-9
 DECAY_SAMPLES = (4e-9, 12e-9)
+# a release of fast charge that moves the shared line by less than this share of its level is no kick
+KICK_FLOOR = 0.02
 # the reference's overshoot after bias_en is sampled this long after the output first reaches 90%
 ENABLE_SAMPLES = (3e-9, 13e-9)
 NORMAL_WAKE_STOP = 200e-9
@@ -455,12 +457,20 @@ def bias_lines(environment):
                  for values in (shared, output)]
     theta_tail = characterise.tail_threshold(*overshoot)
     remaining = characterise.exponential(time, start, *reference)
-    kick, tau_normal = characterise.decay(time, shared - 1 - remaining, fast_end, *DECAY_SAMPLES)
+    excess = shared - 1 - remaining
+    released = float(sample(time, excess, fast_end + DECAY_SAMPLES[0], "the excess after fast charge"))
+    kicked = abs(released) >= KICK_FLOOR
+    if kicked:
+        kick, tau_normal = characterise.decay(time, excess, fast_end, *DECAY_SAMPLES)
 
     run(folder, "wake_normal.sp", wake_deck(environment, False))
     plot = open_transient(folder / "wake_normal.raw")
     time = plot.time()
     normal = share(time, plot.voltage(SHARED_LINE), NORMAL_WAKE_STOP)
+    # A release that moves the line by less than KICK_FLOOR leaves no decay to fit, so the kick is
+    # zero and the line's time constant comes from its approach in the normal wake-up.
+    if not kicked:
+        kick, tau_normal = 0.0, characterise.approach(time, normal, start)
     t_normal = characterise.charge_time(characterise.line_times(time, normal, start), tau_normal)
 
     lines = {
