@@ -12,7 +12,6 @@ FLAT = 0.02
 # over its top, where fast charge ends and the core mirror starts
 LINE_SHARES = (0.1, 0.5, 0.8)
 TOP_SHARES = (0.5, 0.8, 0.95)
-APPROACH_SHARES = (0.8, 0.95)
 # largest knee that a fit tries, by then the charge is an exponential to 0.1%
 KNEE_LIMIT = 50.0
 
@@ -201,14 +200,6 @@ def decay(time, excess, edge, first, second):
                                f"({early:.4g} to {late:.4g})")
     tau = (second - first) / math.log(early / late)
     return float(early * math.exp(first / tau)), float(tau)
-
-
-def approach(time, share, start, shares=APPROACH_SHARES):
-    """Time constant of a line's exponential approach to its level, from the times at which it passes two shares."""
-    first, second = line_times(time, share, start, shares)
-    if not second > first:
-        raise MeasurementError("the line does not pass its two approach points in turn")
-    return float((second - first) / math.log((1 - shares[0]) / (1 - shares[1])))
 
 
 def exponential(time, edge, amplitude, tau):

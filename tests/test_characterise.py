@@ -246,15 +246,3 @@ def test_isi_jitter_checks_the_count_of_crossings():
         with pytest.raises(MeasurementError, match="185 zero crossings"):
             characterise.isi_jitter(time, values, 10e-9, 800e-12, 5, 190, expected)
 
-
-def test_approach_of_a_known_exponential():
-    time = np.linspace(0, 100e-9, 20001)
-    for tau in (3e-9, 9e-9):
-        share = 1 - np.exp(-time / tau)
-        assert characterise.approach(time, share, 0.0) == pytest.approx(tau, rel=1e-3)
-
-
-def test_approach_of_a_line_that_never_rises_fails():
-    time = np.linspace(0, 100e-9, 1001)
-    with pytest.raises(MeasurementError):
-        characterise.approach(time, np.full_like(time, 0.5), 0.0)
