@@ -467,13 +467,12 @@ def bias_lines(environment):
     plot = open_transient(folder / "wake_normal.raw")
     time = plot.time()
     normal = share(time, plot.voltage(SHARED_LINE), NORMAL_WAKE_STOP)
-    # A release that moves the line by less than KICK_FLOOR leaves no decay to fit, so the kick is
-    # zero and the normal charge is fitted with a knee of its own, as the fast charge is.
-    if kicked:
-        t_normal = characterise.charge_time(characterise.line_times(time, normal, start), tau_normal)
-    else:
-        normal_knee, t_normal, _ = characterise.knee_fit(characterise.line_times(time, normal, start))
-        kick, tau_normal = 0.0, normal_knee * t_normal
+    # A release that moves the line by less than KICK_FLOOR leaves no decay to fit, and the settling
+    # at normal strength after it cannot be seen, so the kick is zero and the fast time constant
+    # stands for it.
+    if not kicked:
+        kick, tau_normal = 0.0, fast_knee * t_fast
+    t_normal = characterise.charge_time(characterise.line_times(time, normal, start), tau_normal)
 
     lines = {
         "t_fast": t_fast, "tau_fast": fast_knee * t_fast, "t_normal": t_normal, "tau_normal": tau_normal,
