@@ -189,7 +189,11 @@ bench with an error.
      - rise of the shared line when fast charge ends, and its settling time constant at the
        normal strength
      - fast wake deck, VBN's excess over what is left of the overshoot, 4 ns and 12 ns after fast
-       charge ends, extrapolated to its edge
+       charge ends, extrapolated to its edge. When that excess is under 2% 4 ns after the edge, as
+       it is since ldd_bias cuts its fast sources ahead of its fast diodes, no kick is fitted:
+       ``fast_kick`` is 0 and ``tau_normal`` is five times the fast charge's time constant, the
+       ratio of VBN's strengths with and without its 4x fast path, because the settling at normal
+       strength is then not seen in the decks.
    * - ``theta_tail``
      - share of the shared line at which the tails conduct
      - same samples, :math:`1 - 2\,\delta_\ell/\delta_{out}` from the relative excess of VBN and of

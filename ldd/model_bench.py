@@ -51,6 +51,8 @@ FAST_WAKE_STOP = 80e-9
 DECAY_SAMPLES = (4e-9, 12e-9)
 # a release of fast charge that moves the shared line by less than this share of its level is no kick
 KICK_FLOOR = 0.02
+# VBN's fast charge adds four times its normal current into four times its normal diode
+FAST_STRENGTH = 5
 # the reference's overshoot after bias_en is sampled this long after the output first reaches 90%
 ENABLE_SAMPLES = (3e-9, 13e-9)
 NORMAL_WAKE_STOP = 200e-9
@@ -469,9 +471,9 @@ def bias_lines(environment):
     normal = share(time, plot.voltage(SHARED_LINE), NORMAL_WAKE_STOP)
     # A release that moves the line by less than KICK_FLOOR leaves no decay to fit, and the settling
     # at normal strength after it cannot be seen, so the kick is zero and the fast time constant
-    # stands for it.
+    # scaled by the strength of fast charge stands for it.
     if not kicked:
-        kick, tau_normal = 0.0, fast_knee * t_fast
+        kick, tau_normal = 0.0, FAST_STRENGTH * fast_knee * t_fast
     t_normal = characterise.charge_time(characterise.line_times(time, normal, start), tau_normal)
 
     lines = {
