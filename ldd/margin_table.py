@@ -11,13 +11,17 @@ LEAST = "least_v"
 STRENGTHS = ("normal", "fast")
 
 
-def read_margins(log):
-    """Margins printed by one run of the bias_margins deck, in the order printed."""
+def log_lines(log):
     log = Path(log)
     if not log.is_file():
         raise MeasurementError(f"run log {log} is missing")
+    return log.read_text().splitlines()
+
+
+def read_margins(log):
+    """Margins printed by one run of the bias_margins deck, in the order printed."""
     margins = {}
-    for line in log.read_text().splitlines():
+    for line in log_lines(log):
         match = MARGIN.match(line.strip())
         if not match:
             continue
@@ -36,11 +40,8 @@ def number(text, what, log):
 
 def read_lines(log):
     """Capacitance, gm and time constant of each line at both strengths, in the order printed."""
-    log = Path(log)
-    if not log.is_file():
-        raise MeasurementError(f"run log {log} is missing")
     lines = {}
-    for text in log.read_text().splitlines():
+    for text in log_lines(log):
         match = LINE.match(text.strip())
         if match:
             name, strength, unit, value = match.groups()
