@@ -225,15 +225,16 @@ The modulation current is set by IMOD[3:0] and scales with IREF. At 100 uA of IR
 hold at code 10 (16 mA). A DAC of cascoded, binary-weighted pfet branches in ldd_bias sets the
 current of the core tail's own bias line, so the pre-driver, the gate driver and the off-side
 levels do not move with the code. The code is static and should be changed while EN is low. A
-code changed during a burst moves the current within 4 ns, with a transient of up to 5 mA at the
-7 to 8 carry.
+code changed during a burst settles within a few nanoseconds, but passes through other codes on
+the way: in the imod bench at ss_cold on the bias of commit 480f443 the current was within 0.02 mA
+of its new level 4 ns after a change, after a transient of up to 5.1 mA at the 7 to 8 carry.
 
 The table gives the current of every code over the five corners, each read from the imod bench
 with IREF at 100 uA and the data held at one level. The gain from IREF and the power at codes 0,
 10 and 15 are in the electrical characteristics above. IREF must be within 100 uA +10%: the
 code-15 rows of the eye, the edges and the peak device voltage hold with IREF 10% high, and the
 current of every code is in proportion to IREF. No run has been made with IREF below 100 uA, where
-the eye at code 0 falls with the current (0.785 V at ss_cold with 100 uA).
+the eye at code 0, the least of the codes, falls with the current.
 
 .. include:: modulation_current.rst
 
