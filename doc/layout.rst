@@ -341,10 +341,10 @@ its whole area.
      - 92
 
 The figures come from ``signoff sim signoff/ldd.toml wake --corner tt -j 2``, with and without
-``--schematic``, on the layout before VBN_CORE and the widened wires (d919512). The macro's
-benches cannot run on the new core until ldd_top gives it VBN_CORE, so they are not repeated
-here. The three devices more in the extracted run are the merged dummies, which carry
-no voltage.
+``--schematic``, on the layout before VBN_CORE and the widened wires (d919512), and they have not
+been repeated on the present layout. The macro's figures on the present layout, with the tail at
+L = 0.6 um on VBN_CORE, are those of the README's run. The three devices more in the extracted run
+are the merged dummies, which carry no voltage.
 
 One eye run at tt on the extracted core before that change (``signoff sim signoff/ldd.toml eye
 --corner tt --samples 0 -j 2``, 152 s of CPU time) gives no bit errors, an eye opening of 1.535 V, rise and
