@@ -184,7 +184,10 @@ bench with an error.
    * - ``reference_kick``, ``tau_reference``
      - overshoot of the reference after BIAS_EN and its time constant
      - fast wake deck, VBN's excess over its settled level 3 ns and 13 ns after the output swing
-       first reaches 90%, extrapolated to the edge of BIAS_EN
+       first reaches 90%, extrapolated to the edge of BIAS_EN. Where that excess is under 1% at
+       the first sample, as at some corners of the matched bias, ``reference_kick`` is 0,
+       ``tau_reference`` takes the fast charge's time constant (at least 0.5 ns) and
+       ``theta_tail`` keeps the model's default of 0.75
    * - ``fast_kick``, ``tau_normal``
      - rise of the shared line when fast charge ends, and its settling time constant at the
        normal strength

@@ -53,6 +53,11 @@ DECAY_SAMPLES = (4e-9, 12e-9)
 KICK_FLOOR = 0.02
 # VBN's fast charge adds four times its normal current into four times its normal diode
 FAST_STRENGTH = 5
+# an overshoot of the shared line after BIAS_EN under this share of its level is none
+OVERSHOOT_FLOOR = 0.01
+# the tail threshold's default in model/ldd_model.va, and the shortest time constant that the card takes
+DEFAULT_THETA_TAIL = 0.75
+TAU_FLOOR = 0.5e-9
 # the reference's overshoot after bias_en is sampled this long after the output first reaches 90%
 ENABLE_SAMPLES = (3e-9, 13e-9)
 NORMAL_WAKE_STOP = 200e-9
@@ -454,10 +459,17 @@ def bias_lines(environment):
     if start + moments[-1] > fast_end:
         raise MeasurementError(f"the output reaches 90% {(risen - start) * 1e9:.4g} ns after BIAS_EN, too late "
                                "to sample the overshoot before fast charge ends")
-    reference = characterise.decay(time, shared - 1, start, *moments)
-    overshoot = [sample(time, values - 1, [start + moment for moment in moments]).sum()
-                 for values in (shared, output)]
-    theta_tail = characterise.tail_threshold(*overshoot)
+    # Where the reference does not overshoot, there is neither a decay nor a tail law to fit: the
+    # kick is zero, its time constant is the fast one's, and the tail threshold keeps the model's
+    # default.
+    first = float(sample(time, shared - 1, start + moments[0], "the reference's overshoot"))
+    if first >= OVERSHOOT_FLOOR:
+        reference = characterise.decay(time, shared - 1, start, *moments)
+        overshoot = [sample(time, values - 1, [start + moment for moment in moments]).sum()
+                     for values in (shared, output)]
+        theta_tail = characterise.tail_threshold(*overshoot)
+    else:
+        reference, theta_tail = (0.0, max(fast_knee * t_fast, TAU_FLOOR)), DEFAULT_THETA_TAIL
     remaining = characterise.exponential(time, start, *reference)
     excess = shared - 1 - remaining
     released = float(sample(time, excess, fast_end + DECAY_SAMPLES[0], "the excess after fast charge"))
@@ -473,7 +485,7 @@ def bias_lines(environment):
     # at normal strength after it cannot be seen, so the kick is zero and the fast time constant
     # scaled by the strength of fast charge stands for it.
     if not kicked:
-        kick, tau_normal = 0.0, FAST_STRENGTH * fast_knee * t_fast
+        kick, tau_normal = 0.0, max(FAST_STRENGTH * fast_knee * t_fast, TAU_FLOOR)
     t_normal = characterise.charge_time(characterise.line_times(time, normal, start), tau_normal)
 
     lines = {
