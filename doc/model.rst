@@ -193,7 +193,8 @@ bench with an error.
        normal strength
      - fast wake deck, VBN's excess over what is left of the overshoot, 4 ns and 12 ns after fast
        charge ends, extrapolated to its edge. When that excess is under 2% 4 ns after the edge, as
-       it is since ldd_bias cuts its fast sources ahead of its fast diodes, no kick is fitted:
+       it is since ldd_bias cuts its fast sources ahead of its fast diodes, or below zero (2.7%
+       below at ss_hot), no kick is fitted, because the model's kick only raises the line:
        ``fast_kick`` is 0 and ``tau_normal`` is five times the fast charge's time constant, the
        ratio of VBN's strengths with and without its 4x fast path, because the settling at normal
        strength is then not seen in the decks.

@@ -49,7 +49,7 @@ WAKE_EDGE = 2e-9
 FAST_OFF = 32e-9
 FAST_WAKE_STOP = 80e-9
 DECAY_SAMPLES = (4e-9, 12e-9)
-# a release of fast charge that moves the shared line by less than this share of its level is no kick
+# a release of fast charge that raises the shared line by less than this share of its level is no kick
 KICK_FLOOR = 0.02
 # VBN's fast charge adds four times its normal current into four times its normal diode
 FAST_STRENGTH = 5
@@ -473,7 +473,8 @@ def bias_lines(environment):
     remaining = characterise.exponential(time, start, *reference)
     excess = shared - 1 - remaining
     released = float(sample(time, excess, fast_end + DECAY_SAMPLES[0], "the excess after fast charge"))
-    kicked = abs(released) >= KICK_FLOOR
+    # the model's kick only raises the line, so a release that lowers it is fitted as no kick
+    kicked = released >= KICK_FLOOR
     if kicked:
         kick, tau_normal = characterise.decay(time, excess, fast_end, *DECAY_SAMPLES)
 
@@ -481,7 +482,7 @@ def bias_lines(environment):
     plot = open_transient(folder / "wake_normal.raw")
     time = plot.time()
     normal = share(time, plot.voltage(SHARED_LINE), NORMAL_WAKE_STOP)
-    # A release that moves the line by less than KICK_FLOOR leaves no decay to fit, and the settling
+    # A release that raises the line by less than KICK_FLOOR leaves no decay to fit, and the settling
     # at normal strength after it cannot be seen, so the kick is zero and the fast time constant
     # scaled by the strength of fast charge stands for it.
     if not kicked:
