@@ -146,13 +146,17 @@ mismatch-worst: all
 LOCKED_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 SIGMA_SAMPLES := 30
 
-# settled swing over 30 fixed-seed mismatch samples at tt
+# modulation current at code 10 over 30 fixed-seed mismatch samples at tt
+# The settled swing is 100 ohm times this current, so its sigma over its mean is the swing's.
 mismatch-sigma: all
 	@mkdir -p build/sweeps
-	-signoff sim sweeps/mismatch_sigma.toml eye --corner tt --samples $(SIGMA_SAMPLES) -j $(JOBS) \
+	-signoff sim sweeps/mismatch_sigma.toml imod --corner tt --samples $(SIGMA_SAMPLES) -j $(JOBS) \
 		--out build/sweeps/mismatch_sigma 2>&1 | tee build/sweeps/mismatch_sigma.log
-	$(PYTHON) -m ldd.spread_table --run build/sweeps/mismatch_sigma/spec/eye --corner tt --samples $(SIGMA_SAMPLES) \
-		--figure swing_v --unit V --command "make mismatch-sigma" --commit "$(COMMIT)" --output doc/mismatch_sigma.rst
+	$(PYTHON) -m ldd.spread_table --run build/sweeps/mismatch_sigma/spec/imod --corner tt --samples $(SIGMA_SAMPLES) \
+		--figure current_code10_ma --unit mA --command "make mismatch-sigma" --commit "$(COMMIT)" \
+		--title "Mismatch spread of the modulation current" \
+		--note "The settled differential swing is 100 ohm times the current at code 10." \
+		--output doc/mismatch_sigma.rst
 
 # saturation margins of ldd_bias at every locked corner, from its schematic
 bias-margins: all

@@ -38,8 +38,9 @@ def test_table_from_sample_folders(tmp_path):
         (folder / "post.log").write_text(f"swing_v = {value}\n")
     output = tmp_path / "spread.rst"
     assert main(["--run", str(tmp_path), "--corner", "tt", "--samples", "3", "--figure", "swing_v", "--unit", "V",
-                 "--command", "make mismatch-sigma", "--commit", "abc1234", "--output", str(output)]) == 0
+                 "--command", "make mismatch-sigma", "--commit", "abc1234", "--output", str(output),
+                 "--title", "Spread"]) == 0
     text = output.read_text()
     assert "     - 1.6000 V" in text and "     - 20.00 mV" in text and "     - 1.25%" in text
     assert main(["--run", str(tmp_path), "--corner", "tt", "--samples", "4", "--figure", "swing_v", "--unit", "V",
-                 "--command", "make", "--commit", "abc", "--output", str(output)]) == 1
+                 "--command", "make", "--commit", "abc", "--output", str(output), "--title", "Spread"]) == 1
