@@ -843,4 +843,5 @@ branches, they delivered about 40% more than four times the normal current, and 
 charge VBN and VBC stood 10% and 12% above their levels. The CML blocks then passed more of the
 data through mute, and the muted differential output of the export's wake-up deck rose to
 0.251 V against the test's bound of 0.25 V (tt, per-finger binning). The fast sources are now
-drawn for four times the normal current at tt (W = 384 um and 100 um), and the deck reads 0.195 V.
+drawn for four times the normal current at tt (W = 384 um and 100 um). With the final ldd_bias
+the deck reads 0.164 V (``ngspice -D ngbehavior=hsa -b benches/export_wake.sp`` at 83f4eaf).
