@@ -37,7 +37,7 @@ def table(name, unit, values, command, commit, corner, title, note=""):
              "extracted ldd_core with the other leaves as schematics." + (f" {note}" if note else ""), "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Figure", "     - Mean", "     - Sigma", "     - Sigma over mean", "     - Least", "     - Greatest",
-             f"   * - {name}", f"     - {mean:.4f} {unit}", f"     - {sigma * 1e3:.2f} m{unit}",
+             f"   * - {name}", f"     - {mean:.4f} {unit}", f"     - {sigma:.4f} {unit}",
              f"     - {sigma / mean * 100:.2f}%", f"     - {least:.4f} {unit}", f"     - {greatest:.4f} {unit}"]
     return "\n".join(lines) + "\n"
 

@@ -41,6 +41,6 @@ def test_table_from_sample_folders(tmp_path):
                  "--command", "make mismatch-sigma", "--commit", "abc1234", "--output", str(output),
                  "--title", "Spread"]) == 0
     text = output.read_text()
-    assert "     - 1.6000 V" in text and "     - 20.00 mV" in text and "     - 1.25%" in text
+    assert "     - 1.6000 V" in text and "     - 0.0200 V" in text and "     - 1.25%" in text
     assert main(["--run", str(tmp_path), "--corner", "tt", "--samples", "4", "--figure", "swing_v", "--unit", "V",
                  "--command", "make", "--commit", "abc", "--output", str(output), "--title", "Spread"]) == 1
