@@ -519,8 +519,8 @@ margin at no corner. On the schematic with the L = 0.3 um tail the same decks ga
 78 mV at both currents. With VBC_CORE 80 mV higher the extracted decks give at least 54 mV at
 code 15 at every corner, and the cascode stays at least 132 mV into saturation. VBC_CORE is set
 in ldd_bias, and it was raised there by about 100 mV (``Mvbc_core_diode`` narrowed to W = 0.75 um).
-At code 15 the core tail now keeps 66 to 109 mV and its cascode 61 to 302 mV over the five corners
-(``make bias-margins``, schematic, table in ``doc/bias_margins.rst``).
+At code 15 the core tail now keeps at least 68 mV and its cascode at least 53 mV over the five
+corners (``make bias-margins`` at d9d61fc, schematic, table in ``doc/bias_margins.rst``).
 
 Strong-inversion pfet mirror starved the gain stage at ss_cold
 --------------------------------------------------------------

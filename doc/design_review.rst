@@ -379,8 +379,8 @@ in plain SPICE and the model's agreement are answered with the fast wake-up.
      - A pfet pair sized by area on the 100 uA diode holds about 40 pF on 0.9 mS and would not wake
        in 40 ns.
      - high
-     - The gain is in the nfet stage. ref_top holds 6.7 pF on 0.75 mS and is parked on a tap of the
-       trickle resistor near its on level; the pfet line holds 16 pF on 18 mS.
+     - The gain is in the nfet stage. ref_top holds 6.6 pF on 0.75 mS and is parked on a tap of the
+       trickle resistor near its on level; the pfet line holds 15.9 pF on 17.7 mS (tt).
      - The line table of ``make bias-margins``, ``wake_time`` and its mismatch row, and the
        ``bias`` bench's rows ``bias_lines_normal`` and ``bias_lines_fast`` (pending).
    * - N3
