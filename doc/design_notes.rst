@@ -588,8 +588,8 @@ alone at tt with lumped loads. Enlarging one pair at a time by 16 times its area
 variance into 0.54% from the nfet pair, 0.69% from the pfet pair and 0.55% from the VBN_CORE
 reference with the core tail. The nfet pair was doubled in area (W = 28 um, L = 2.3 um), the pfet
 units grew from L = 0.5 um to 0.75 um, and the core tail and its reference went to L = 0.6 um.
-The same 30-sample run gives 0.71%. The figure with every block in place is the one of
-``make mismatch-sigma``.
+The same 30-sample run gives 0.71%. With every block in place, 30 samples of the macro give 0.76%
+of the modulation current at code 10 (``make mismatch-sigma`` at 83f4eaf, extracted ldd_core).
 
 By the kit's threshold mismatch alone (Avt of 3.356 mV um for nfet_01v8 and 5.856 mV um for
 pfet_01v8) and the gm/Id of each pair at tt (``make bias-margins``, code 15), the final sizing gives
