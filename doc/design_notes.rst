@@ -470,9 +470,9 @@ eleven nodes, and ngspice stopped at every corner with ``Too few parameters for 
 "ldd_core"`` (``signoff run signoff/ldd_core.toml``). The bench now feeds VBN_CORE from a
 reference of its own, the same cascode and tail units with 100 uA, and the swing is the same to
 the millivolt as before, 1.592 V, 1.582 V and 1.604 V at tt, ss_cold and ff_hot (extracted
-layout). The macro's line ``xcore`` in ``spice/ldd_top.spice`` still gives eleven nodes as well,
-so ``make saves`` stops with "ldd_core has 12 ports, 11 nodes are given", and the macro's benches
-cannot run until the top level passes VBN_CORE from ldd_bias, which is outside ldd_core.
+layout). The macro's line ``xcore`` in ``spice/ldd_top.spice`` gave eleven nodes as well, and
+``make saves`` stopped with "ldd_core has 12 ports, 11 nodes are given" until the top level passed
+VBN_CORE from ldd_bias.
 
 Core tail at L = 0.6 um short of saturation
 -------------------------------------------
