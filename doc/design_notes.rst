@@ -569,8 +569,11 @@ Fast diodes pulled below VSS at power-down entry
 
 With the fast diodes' gates on their lines, the fall of the line at power-down entry coupled the
 switched drain below VSS, and the hold device on ``vcn_fast_top`` saw 1.996 V across gate and
-drain (pdown, ff_hot, VDD18 1.89 V). As diodes of their own, their drains are not coupled to the
-falling line.
+drain (pdown, ff_hot, VDD18 1.89 V). Made diodes of their own, the fast diodes of VBN and VBC
+then held their lines only through their switches' resistance, VBN stood high during fast charge,
+and a core device saw 2.26 V at wake-up (eye, ss_cold). Their gates are back on their lines, and
+each switched drain is now tied to its own line, not to VSS, by a switch on the inverse of EN, so
+the node follows the line's fall at entry and the tie sees no voltage.
 
 Input switch leaked its reference trickle
 -----------------------------------------
