@@ -155,10 +155,15 @@ Operating conditions
      - 85
      - C
    * - IREF
-     -
      - 100
-     -
+     - 100
+     - 110
      - uA
+   * - IMOD code
+     - 0
+     - 10
+     - 15
+     -
    * - CLK frequency
      -
      - 125
@@ -173,11 +178,12 @@ Operating conditions
 VDD18 must be applied before VDD33 and must stay up for as long as VDD33 is present. The two
 supplies may otherwise vary independently within their ranges. The reference source must be able
 to drive IREF up to VDD18 and must never drive it above VDD18. While EN is high the macro sinks its
-100 uA at 0.72 to 0.82 V. With EN low the macro opens the reference diode's path, IREF rises to
-the source's compliance, and only a trickle flows (the IREF row of the table below), through a
-1.6 Mohm poly resistor into the diode of the keep-alive currents that hold the stacks' inner nodes.
-The path closes again when EN rises, and the reference is back within the wake-up time. The IREF
-levels come from the wake runs of the run that the table comes from.
+100 uA at IREF_RANGE (the wake runs of the run of the table, at the end of the first burst).
+With EN low the macro opens the reference diode's path, IREF rises to the source's compliance, and
+only a trickle flows (the IREF row of the table below), through a 1.7 Mohm poly resistor, tapped
+to park the reference's gate line near its level, into the diode of the keep-alive currents that
+hold the stacks' inner nodes.
+The path closes again when EN rises, and the reference is back within the wake-up time.
 The figures below assume the load of the characterisation benches on each output: a 0.4 pF pad,
 a 1 nH bond wire with a Q of 20 at 1 GHz, and 50 ohm to VDD33. The data inputs are driven through
 100 ohm per side with 60 ps edges, and CLK, EN and RST_N through 50 ohm with 100 ps edges.
