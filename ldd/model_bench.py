@@ -26,8 +26,8 @@ FIXTURE = ROOT / "benches" / "fixture.spice"
 PRBS7_STIMULUS = ROOT / "build" / "stimulus" / "prbs7_data.spice"
 
 TOP_LINE = ".subckt ldd_top DINP DINN CLK EN RST_N IMOD3 IMOD2 IMOD1 IMOD0 IREF OUTP OUTN VDD18 VDD33 VSS"
-ANALOG_LINE = (".subckt ldd_analog DINP DINN bias_en fast_charge mute IMOD3 IMOD2 IMOD1 IMOD0 IREF OUTP OUTN VDD18 VDD33 "
-               "VSS")
+ANALOG_LINE = (".subckt ldd_analog DINP DINN bias_en fast_charge mute IMOD3 IMOD2 IMOD1 IMOD0 IREF OUTP OUTN "
+               "VDD18 VDD33 VSS")
 
 TBIT = 800e-12
 EN_RISE = 8.5e-9
@@ -473,20 +473,18 @@ def bias_lines(environment):
     remaining = characterise.exponential(time, start, *reference)
     excess = shared - 1 - remaining
     released = float(sample(time, excess, fast_end + DECAY_SAMPLES[0], "the excess after fast charge"))
-    # the model's kick only raises the line, so a release that lowers it is fitted as no kick
-    kicked = released >= KICK_FLOOR
-    if kicked:
+    # A release that lowers the line, or raises it by less than KICK_FLOOR, leaves no kick to fit,
+    # because the model's kick only raises the line, and the settling at normal strength after it
+    # cannot be seen: the fast time constant scaled by the strength of fast charge stands for it.
+    if released >= KICK_FLOOR:
         kick, tau_normal = characterise.decay(time, excess, fast_end, *DECAY_SAMPLES)
+    else:
+        kick, tau_normal = 0.0, max(FAST_STRENGTH * fast_knee * t_fast, TAU_FLOOR)
 
     run(folder, "wake_normal.sp", wake_deck(environment, False))
     plot = open_transient(folder / "wake_normal.raw")
     time = plot.time()
     normal = share(time, plot.voltage(SHARED_LINE), NORMAL_WAKE_STOP)
-    # A release that raises the line by less than KICK_FLOOR leaves no decay to fit, and the settling
-    # at normal strength after it cannot be seen, so the kick is zero and the fast time constant
-    # scaled by the strength of fast charge stands for it.
-    if not kicked:
-        kick, tau_normal = 0.0, max(FAST_STRENGTH * fast_knee * t_fast, TAU_FLOOR)
     t_normal = characterise.charge_time(characterise.line_times(time, normal, start), tau_normal)
 
     lines = {
