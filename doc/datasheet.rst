@@ -179,7 +179,7 @@ VDD18 must be applied before VDD33 and must stay up for as long as VDD33 is pres
 supplies may otherwise vary independently within their ranges. The reference source must be able
 to drive IREF up to VDD18 and must never drive it above VDD18. While EN is high the macro sinks its
 100 uA at 0.78 to 0.85 V (IREF at the end of the first burst of the wake runs at the five corners,
-in the run at 5bff988).
+in the run at 5bff988, whose circuits are those of the table's run).
 With EN low the macro opens the reference diode's path, IREF rises to the source's compliance, and
 only a trickle flows (the IREF row of the table below), through a 1.7 Mohm poly resistor, tapped
 to park the reference's gate line near its level, into the diode of the keep-alive currents that

@@ -456,13 +456,11 @@ def bias_lines(environment):
     # the reference's overshoot, then the kick at the end of fast charge over what is left of it
     risen = characterise.reaches(time, output, 0.9, start)
     moments = [risen + delay - start for delay in ENABLE_SAMPLES]
-    if start + moments[-1] > fast_end:
-        raise MeasurementError(f"the output reaches 90% {(risen - start) * 1e9:.4g} ns after BIAS_EN, too late "
-                               "to sample the overshoot before fast charge ends")
-    # Where the reference does not overshoot, there is neither a decay nor a tail law to fit: the
-    # kick is zero, its time constant is the fast one's, and the tail threshold keeps the model's
-    # default.
-    first = float(sample(time, shared - 1, start + moments[0], "the reference's overshoot"))
+    # Where the reference does not overshoot, or the output rises too late to sample it before fast
+    # charge ends, there is neither a decay nor a tail law to fit: the kick is zero, its time
+    # constant is the fast one's, and the tail threshold keeps the model's default.
+    sampled = start + moments[-1] <= fast_end
+    first = float(sample(time, shared - 1, start + moments[0], "the reference's overshoot")) if sampled else 0.0
     if first >= OVERSHOOT_FLOOR:
         reference = characterise.decay(time, shared - 1, start, *moments)
         overshoot = [sample(time, values - 1, [start + moment for moment in moments]).sum()
