@@ -185,7 +185,8 @@ bench with an error.
      - overshoot of the reference after BIAS_EN and its time constant
      - fast wake deck, VBN's excess over its settled level 3 ns and 13 ns after the output swing
        first reaches 90%, extrapolated to the edge of BIAS_EN. Where that excess is under 1% at
-       the first sample, as at some corners of the matched bias, ``reference_kick`` is 0,
+       the first sample, as at some corners of the matched bias, or the output reaches 90% too
+       late for both samples to fall before fast charge ends, ``reference_kick`` is 0,
        ``tau_reference`` takes the fast charge's time constant (at least 0.5 ns) and
        ``theta_tail`` keeps the model's default of 0.75
    * - ``fast_kick``, ``tau_normal``
