@@ -848,3 +848,14 @@ data through mute, and the muted differential output of the export's wake-up dec
 0.251 V against the test's bound of 0.25 V (tt, per-finger binning). The fast sources are now
 drawn for four times the normal current at tt (W = 384 um and 100 um). With the final ldd_bias
 the deck reads 0.164 V (``ngspice -D ngbehavior=hsa -b benches/export_wake.sp`` at 83f4eaf).
+
+The export fails in a checkout whose path has capitals
+------------------------------------------------------
+
+``make export`` refuses a path with capital letters, because ngspice lowers the case of the
+arguments of d_cosim. A clean clone under ``mktemp -d`` (``/tmp/tmp.0zmLEDw4yB/clean``) has such a
+path, so the three tests of ``tests/test_export.py`` error at setup and ``.ci/run`` stops at
+``make test`` (317 passed, 3 errors). Earlier CI runs passed only because their clones sat under
+lower-case paths. Not yet mended: the exported deck needs to find the sequencer model by a path
+that keeps its meaning after the case is lowered, for example a copy of the model beside the
+export named by a lower-case path.
