@@ -5,7 +5,7 @@ CELLS := ldd_inbuf ldd_predrv ldd_gdrv ldd_core ldd_bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
 .PHONY: setup all netlists seq flow stimulus layout layout-plot saves model export test eye signoff datasheet \
-	crossings mismatch-worst mismatch-sigma bias-margins clean
+	crossings mismatch-worst mismatch-sigma bias-margins startup clean
 
 all: setup netlists seq flow stimulus layout saves model
 
@@ -165,6 +165,10 @@ bias-margins: all
 		--out build/sweeps/bias_margins 2>&1 | tee build/sweeps/bias_margins.log
 	$(PYTHON) -m ldd.margin_table --run build/sweeps/bias_margins/spec/bias_margins --corners $(LOCKED_CORNERS) \
 		--command "make bias-margins" --commit "$(COMMIT)" --output doc/bias_margins.rst
+
+# the first burst after supply-up, at the corner where the reference's gate line settles slowest
+startup: all
+	signoff sim sweeps/startup.toml startup --corner ss_hot --samples 0 --out build/sweeps/startup
 
 clean:
 	rm -rf build

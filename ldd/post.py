@@ -9,10 +9,10 @@ from .netlist import read_deck
 from .raw import open_transient
 
 BENCH_MEASUREMENTS = {"eye": eye.measure, "wake": wake.measure, "pdown": supply.measure, "imod": imod.measure,
-                      "bias": bias.measure}
+                      "bias": bias.measure, "startup": wake.measure}
 # the bias bench saves its lines alone, and its stress is that of the macro benches
 WITHOUT_STRESS = ("bias",)
-USAGE = "usage: python3 -m ldd.post eye|wake|pdown|imod|bias [FOLDER]"
+USAGE = "usage: python3 -m ldd.post eye|wake|pdown|imod|bias|startup [FOLDER]"
 
 
 def run_folder(bench, folder):

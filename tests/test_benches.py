@@ -16,7 +16,7 @@ def test_deck_writes_only_the_saved_nodes(deck):
 
 
 def test_macro_benches():
-    assert [deck.stem for deck in MACRO_BENCHES] == ["eye", "imod", "pdown", "wake"]
+    assert [deck.stem for deck in MACRO_BENCHES] == ["eye", "imod", "pdown", "startup", "wake"]
 
 
 @pytest.mark.parametrize("deck", MACRO_BENCHES, ids=lambda path: path.stem)
