@@ -75,6 +75,8 @@ run
 write startup.raw
 
 * settling of the reference's gate line, 20 mV about its level just before EN
+* The level at EN stands for the settled one, so ref_settle_us is the settling time only when the
+* wait is well beyond it.
 meas tran ref_parked find v(xdut.xbias.ref_top) at=$&en_rise1
 let ref_error = abs(v(xdut.xbias.ref_top) - ref_parked)
 meas tran ref_settled when ref_error=20m cross=last to=$&en_rise1

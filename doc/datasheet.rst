@@ -174,17 +174,34 @@ Operating conditions
      - 1.25
      -
      - Gb/s
+   * - EN low after both supplies are up
+     - 10
+     -
+     -
+     - us
 
 VDD18 must be applied before VDD33 and must stay up for as long as VDD33 is present. The two
-supplies may otherwise vary independently within their ranges. The reference source must be able
-to drive IREF up to VDD18 and must never drive it above VDD18. While EN is high the macro sinks its
-100 uA at 0.78 to 0.85 V (IREF at the end of the first burst of the wake runs at the five corners,
-in the run at 5bff988, whose circuits are those of the table's run).
-With EN low the macro opens the reference diode's path, IREF rises to the source's compliance, and
-only a trickle flows (the IREF row of the table below), through a 1.7 Mohm poly resistor, tapped
-to park the reference's gate line near its level, into the diode of the keep-alive currents that
-hold the stacks' inner nodes.
-The path closes again when EN rises, and the reference is back within the wake-up time.
+supplies may otherwise vary independently within their ranges.
+
+The reference source must be able to drive IREF up to VDD18 and must never drive it above VDD18.
+While EN is high the macro sinks its 100 uA at 0.78 to 0.85 V (IREF at the end of the first burst
+of the wake runs at the five corners, in the run at 5bff988, whose circuits are those of the
+table's run). With EN low the macro opens the reference diode's path, IREF rises to the source's
+compliance, and only a trickle flows (the IREF row of the table below), through a 1.7 Mohm poly
+resistor, tapped to park the reference's gate line near its level, into the diode of the keep-alive
+currents that hold the stacks' inner nodes. The path closes again when EN rises, and the reference
+is back within the wake-up time.
+
+After both supplies are up, EN must stay low for the time that the table gives while the
+reference's gate line settles through the trickle resistor. With 20 ns ramps from zero the line
+comes within 20 mV of its power-down level 7.16 us (ff_cold) to 9.49 us (ss_hot) after supply-up,
+and with EN at the end of the wait at ss_hot the first wake-up takes 32.97 ns, as from a settled
+power-down. A first EN before the end of the wait can fail the 40 ns wake-up and can take a device
+of ldd_core over its rating. With EN 160 ns after supply-up at tt the wake-up took 67.3 ns and an
+upper output device (T2) reached 2.02 V. These figures come from ``make startup`` and from
+``signoff sim sweeps/startup.toml startup`` at the five corners with ``--at wait=16e-6`` and at tt
+with ``--at wait=160e-9``, all at aab44f2, with ldd_core extracted and the sequencer co-simulated.
+
 The figures below assume the load of the characterisation benches on each output: a 0.4 pF pad,
 a 1 nH bond wire with a Q of 20 at 1 GHz, and 50 ohm to VDD33. The data inputs are driven through
 100 ohm per side with 60 ps edges, and CLK, EN and RST_N through 50 ohm with 100 ps edges.
@@ -211,17 +228,24 @@ corners and samples behind each row.
 .. include:: characteristics.rst
 
 The power-down row over every 1.8 V device is out of reach and is printed as unmet. The devices
-that exceed the 1.98 V rating are inner devices of the sequencer's kit cells: the master latch of
-sky130_fd_sc_hd__dfrtp_1 at the count's asynchronous clear and at its clocked edges, and the
-half adder of the count (ha_1) at its clocked edges. No kit cell with a latch node or a stacked
-mid-node can meet the rating on VDD18. Such a node is left floating by the cell's own switching and
-is lifted 0.25 to 0.4 V beyond its rail through gate capacitance, so at VDD18 = 1.89 V every
-flip-flop, latch, clock gate and two-input gate of the hd and hs libraries peaks at 2.1 to 2.3 V,
-and only inverters and buffers of drive 2 or more stay under 1.98 V. The kit's own model cards are
-valid to 1.95 V of Vds and Vgs, and its Liberty characterises these cells at a 1.95 V supply.
-Every device of the five analog blocks, the sequencer's output inverters included, stays within
-the rating, as the row of the analog blocks shows. The three rows stand in ``signoff/pending`` as
-out of reach, with their three recorded attempts.
+that exceed the 1.98 V rating are inner devices of the sequencer's kit cells, and they exceed it
+through wake-up and data as well, at the clocked edges of the count and of the clock gate, so the
+peak device voltage over every 1.8 V device fails in all three modes. In the burst of the pdown
+bench at tt (``signoff sim signoff/ldd.toml pdown --corner tt`` at 5de78f2, read from its
+waveforms), the count's flip-flops (sky130_fd_sc_hd__dfrtp_1) reach 2.155 V between EN and the
+release of mute. Through data the stack mid-node of the count's half adder (ha_1) holds its upper
+nfet at 2.04 V, and the clock gate (dlclkp_1) reaches 2.03 V at every CLK edge. At power-down
+entry the master latch of dfrtp_1 peaks at the count's asynchronous clear. No kit cell with a latch
+node or a stacked mid-node can meet the rating on VDD18. Such a node is left floating by the cell's
+own switching and is lifted 0.25 to 0.4 V beyond its rail through gate capacitance, so at
+VDD18 = 1.89 V every flip-flop, latch, clock gate and two-input gate of the hd and hs libraries
+peaks at 2.1 to 2.3 V, and only inverters and buffers of drive 2 or more stay under 1.98 V. The
+kit's own model cards are valid to 1.95 V of Vds and Vgs, and its Liberty characterises these
+cells at a 1.95 V supply. The data and wake-up rows of the table come from the eye and wake
+benches, which co-simulate the sequencer, so they count the analog blocks and the sequencer's
+three kit output inverters alone. Every device of the five analog blocks stays within the rating
+in all three modes. The three power-down rows stand in ``signoff/pending`` as out of reach, with
+their three recorded attempts.
 
 
 Modulation current
@@ -271,8 +295,8 @@ count is cleared while EN is low, so every burst starts from the same state whet
 one ended after a full count, in mid-count, or not at all.
 
 While mute is asserted, the differential output is not zero. A steady level of about 48 mV from
-the bleed of the input pair, and the edges of the data coupled through it, remain. The largest
-value is in the table above.
+the bleed of the input pair, and the edges of the data coupled through it, remain. The table above
+gives the largest value over the five corners, and device mismatch raises it.
 
 .. figure:: figures/datasheet_wake_tt.png
 

@@ -292,15 +292,18 @@ below are from the run named in the README unless another run is named.
      - ``pd_current_corners`` at every corner, and ``tests/test_kit_leakage.py``, which holds
        every device size of the routed cells to 1 nA of off current at tt, ss and ff.
    * - D6
-     - pdown at every corner. Inner nodes of the routed sequencer's kit cells reach 2.03 to 2.34 V,
-       and single kit cells show that no flip-flop, latch, clock gate or two-input gate of the
-       kit's libraries stays under 1.98 V on VDD18.
+     - pdown at every corner, through the burst's wake-up and data as well as power-down. Inner
+       nodes of the routed sequencer's kit cells reach 2.03 to 2.34 V at the clocked edges of the
+       count and of the clock gate and at the count's clear, and single kit cells show that no
+       flip-flop, latch, clock gate or two-input gate of the kit's libraries stays under 1.98 V on
+       VDD18.
      - high, out of reach
      - None within the architecture. The locked rows ``stress_pdown`` and
        ``stress_pdown_mismatch``, and the own row ``stress_pdown_high_supply``, carry three
        recorded attempts as ``out_of_reach`` and stay printed as unmet.
      - ``stress_pdown_blocks`` and its mismatch and high-supply rows, which hold every device of
-       the analog blocks to 1.98 V on the same runs.
+       the analog blocks to 1.98 V on the same runs, and ``stress_data`` and ``stress_wake``, whose
+       benches co-simulate the sequencer and so hold the analog blocks alone.
    * - D7
      - A deck of an integrator's own that includes the macro without signoff. The co-simulated
        sequencer's compiled model was found through ``$ROOT``, and when it was unset ngspice
@@ -310,6 +313,12 @@ below are from the run named in the README unless another run is named.
        absolute path and checks it. The README shows a short wake-up deck in plain ngspice,
        which exits 1 when the outputs do not switch.
      - ``tests/test_export.py``, which runs that deck at tt with and without the compiled model.
+   * - D8
+     - A first EN soon after supply-up. The reference's gate line settles for up to 9.5 us, and EN
+       160 ns after supply-up woke in 67 ns.
+     - medium
+     - The datasheet keeps EN low for 10 us after supply-up.
+     - ``make startup`` at ss_hot, outside CI.
 
 Review of the matched bias and the programmable modulation current
 ------------------------------------------------------------------

@@ -4,8 +4,10 @@ Wake-up sequencer
 ``ldd_seq`` (``rtl/ldd_seq.sv``) turns the burst enable into the three controls of the analog
 blocks. It counts rising edges of the 125 MHz CLK once EN is high, holds fast charge of the bias
 lines for the first ``FC_CYCLES`` = 2 of them and keeps the output muted for the first
-``MUTE_CYCLES`` = 4. In the macro it runs in Icarus through d_cosim, wrapped by
-``spice/ldd_seq_cosim.spice``, whose outputs reach ldd_bias and ldd_inbuf through kit inverters.
+``MUTE_CYCLES`` = 4. The macro's sequencer is the routed netlist of kit cells (*Sequencer flow*),
+which the pdown bench simulates. The eye, wake and imod benches, the model benches and the export
+co-simulate the RTL in Icarus through d_cosim instead, wrapped by ``spice/ldd_seq_cosim.spice``,
+whose outputs reach ldd_bias and ldd_inbuf through kit inverters.
 
 Ports
 -----
@@ -213,7 +215,6 @@ early.
      - failures = 439
      - must fail
 
-The routed gate-level netlist, which the pdown bench simulates in place of the co-simulation,
-is described in *Sequencer flow*. Between clock edges its kit cells draw less than 1 nA in
-power-down at ss_hot, because the flow keeps out the one kit cell whose ss model leaks
-(*Sequencer flow*, Power-down with the routed sequencer).
+Between clock edges the kit cells of the routed netlist draw less than 1 nA in power-down at
+ss_hot, because the flow keeps out the one kit cell whose ss model leaks (*Sequencer flow*,
+Power-down with the routed sequencer).
