@@ -405,8 +405,8 @@ The sequencer wrapper found its compiled model through ``$ROOT``, which only sig
 Without it Icarus prints "Unable to open input file", ngspice carries on and exits 0, and the
 outputs stay at rest. ngspice also lowers the case of the arguments of d_cosim, so an absolute
 path with capital letters fails the same way. ``make export`` names the model by its absolute
-path and refuses a missing file or a path with capitals, and the example deck exits 1 when the
-swing after wake-up stays under 1.0 V.
+path and refuses a missing file, and the example deck exits 1 when the swing after wake-up stays
+under 1.0 V.
 
 The kit's binned ngspice library needs ngbehavior=hsa
 -----------------------------------------------------
@@ -849,13 +849,13 @@ data through mute, and the muted differential output of the export's wake-up dec
 drawn for four times the normal current at tt (W = 384 um and 100 um). With the final ldd_bias
 the deck reads 0.164 V (``ngspice -D ngbehavior=hsa -b benches/export_wake.sp`` at 83f4eaf).
 
-The export fails in a checkout whose path has capitals
-------------------------------------------------------
+The export failed in a checkout whose path has capitals
+-------------------------------------------------------
 
-``make export`` refuses a path with capital letters, because ngspice lowers the case of the
+``make export`` refused a path with capital letters, because ngspice lowers the case of the
 arguments of d_cosim. A clean clone under ``mktemp -d`` (``/tmp/tmp.0zmLEDw4yB/clean``) has such a
-path, so the three tests of ``tests/test_export.py`` error at setup and ``.ci/run`` stops at
+path, so the three tests of ``tests/test_export.py`` errored at setup and ``.ci/run`` stopped at
 ``make test`` (317 passed, 3 errors). Earlier CI runs passed only because their clones sat under
-lower-case paths. Not yet mended: the exported deck needs to find the sequencer model by a path
-that keeps its meaning after the case is lowered, for example a copy of the model beside the
-export named by a lower-case path.
+lower-case paths. The export now names the model from the project's root where its absolute path
+holds capitals, states in its first lines that ngspice must then run in that root, and still
+refuses a model whose path from the root holds capitals.

@@ -310,8 +310,9 @@ below are from the run named in the README unless another run is named.
        still exited 0 while the outputs never switched.
      - medium
      - ``make export`` writes one netlist of the macro that names the compiled model by an
-       absolute path and checks it. The README shows a short wake-up deck in plain ngspice,
-       which exits 1 when the outputs do not switch.
+       absolute path, or from the project's root where that path has capitals, and checks it. The
+       README shows a short wake-up deck in plain ngspice, which exits 1 when the outputs do not
+       switch.
      - ``tests/test_export.py``, which runs that deck at tt with and without the compiled model.
    * - D8
      - A first EN soon after supply-up. The reference's gate line settles for up to 9.5 us, and EN

@@ -32,15 +32,20 @@ def cosimulation_models(text):
     return [path for match in SIM_ARGS.finditer(text) for path in QUOTED.findall(match.group(1))]
 
 
-def check_cosimulation_model(path):
-    # ngspice lowers the case of the whole .model line, sim_args included
+def cosimulation_model_name(path, root):
+    """The name under which d_cosim finds the model: its absolute path, or its path from root where that holds capitals."""
     if not Path(path).is_absolute():
         raise MeasurementError(f"the co-simulated model {path} is not named by an absolute path")
     if not Path(path).is_file():
         raise MeasurementError(f"the co-simulated model {path} is missing, run make seq first")
-    if path != path.lower():
-        raise MeasurementError(f"ngspice lowers the case of sim_args, so d_cosim would not find {path}. "
-                               "Build the project in a folder whose path is in lower case.")
+    # ngspice lowers the case of the whole .model line, sim_args included
+    if path == path.lower():
+        return path
+    relative = os.path.relpath(path, root)
+    if relative.startswith("..") or relative != relative.lower():
+        raise MeasurementError(f"ngspice lowers the case of sim_args, so d_cosim would not find {path}, "
+                               f"and its path from {root} holds capitals too")
+    return relative
 
 
 def free_parameters(text):
@@ -82,14 +87,20 @@ def export(netlists, root, kit_root=None):
     root = Path(root).resolve()
 
     sections = []
+    relative = False
     for netlist in netlists:
         text = _text(netlist).replace("$ROOT", str(root))
         for path in cosimulation_models(text):
-            check_cosimulation_model(path)
+            name = cosimulation_model_name(path, root)
+            relative |= name != path
+            text = text.replace(path, name)
         sections.append(f"* from {netlist}\n{text.rstrip()}\n")
     text, cells = _check_hierarchy("\n".join(sections), kit_root)
 
     lines = [HEADER.format(top=TOP)]
+    if relative:
+        lines.append(f"* ngspice must run in {root}, because the co-simulated model is named from there: its "
+                     "absolute path holds capitals, which ngspice lowers")
     if cells:
         lines.append(f"* standard cells from {kit_library(cells[0], kit_root)}: {', '.join(cells)}")
     parameters = free_parameters(text)
