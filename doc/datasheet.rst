@@ -200,7 +200,7 @@ power-down. A first EN before the end of the wait can fail the 40 ns wake-up and
 of ldd_core over its rating. With EN 160 ns after supply-up at tt the wake-up took 67.3 ns and an
 upper output device (T2) reached 2.02 V. These figures come from ``make startup`` and from
 ``signoff sim sweeps/startup.toml startup`` at the five corners with ``--at wait=16e-6`` and at tt
-with ``--at wait=160e-9``, all at aab44f2, with ldd_core extracted and the sequencer co-simulated.
+with ``--at wait=160e-9``, all at aab44f2, with ldd_core extracted, the other blocks as schematics and the sequencer co-simulated.
 
 The figures below assume the load of the characterisation benches on each output: a 0.4 pF pad,
 a 1 nH bond wire with a Q of 20 at 1 GHz, and 50 ohm to VDD33. The data inputs are driven through
@@ -232,20 +232,21 @@ that exceed the 1.98 V rating are inner devices of the sequencer's kit cells, an
 through wake-up and data as well, at the clocked edges of the count and of the clock gate, so the
 peak device voltage over every 1.8 V device fails in all three modes. In the burst of the pdown
 bench at tt (``signoff sim signoff/ldd.toml pdown --corner tt`` at 5de78f2, read from its
-waveforms), the count's flip-flops (sky130_fd_sc_hd__dfrtp_1) reach 2.155 V between EN and the
-release of mute. Through data the stack mid-node of the count's half adder (ha_1) holds its upper
-nfet at 2.04 V, and the clock gate (dlclkp_1) reaches 2.03 V at every CLK edge. At power-down
+waveforms, ldd_core extracted, the other blocks as schematics, the kit cells from the kit's
+extracted layout), the count's flip-flops (sky130_fd_sc_hd__dfrtp_1) reach 2.155 V between EN and
+the release of mute. Through data the stack mid-node of the count's half adder (ha_1) holds its
+upper nfet at 2.04 V, and the clock gate (dlclkp_1) reaches 2.03 V at every CLK edge. At power-down
 entry the master latch of dfrtp_1 peaks at the count's asynchronous clear. No kit cell with a latch
 node or a stacked mid-node can meet the rating on VDD18. Such a node is left floating by the cell's
-own switching and is lifted 0.25 to 0.4 V beyond its rail through gate capacitance, so at
-VDD18 = 1.89 V every flip-flop, latch, clock gate and two-input gate of the hd and hs libraries
-peaks at 2.1 to 2.3 V, and only inverters and buffers of drive 2 or more stay under 1.98 V. The
-kit's own model cards are valid to 1.95 V of Vds and Vgs, and its Liberty characterises these
-cells at a 1.95 V supply. The data and wake-up rows of the table come from the eye and wake
-benches, which co-simulate the sequencer, so they count the analog blocks and the sequencer's
-three kit output inverters alone. Every device of the five analog blocks stays within the rating
-in all three modes. The three power-down rows stand in ``signoff/pending`` as out of reach, with
-their three recorded attempts.
+own switching and is lifted 0.25 to 0.4 V beyond its rail through gate capacitance, so at VDD18 =
+1.89 V every flip-flop, latch, clock gate and two-input gate of the hd and hs libraries peaks at
+2.1 to 2.3 V, and only inverters and buffers of drive 2 or more stay under 1.98 V. The kit's own
+model cards are valid to 1.95 V of Vds and Vgs, and its Liberty characterises these cells at a 1.95
+V supply. The data and wake-up rows of the table come from the eye and wake benches, which
+co-simulate the sequencer, so they count the analog blocks and the sequencer's three kit output
+inverters alone. Every device of the five analog blocks stays within the rating in all three modes.
+The three power-down rows stand in ``signoff/pending`` as out of reach, with their three recorded
+attempts.
 
 
 Modulation current

@@ -859,3 +859,16 @@ path, so the three tests of ``tests/test_export.py`` errored at setup and ``.ci/
 lower-case paths. The export now names the model from the project's root where its absolute path
 holds capitals, states in its first lines that ngspice must then run in that root, and still
 refuses a model whose path from the root holds capitals.
+
+The first burst after supply-up woke late
+-----------------------------------------
+
+The wake bench starts from the settled power-down, so no run had ramped the supplies from zero.
+After supply-up the reference's gate line is parked through the 1.7 Mohm trickle resistor, and a
+first EN 160 ns after supply-up woke in 67.3 ns at tt, with a T2 of ldd_core at 2.02 V
+(``signoff sim sweeps/startup.toml startup --corner tt --at wait=160e-9`` at aab44f2, ldd_core
+extracted, the other blocks as schematics). The circuit is kept, because the first burst is not a
+wake-up between bursts. The datasheet keeps EN low for 10 us after supply-up, and ``make startup``
+holds the wake-up at the end of that wait at ss_hot, where the line settles slowest. The deck's
+first settling measure took the last 20 mV crossing of the whole run, which fell after EN. It now
+stops at EN.

@@ -316,7 +316,7 @@ below are from the run named in the README unless another run is named.
      - ``tests/test_export.py``, which runs that deck at tt with and without the compiled model.
    * - D8
      - A first EN soon after supply-up. The reference's gate line settles for up to 9.5 us, and EN
-       160 ns after supply-up woke in 67 ns.
+       160 ns after supply-up woke in 67 ns (the runs named in the datasheet).
      - medium
      - The datasheet keeps EN low for 10 us after supply-up.
      - ``make startup`` at ss_hot, outside CI.
