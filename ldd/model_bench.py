@@ -21,6 +21,9 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "ldd_top.spice"
 MODEL_TOP = ROOT / "model" / "ldd_top.spice"
 SEQUENCER = ROOT / "spice" / "ldd_seq_cosim.spice"
+# ngspice lowers the case of sim_args, and ngspice runs in the run folder, so d_cosim finds the
+# compiled model through this link whatever the case of the project's path.
+PROJECT_LINK = "project"
 BOARD = ROOT / "benches" / "board.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 PRBS7_STIMULUS = ROOT / "build" / "stimulus" / "prbs7_data.spice"
@@ -112,7 +115,14 @@ def analog_subckt(top_text):
 def sequencer_text(cosim_text):
     if "$ROOT" not in cosim_text:
         raise MeasurementError("the sequencer wrapper names no $ROOT")
-    return cosim_text.replace("$ROOT", str(ROOT))
+    return cosim_text.replace("$ROOT", PROJECT_LINK)
+
+
+def link_project(folder):
+    """A lower-case link to the project in the run folder, through which the wrapper names the model."""
+    link = folder / PROJECT_LINK
+    if not link.is_symlink():
+        link.symlink_to(ROOT)
 
 
 def card(parameters):
@@ -340,7 +350,9 @@ def run(folder, deck_name, text):
                                    stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     problems = [line for line in log.read_text(errors="replace").splitlines()
-                if line.lower().lstrip().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
+                if line.lower().lstrip().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+                # Icarus's own word when d_cosim names no readable model, after which ngspice runs on
+                or "Unable to open input file" in line]
     if completed.returncode != 0 or problems:
         detail = problems[0] if problems else f"exit status {completed.returncode}"
         raise MeasurementError(f"{deck_name} failed: {detail} (see {log})")
@@ -377,6 +389,7 @@ def characterise_blocks(environment):
     folder = environment.folder
     (folder / "ldd_analog.spice").write_text(analog_subckt(TOP.read_text()))
     (folder / "ldd_seq_cosim.spice").write_text(sequencer_text(SEQUENCER.read_text()))
+    link_project(folder)
 
     run(folder, "dc.sp", dc_deck(environment))
     active = plot_named(folder / "active.raw", "operating point")

@@ -33,9 +33,13 @@ def test_analog_subckt_of_a_garbled_top_fails():
         model_bench.analog_subckt(top.replace("xseq ", "* xseq "))
 
 
-def test_sequencer_text_names_the_project():
+def test_sequencer_text_names_the_project(tmp_path):
     text = model_bench.sequencer_text("sim_args=[\"$ROOT/build/seq/ldd_seq.vvp\"]")
-    assert f"{ROOT}/build/seq/ldd_seq.vvp" in text
+    assert "sim_args=[\"project/build/seq/ldd_seq.vvp\"]" in text
+    assert text == text.lower()
+    model_bench.link_project(tmp_path)
+    model_bench.link_project(tmp_path)
+    assert (tmp_path / "project").resolve() == ROOT.resolve()
     with pytest.raises(MeasurementError, match="ROOT"):
         model_bench.sequencer_text("sim_args=[\"ldd_seq.vvp\"]")
 
