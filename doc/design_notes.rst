@@ -849,8 +849,8 @@ data through mute, and the muted differential output of the export's wake-up dec
 drawn for four times the normal current at tt (W = 384 um and 100 um). With the final ldd_bias
 the deck reads 0.164 V (``ngspice -D ngbehavior=hsa -b benches/export_wake.sp`` at 83f4eaf).
 
-The export failed in a checkout whose path has capitals
--------------------------------------------------------
+The export and the model benches failed in a checkout whose path has capitals
+-----------------------------------------------------------------------------
 
 ``make export`` refused a path with capital letters, because ngspice lowers the case of the
 arguments of d_cosim. A clean clone under ``mktemp -d`` (``/tmp/tmp.0zmLEDw4yB/clean``) has such a
@@ -859,6 +859,13 @@ path, so the three tests of ``tests/test_export.py`` errored at setup and ``.ci/
 lower-case paths. The export now names the model from the project's root where its absolute path
 holds capitals, states in its first lines that ngspice must then run in that root, and still
 refuses a model whose path from the root holds capitals.
+
+With the export mended, a clean clone under ``/tmp/tmp.X3G6AjY5cZ`` passed ``make test`` and then
+stopped in the model bench. Its wrapper named the model by the project's absolute path, Icarus
+could not open the lowered path, and the transistor deck at tt waited without end on a futex with
+no CPU time. The model benches now name the model through a lower-case link to the project in their
+run folder, as signoff does for the other benches, and a deck whose log holds Icarus's "Unable to
+open input file" fails.
 
 The first burst after supply-up woke late
 -----------------------------------------
